@@ -1,0 +1,85 @@
+Design review of the sar8 plan
+==============================
+
+The plan of the converter was reviewed twice before any block was built. The first review found the nine cases R1 to R9, and the plan was changed for each. The second review found the cases S1 and S2 by reading the plan and the specification, with no simulation. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With top-plate sampling each track starts from the previous sample, so incomplete tracking acts as a linear filter. A switch of a quarter of its width loses only 1.3 dB of a single tone at tt and 2.9 dB at ss and 125 C, so a design at 47 dB still reads above 44 dB while every sample carries about 10 LSB of settling error.
+     - high
+     - A tracking bench with alternating samples of plus and minus 0.9 of full scale at 50 MS/s, and a project row of 0.5 LSB. The quarter-width fault has two entries, one for the tracking row and one for the SNDR row, which stays as a listed miss if it holds.
+     - Not built yet. The tracking row stands in signoff/sar8.toml with its pending item, and both fault entries are pending.
+   * - R2
+     - A 1.14 um square MIM has 1.2996 um2, below the 1.30 um2 of rule MIM.f, and the matching bound counted 64 units where the mid-scale code depends on 127.
+     - high
+     - The matching bound counts 127 units and the unit is a 1.41 um square, with sides rounded up on the grid until the area reaches 1.30 um2.
+     - Not built yet. The array, its DRC and the linearity bench come with the array.
+   * - R3
+     - The fft bench has no device noise, no clock jitter and an ideal supply. With the comparator at its 0.3 LSB limit and -47 dBc of distortion the true SNDR is 43.3 dB while the bench reports 44.8 dB.
+     - high
+     - The fft bench adds repeatable random sources for the comparator noise and for the sampled kT/C noise, and feeds vdd through a package model of 1 nH and 0.5 Ohm. The block holds decoupling for 2.4 mV of droop.
+     - Not built yet. The comparator noise that the fft bench will inject is measured by the comparator noise bench, whose injected source is compared with .noise on every run (see R6).
+   * - R4
+     - Six FFT runs, a ramp of 256 conversions at three corners, the switch fault and the layout faults need about 123 core-minutes, over 60 minutes on two cores.
+     - high
+     - The ramp check leaves signoff for make model. doc/ci_budget.md counts every run in core-minutes from measured times against a ceiling of 100, and the FFT is timed on the first extracted sar8 before the bench list is settled.
+     - doc/ci_budget.md, with the runs of the comparator only. The FFT is not timed yet.
+   * - R5
+     - The carry bench took its thresholds from the linearity bench, which runs on another cell with another mismatch draw and an ideal comparator, so a comparator offset of 3 mV moved every threshold.
+     - high
+     - The carry bench is one deck on sar8 that measures the bit weights by AC and finds the transitions next to the major carries by bisection on the same netlist and sample, with the random sources off.
+     - Not built yet. The carry row stands in signoff/sar8.toml with its pending item.
+   * - R6
+     - The comparator noise fit failed in a sample with a 5 mV offset. A sweep of plus and minus 3 sigma around zero saw no ones, the fit had no slope, and a printed 0 met the 0.3 LSB row.
+     - high
+     - The noise bench finds the offset by bisection and sweeps around it. A fit with fewer than three inputs whose share of ones lies between 5 % and 95 % exits non-zero and prints nothing.
+     - benches/comparator_noise.sp and its post-processing, run by signoff at tt, ss_hot and ff_cold on the extracted comparator. tests/noisefit.test holds the cases of two and three inputs in the band, the band edges at 2 and 38 of 40 ones, a falling share, a garbled, empty or missing run log, and the source check just inside and just past 15 %.
+   * - R7
+     - Cpar was fed back after signoff run, which empties its folder, so a fresh run saw no trim code. The sum also counted Catt's own MIMs and missed the device capacitance inside the MOS models.
+     - medium
+     - make and CI call signoff extract first, then aursar feedback on that netlist, which excludes every designed MIM and adds the device capacitance from the tables, and write the trim code before signoff run.
+     - Not built yet. It needs the array and the sizing tool.
+   * - R8
+     - The tables stopped at Vsb = 0.6 V while the switch's source reaches 1.0 V, so the worst Ron was extrapolated.
+     - medium
+     - Vsb is swept to 1.2 V, the switch's Vgs follows the bootstrap capacitor ratio, and a lookup outside the grid is an error that names the quantity.
+     - Not built yet. It comes with the tables of the sizing tool.
+   * - R9
+     - A kickback bench at zero input sees only common-mode kick, which the comparator rejects, or never resolves.
+     - medium
+     - The kickback bench sets residues of plus and minus 0.5 and 32 LSB with the array in its switching state and judges the differential error at the next comparator edge against 0.25 LSB.
+     - Not built yet. The kickback row stands in signoff/sar8.toml with its pending item.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - On the tracking bench's own input the last sample can leave a top plate at 0.24 V while the input is now 0.96 V. A bootstrapped gate at about 1.96 V then sees 1.72 V to the top plate for about 1 ns, every such step, and no row measures terminal voltages.
+     - high
+     - The sampling switch is to bring the top plate near the input through a small CMOS switch before the boosted gate rises, and the tracking bench is to hold every switch terminal difference to vdd in a row of its own.
+     - Not built yet. The rule is part of the description of the sampling switch in signoff/pending (plan:spec:switch_stress and plan:cell:sar8_switch).
+   * - S2
+     - The port table updates d[7:0] on the rising edge of clk, while the conversion text updates it when done rises. At 100 MS/s done can rise 0.2 ns before the capturing edge, so a receiver can take mixed bits, and no bench notices.
+     - medium
+     - The code is transferred only on the rising edge of clk, whether or not the conversion has finished, and the bit registers are cleared only after that transfer has closed.
+     - Not built yet. The rule is part of the description of the logic in signoff/pending (plan:cell:sar8_logic).

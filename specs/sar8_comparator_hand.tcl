@@ -1,0 +1,25 @@
+# comparator sizes from the hand calculation of doc/comparator.md
+# widths are totals over all fingers, in um
+l_um        0.13
+tail_w_um   8.0
+tail_ng     8
+input_w_um  8.0
+input_ng    8
+dummy_w_um  1.0
+dummy_ng    1
+latchn_w_um 1.0
+latchn_ng   1
+latchp_w_um 0.5
+latchp_ng   1
+resetl_w_um 1.0
+resetl_ng   1
+resetx_w_um 1.0
+resetx_ng   1
+invn_w_um   0.5
+invn_ng     1
+invp_w_um   1.5
+invp_ng     1
+
+# hand figures of doc/comparator.md at tt and 27 C
+hand_noise_uv 459
+hand_tint_ps  64

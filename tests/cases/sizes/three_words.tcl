@@ -1,0 +1,2 @@
+# written for the sizes reader tests
+l_um 0.13 0.15

@@ -1,0 +1,35 @@
+package require tcltest
+
+namespace eval ::comparator_hand_test {
+    namespace import ::tcltest::*
+
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    lappend ::auto_path [file join $root lib aursar]
+    package require aursar::sizes
+
+    # the noise bench on the schematic at tt, through signoff's own simulation
+    proc bench_noise_uv {} {
+        variable root
+        set code [catch {
+            exec signoff sim [file join $root signoff sar8.toml] comparator_noise --schematic --corner tt 2>@1
+        } output]
+        if {![regexp {noise_uv=([0-9.eE+-]+)} $output -> value]} {
+            error "the noise bench printed no noise_uv (exit $code): [string range $output end-2000 end]"
+        }
+        return $value
+    }
+
+    # within 25 %, so that a factor of 2 in either the bench or the hand calculation fails
+    test noise-against-hand {the bench noise at tt lies within 25 % of the hand calculation} -body {
+        set hand [dict get [aursar::sizes::read [file join $root specs sar8_comparator_hand.tcl]] hand_noise_uv]
+        set bench [bench_noise_uv]
+        set ratio [expr {$hand / $bench}]
+        if {abs($ratio - 1.0) > 0.25} {
+            error [format "hand %.0f uV, bench %.0f uV, ratio %.2f" $hand $bench $ratio]
+        }
+        format ok
+    } -result ok
+
+    cleanupTests
+}
+namespace delete ::comparator_hand_test

@@ -1,0 +1,29 @@
+# aursar
+
+aursar is a Tcl sizing tool for high-speed SAR ADCs on IHP SG13G2, built around the kit's sg13_lv_nmos and sg13_lv_pmos at 1.2 V. It is proved on one converter, sar8, an 8-bit differential asynchronous SAR ADC with top-plate sampling, a binary cap_cmim DAC, vdd and vss as references, and an attenuation capacitor Catt that sets the full scale. The converter is sized, drawn and signed off in this repository.
+
+## Commands
+
+| Command | Action |
+|---|---|
+| `make` | builds the schematics, netlists and layouts of sar8 and runs `signoff run signoff/sar8.toml` |
+| `make test` | builds the netlists and layouts and runs the test suites under tests/ |
+| `make lvs-klayout` | compares the comparator with the kit's own KLayout LVS deck |
+| `make guard-ring-check` | checks the comparator's substrate guard ring |
+
+`make test` ends with a line of the form `N passed, N failed`.
+
+## Tools
+
+The project needs these tools on the PATH: ngspice 45, xschem 3.4, KLayout 0.30, Magic, Netgen, Tcl 8.6 and `signoff`. The kit must be installed as $PDK_ROOT/ihp-sg13g2. `signoff` is the project's sign-off: it runs the kit's DRC, the layout-versus-schematic comparison, the extraction and the benches on the extracted netlists over the corners of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met or not built yet.
+
+CACE is not used yet, because no cell has a datasheet. The benches are plain ngspice decks.
+
+## Status
+
+| Cell | Schematic | Layout | Signed off |
+|---|---|---|---|
+| sar8_comparator | xschem/sar8_comparator | layout/sar8_comparator.py | drc, lvs, pex and the comparator noise row (see signoff/pending for what remains open) |
+| sar8_dac, sar8_switch, sar8_logic, sar8 | not yet | not yet | no |
+
+The comparator is described in doc/comparator.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.
