@@ -70,9 +70,11 @@ set tint = "$&integration"
 destroy $curplot
 echo "integration_s $tint"
 
-* offset by bisection with the source off
+* offset by bisection with the source off; the first cycle starts from the operating
+* point with the tail precharged, so each step decides on its third cycle, as in steady clocking
 set low = -0.02
 set high = 0.02
+echo "bisection_range_v $high"
 repeat 16
   let middle = ($low + $high) / 2
   let vp = 0.6 + middle / 2
@@ -80,7 +82,7 @@ repeat 16
   alter vinp dc = $&vp
   alter vinn dc = $&vn
   set middlevalue = "$&middle"
-  tran 10p 1.98n
+  tran 10p 5.98n
   let decision = v(outp) - v(outn)
   let last = decision[length(decision) - 1]
   if last gt 0
@@ -94,7 +96,7 @@ let offset = ($low + $high) / 2
 set offsetvalue = "$&offset"
 echo "offset_v $offsetvalue"
 
-* share of ones at seven inputs around the offset, source on
+* share of ones at seven inputs around the offset, source on, first cycle left out
 let spread = sqrt($white / (2 * $tint))
 echo "expected_sigma_v $&spread"
 alter vgain dc = 1
@@ -106,13 +108,13 @@ foreach position -3 -2 -1 0 1 2 3
   set vdvalue = "$&vd"
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  let stop = $repeats * 2n
+  let stop = ($repeats + 1) * 2n
   tran 10p $&stop
   linearize v(outp) v(outn) v(rc)
   let difference = v(outp) - v(outn)
   let ones = 0
-  let k = 0
-  while k < $repeats
+  let k = 1
+  while k le $repeats
     let index = floor((k * 2n + 1.98n) / 10p + 0.5)
     if difference[index] gt 0
       let ones = ones + 1

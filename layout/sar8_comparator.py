@@ -176,12 +176,13 @@ def mirrored_row(specs):
 
 
 def input_row():
-    # single-finger units share their columns; drains sit at both ends so any even count is common centroid
+    # single-finger units share their columns in pairs of one side around a drain, so the row ends on
+    # tail and xp and xn get the same junctions; the pair order mirrors about the axis
     fingers = sizes["input_ng"]
-    if fingers % 2:
-        fail("input_ng must be even for a common-centroid pair")
-    half = ("ABBA" * fingers)[:fingers]
-    order = half + half[::-1]
+    if fingers % 4:
+        fail("input_ng must be a multiple of 4 for a common-centroid pair")
+    half = ("ABBA" * fingers)[:fingers // 2]
+    order = "".join(letter * 2 for letter in half + half[::-1])
     unit = pcell("nmos", sizes["input_w_um"] / fingers, 1)
     step = unit.columns[1] - unit.columns[0]
     inset = unit.columns[0] - unit.activ.left
@@ -189,7 +190,7 @@ def input_row():
     items = []
     for k, letter in enumerate(order):
         nets = {"G": "inp", "D": "xp", "S": "tail"} if letter == "A" else {"G": "inn", "D": "xn", "S": "tail"}
-        items.append(("nmos", sizes["input_w_um"] / fingers, 1, snap(start + k * step - inset), k % 2 == 0, nets))
+        items.append(("nmos", sizes["input_w_um"] / fingers, 1, snap(start + k * step - inset), k % 2 == 1, nets))
     dummy = pcell("nmos", sizes["dummy_w_um"], sizes["dummy_ng"])
     pair_edge = -start + inset
     dummy_nets = {"G": "vss", "D": "tail", "S": "tail"}
@@ -347,8 +348,8 @@ def size(name):
 tail = pcell("nmos", *size("tail"))
 rows = [
     {"gate_dir": -1, "items": [("nmos", *size("tail"), snap(-tail.activ.width() / 2), False, nets("tail", "clk", "vss"))]},
-    {"gate_dir": 1, "items": input_row()},
-    {"gate_dir": -1, "items": mirrored_row([
+    {"gate_dir": -1, "items": input_row()},
+    {"gate_dir": 1, "items": mirrored_row([
         ("nmos", *size("latchn"), nets("latp", "latn", "xp"), nets("latn", "latp", "xn")),
         ("nmos", *size("invn"), nets("outp", "latp", "vss"), nets("outn", "latn", "vss"))])},
     {"gate_dir": -1, "items": mirrored_row([
@@ -359,13 +360,14 @@ rows = [
 ]
 
 # tracks from the bottom, split into those reached from the row below and from the row above;
-# a star marks a net drawn as one segment across the axis. Each differential pair of tracks lies
-# between two vss shields so that both nets of the pair see the same neighbours.
+# a star marks a net drawn as one segment across the axis. The pair and the latch face each other
+# across one channel, so xp and xn need no vertical below the latch, and the gates of both latch
+# rows share the channel between them. Each differential pair of tracks has the same neighbours.
 channels = [
     ([], [["clk*"]]),
-    ([["vss*"], ["tail*"]], [["vss*"], ["xp*"], ["xn*"], ["vss*"]]),
-    ([["vss*"], ["inp*"], ["inn*"], ["vss*"]], [["latp*"], ["latn*"], ["vss*"]]),
-    ([["vss", "xp", "xn"], ["latp", "latn", "outp", "outn"]], [["vss*"], ["latp*"], ["latn*"], ["vss*"], ["clk*"]]),
+    ([["vss*"], ["tail*"]], [["vss*"], ["inp*"], ["inn*"], ["vss*"]]),
+    ([["tail*"], ["vss*"], ["xp*"], ["xn*"], ["vss*"]], [["xp", "xn"], ["latp", "latn", "outp", "outn"], ["vss*"]]),
+    ([["vss*"], ["latp*"], ["latn*"], ["vss*"]], [["vss*"], ["clk*"]]),
     ([["xp", "xn"], ["latp", "latn", "outp", "outn"]], []),
 ]
 
@@ -376,7 +378,10 @@ out_x, vss_x = snap(half_width + 0.4), snap(half_width + 0.9)
 ring_inner = pya.DBox(-(half_width + 1.4), channel_tracks[0][0][0] - 0.6, half_width + 1.4, rail_y + rail_height / 2 + 0.9)
 vss_track = channel_tracks[1][0][0]
 ties = [("vss", -(ring_inner.right + ring_width / 2)), ("vss", ring_inner.right + ring_width / 2)]
-verticals = [("clk", 0.0), ("xp", -0.5), ("xn", 0.5), ("latp", -1.0), ("latn", 1.0),
+# tail drops over the two tail columns next to the middle one, so it passes over xp and xn alike
+unit = pcell("nmos", sizes["input_w_um"] / sizes["input_ng"], 1)
+tail_x = snap(2 * (unit.columns[1] - unit.columns[0]))
+verticals = [("clk", 0.0), ("tail", -tail_x), ("tail", tail_x), ("xp", -2.2), ("xn", 2.2), ("latp", -1.2), ("latn", 1.2),
              ("outp", -out_x), ("outn", out_x), ("vss", -vss_x), ("vss", vss_x)]
 segments = route()
 
@@ -399,7 +404,7 @@ label("Metal3", "clk", 0, channel_tracks[0][0][0])
 label("Metal3", "outp", -out_x, channel_tracks[4][-1][0])
 label("Metal3", "outn", out_x, channel_tracks[4][-1][0])
 for net in ("inp", "inn"):
-    y, _ = nearest(2, 1, net)
+    y, _ = nearest(1, -1, net)
     x0 = min(x0 for x0, x1, n in segments[y] if n == net)
     label("Metal2", net, x0 + 0.2, y)
 

@@ -118,6 +118,16 @@ namespace eval ::noisefit_test {
         list $code [dict size $figures]
     } -result {1 0}
 
+    test offset-inside {an offset of 19.7 mV lies inside the bisection range of 20 mV} -body {
+        lassign [post offset_inside.txt] code figures
+        list $code [near [dict get $figures offset_mv] 19.7 1e-6]
+    } -result {0 1}
+
+    test offset-at-edge {an offset of 19.9 mV lies at the edge of the range and fails} -body {
+        lassign [post offset_at_edge.txt] code figures output
+        list $code [dict size $figures] [string match "*edge of the bisection range*" $output]
+    } -result {1 0 1}
+
     test missing-log {a missing run log fails} -body {
         lassign [post no_such_run.txt] code figures
         list $code [dict size $figures]

@@ -35,7 +35,7 @@ proc aursar::noisefit::parse {text} {
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
-            static_density_v2hz - check_predicted_v - integration_s - offset_v - expected_sigma_v {
+            static_density_v2hz - check_predicted_v - integration_s - offset_v - expected_sigma_v - bisection_range_v {
                 if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]} {
                     error "unreadable line: $line"
                 }
@@ -58,10 +58,14 @@ proc aursar::noisefit::parse {text} {
             }
         }
     }
-    foreach key {static_density_v2hz check_predicted_v integration_s offset_v} {
+    foreach key {static_density_v2hz check_predicted_v integration_s offset_v bisection_range_v} {
         if {![dict exists $result $key]} {
             error "the run printed no $key"
         }
+    }
+    set range [dict get $result bisection_range_v]
+    if {abs([dict get $result offset_v]) > 0.99 * $range} {
+        error "the offset lies at the edge of the bisection range of $range V"
     }
     if {[llength [dict get $result shares]] == 0} {
         error "the run printed no share of ones"

@@ -7,8 +7,8 @@ E {}
 T {written by lib/aursar/schematic.tcl from the comparator sizes; edit the generator, not this file} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTAIL
 l=0.13u
-w=8u
-ng=8
+w=12u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -23,8 +23,8 @@ N 20 0 40 0 {lab=vss}
 C {lab_pin.sym} 40 0 0 1 {name=l_MTAIL_4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MINP
 l=0.13u
-w=8u
-ng=8
+w=12u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -39,8 +39,8 @@ N 220 0 240 0 {lab=vss}
 C {lab_pin.sym} 240 0 0 1 {name=l_MINP_8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MINN
 l=0.13u
-w=8u
-ng=8
+w=12u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -87,8 +87,8 @@ N 820 0 840 0 {lab=vss}
 C {lab_pin.sym} 840 0 0 1 {name=l_MDUM2_20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MLNP
 l=0.13u
-w=1u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -103,8 +103,8 @@ N 1020 0 1040 0 {lab=vss}
 C {lab_pin.sym} 1040 0 0 1 {name=l_MLNP_24 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MLNN
 l=0.13u
-w=1u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -215,8 +215,8 @@ N 20 320 40 320 {lab=vdd}
 C {lab_pin.sym} 40 320 0 1 {name=l_MRXN_52 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MOPP
 l=0.13u
-w=1.5u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -247,8 +247,8 @@ N 420 320 440 320 {lab=vss}
 C {lab_pin.sym} 440 320 0 1 {name=l_MOPN_60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MONP
 l=0.13u
-w=1.5u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

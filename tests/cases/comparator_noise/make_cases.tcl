@@ -12,7 +12,7 @@ proc run_log {name sigma offset repeats positions {measured_ratio 1.0}} {
     append text "static_density_v2hz 2.4e-17\n"
     append text "check_predicted_v 0.0002\n"
     append text "integration_s 7.1e-11\n"
-    append text "offset_v $offset\n"
+    append text "offset_v $offset\nbisection_range_v 0.02\n"
     append text "expected_sigma_v $sigma\n"
     foreach position $positions {
         set input [expr {$offset + $position * $sigma}]
