@@ -14,6 +14,7 @@ edge = 0.4
 device_gap = 0.5
 center_gap = 0.6
 track_end = 0.15
+twist_via = 0.51
 gate_pad = (-0.48, -0.2)
 ring_width = 0.42
 rail_height = 0.36
@@ -21,6 +22,7 @@ rail_height = 0.36
 layer_numbers = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0),
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
 }
 
@@ -112,6 +114,13 @@ def via1(x, y):
 
 def via2(x, y):
     rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via3(x, y):
+    # the Metal3 landing is drawn tall enough for the minimum metal area
+    via2(x, y)
+    rect("Metal3", x - 0.1, y - 0.4, x + 0.1, y + 0.4)
+    rect("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def contacts(box, margin):
@@ -222,16 +231,31 @@ def stack_rows():
     return placed
 
 
-def nearest(channel, direction, net):
+def token_side(token, x):
+    # a star spans the axis, < and > hold one half only, and a bare name takes the half it is reached from
+    marks = {"*": 0, "<": -1, ">": 1}
+    if token[-1] in marks:
+        return marks[token[-1]]
+    return 1 if x > 0 else -1
+
+
+def find_token(tokens, net, x):
+    for token in tokens:
+        if token.rstrip("*<>") == net and token_side(token, x) in (0, 1 if x > 0 else -1):
+            return token
+    return None
+
+
+def nearest(channel, direction, net, x):
     tracks = channel_tracks[channel] if direction > 0 else channel_tracks[channel][::-1]
     for position, (y, tokens) in enumerate(tracks):
-        if net in [t.rstrip("*") for t in tokens]:
+        if find_token(tokens, net, x):
             return y, position
     return None, None
 
 
 def route():
-    groups, by_channel, landings = {}, {}, {}
+    groups, by_channel, landings, twisted = {}, {}, {}, set()
     first = 0
     for row_index, last in enumerate(risers_by_row):
         for x, start, direction, net in sorted(set(risers[first:last])):
@@ -239,19 +263,19 @@ def route():
             if net == "vdd" and channel == len(rows):
                 track, end = None, rail_y
             else:
-                track, order = nearest(channel, direction, net)
+                track, order = nearest(channel, direction, net, x)
                 if track is None:
                     fail(f"no track for net {net} in channel {channel}")
                 end = track
-                other, other_order = nearest(channel, direction, partners.get(net, net))
+                other, other_order = nearest(channel, direction, partners.get(net, net), x)
                 if other is not None and other_order > order:
                     end = other
             rect("Metal1", x - 0.08, start, x + 0.08, end)
             by_channel.setdefault(channel, []).append((x, start, end, direction, net))
             if track is not None:
                 landings.setdefault((channel, track), set()).add((x, net))
-                token = next(t for y, tokens in channel_tracks[channel] if y == track for t in tokens if t.rstrip("*") == net)
-                side = 0 if token.endswith("*") else (1 if x > 0 else -1)
+                token = next(find_token(tokens, net, x) for y, tokens in channel_tracks[channel] if y == track)
+                side = token_side(token, x)
                 groups.setdefault((channel, track, net, side), []).append(x)
         first = last
 
@@ -277,40 +301,72 @@ def route():
                 if net2 != net and last[0] - 0.4 < x2 < x + 0.4 and min(s2, e2) - 0.325 < y < max(s2, e2) + 0.325:
                     fail(f"Metal1 bridge of {net} at y={y} meets {net2}")
 
-    # verticals in Metal3; a pair spans the union of both so the two nets stay alike
+    # verticals; a pair spans the union of both so the two nets stay alike
     for net, x in ties:
         for key in groups:
             if key[2] == net and key[0] == 1:
                 groups[key].append(x)
     spans = {}
-    for net, x in verticals:
+    for net, x, layer in verticals:
         side = 1 if x > 0 else -1
         ys = []
         for key, points in groups.items():
             if key[2] == net and key[3] in (0, side):
                 points.append(x)
                 ys.append(key[1])
-                via2(x, key[1])
+                (via3 if layer == "Metal4" else via2)(x, key[1])
         if len(ys) < 2:
             fail(f"vertical {net} reaches {len(ys)} tracks")
-        spans[net, x] = (min(ys), max(ys))
-    for (net, x), (low, high) in spans.items():
-        mate = [span for (n, _), span in spans.items() if n == partners.get(net)]
+        spans[net, x, layer] = (min(ys), max(ys))
+    for (net, x, layer), (low, high) in spans.items():
+        mate = [span for (n, _, _), span in spans.items() if n == partners.get(net)]
         for m_low, m_high in mate:
             low, high = min(low, m_low), max(high, m_high)
-        rect("Metal3", x - 0.1, low - track_end, x + 0.1, high + track_end)
+        rect(layer, x - 0.1, low - track_end, x + 0.1, high + track_end)
 
-    # a pair of nets on tracks of their own gets the same length on both
+    # twisted pairs swap tracks at the axis: the net on the left of the upper track jogs down in
+    # Metal2 and the other one bridges over it in Metal3, so each net has one half on each track.
+    # The bridge crosses the axis at mid height to keep its overlap with clk above it small.
+    for channel, tracks in enumerate(channel_tracks):
+        for (low, lower), (high, upper) in zip(tracks, tracks[1:]):
+            left = [t[:-1] for t in lower if t.endswith("<")]
+            jog = [t[:-1] for t in upper if t.endswith("<")]
+            if not left or not jog or f"{left[0]}>" not in upper or f"{jog[0]}>" not in lower:
+                continue
+            bridge, jog = left[0], jog[0]
+            for key, point in (((channel, high, jog, -1), -0.05), ((channel, low, jog, 1), 0.05),
+                               ((channel, low, bridge, -1), -twist_via), ((channel, high, bridge, 1), twist_via)):
+                if key not in groups:
+                    fail(f"twisted net {key[2]} has no landing on track {key[1]}")
+                groups[key].append(point)
+                twisted.add(key)
+            middle = snap((low + high) / 2)
+            rect("Metal2", -0.1, low - 0.1, 0.1, high + 0.1)
+            via2(-twist_via, low)
+            via2(twist_via, high)
+            rect("Metal3", -twist_via - 0.1, low - track_end, -twist_via + 0.1, middle + 0.1)
+            rect("Metal3", -twist_via - 0.1, middle - 0.1, twist_via + 0.1, middle + 0.1)
+            rect("Metal3", twist_via - 0.1, middle - 0.1, twist_via + 0.1, high + track_end)
+
+    # a pair of nets on tracks of their own gets the same length on both, and a twisted pair the
+    # same outer ends on each half
     extents = {key: [min(points), max(points)] for key, points in groups.items()}
     for (channel, y, net, side), extent in extents.items():
         for (c, _, n, s), other in extents.items():
             if side == s == 0 and c == channel and n == partners.get(net):
                 extent[:] = [min(extent[0], other[0]), max(extent[1], other[1])]
+    for key in twisted:
+        for other in twisted:
+            if other[0] == key[0] and other[3] == key[3]:
+                outer = 0 if key[3] < 0 else 1
+                extents[key][outer] = (min if outer == 0 else max)(extents[key][outer], extents[other][outer])
 
     segments = {}
     for (channel, y, net, side), (x0, x1) in extents.items():
         x0, x1 = x0 - track_end, x1 + track_end
-        if x1 - x0 < 0.8:
+        if x1 - x0 < 0.8 and (channel, y, net, side) in twisted:
+            x0, x1 = (snap(x1 - 0.8), x1) if side < 0 else (x0, snap(x0 + 0.8))
+        elif x1 - x0 < 0.8:
             middle = (x0 + x1) / 2
             x0, x1 = snap(middle - 0.4), snap(middle + 0.4)
         segments.setdefault(y, []).append((x0, x1, net))
@@ -362,12 +418,16 @@ rows = [
 # tracks from the bottom, split into those reached from the row below and from the row above;
 # a star marks a net drawn as one segment across the axis. The pair and the latch face each other
 # across one channel, so xp and xn need no vertical below the latch, and the gates of both latch
-# rows share the channel between them. Each differential pair of tracks has the same neighbours.
+# rows share the channel between them. A differential pair that crosses the axis is twisted there,
+# because two stacked full-width tracks give the upper and the lower net different neighbours.
+# xn takes the bridge of its twist: the bridge's extra coupling to clk then offsets the extra
+# coupling to vss of xp, whose drains are the outer ones of the pair.
 channels = [
     ([], [["clk*"]]),
-    ([["vss*"], ["tail*"]], [["vss*"], ["inp*"], ["inn*"], ["vss*"]]),
-    ([["tail*"], ["vss*"], ["xp*"], ["xn*"], ["vss*"]], [["xp", "xn"], ["latp", "latn", "outp", "outn"], ["vss*"]]),
-    ([["vss*"], ["latp*"], ["latn*"], ["vss*"]], [["vss*"], ["clk*"]]),
+    ([["vss*"], ["tail*"]], [["vss*"], ["inp<", "inn>"], ["inn<", "inp>"], ["vss*"]]),
+    ([["tail*"], ["vss*"], ["xn<", "xp>"], ["xp<", "xn>"], ["vss*"]],
+     [["xp", "xn"], ["latp", "latn", "outp", "outn"], ["vss*"]]),
+    ([["vss*"], ["latp<", "latn>"], ["latn<", "latp>"], ["vss*"]], [["vss*"], ["clk*"]]),
     ([["xp", "xn"], ["latp", "latn", "outp", "outn"]], []),
 ]
 
@@ -381,8 +441,10 @@ ties = [("vss", -(ring_inner.right + ring_width / 2)), ("vss", ring_inner.right 
 # tail drops over the two tail columns next to the middle one, so it passes over xp and xn alike
 unit = pcell("nmos", sizes["input_w_um"] / sizes["input_ng"], 1)
 tail_x = snap(2 * (unit.columns[1] - unit.columns[0]))
-verticals = [("clk", 0.0), ("tail", -tail_x), ("tail", tail_x), ("xp", -2.2), ("xn", 2.2), ("latp", -1.2), ("latn", 1.2),
-             ("outp", -out_x), ("outn", out_x), ("vss", -vss_x), ("vss", vss_x)]
+# clk climbs the axis in Metal4 so that the twists below it can bridge in Metal3
+verticals = [("clk", 0.0, "Metal4"), ("tail", -tail_x, "Metal3"), ("tail", tail_x, "Metal3"),
+             ("xp", -2.2, "Metal3"), ("xn", 2.2, "Metal3"), ("latp", -1.2, "Metal3"), ("latn", 1.2, "Metal3"),
+             ("outp", -out_x, "Metal3"), ("outn", out_x, "Metal3"), ("vss", -vss_x, "Metal3"), ("vss", vss_x, "Metal3")]
 segments = route()
 
 # n-well with its vdd rail
@@ -404,7 +466,7 @@ label("Metal3", "clk", 0, channel_tracks[0][0][0])
 label("Metal3", "outp", -out_x, channel_tracks[4][-1][0])
 label("Metal3", "outn", out_x, channel_tracks[4][-1][0])
 for net in ("inp", "inn"):
-    y, _ = nearest(1, -1, net)
+    y, _ = nearest(1, -1, net, -1)
     x0 = min(x0 for x0, x1, n in segments[y] if n == net)
     label("Metal2", net, x0 + 0.2, y)
 

@@ -7,7 +7,7 @@ sar8 comparator latch at its balance point, ss and 125 C
 VDD vdd 0 1.2
 VL lat 0 0.62
 VX x 0 0.05
-XMLN lat lat x 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XMLN lat lat x 0 sg13_lv_nmos w=2u l=0.13u ng=2
 XMLP lat lat vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 .control

@@ -7,9 +7,9 @@ sar8 comparator input pair at the integration bias, tt and 27 C
 VCLK clk 0 1.2
 VIN in 0 0.6
 VX x 0 0.8
-XMTAIL tail clk 0 0 sg13_lv_nmos w=8u l=0.13u ng=8
-XMINP x in tail 0 sg13_lv_nmos w=8u l=0.13u ng=8
-XMINN x in tail 0 sg13_lv_nmos w=8u l=0.13u ng=8
+XMTAIL tail clk 0 0 sg13_lv_nmos w=12u l=0.13u ng=4
+XMINP x in tail 0 sg13_lv_nmos w=12u l=0.13u ng=4
+XMINN x in tail 0 sg13_lv_nmos w=12u l=0.13u ng=4
 XMDUM1 tail 0 tail 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XMDUM2 tail 0 tail 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
