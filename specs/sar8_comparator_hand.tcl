@@ -11,7 +11,7 @@ latchn_w_um 2.0
 latchn_ng   2
 latchp_w_um 0.5
 latchp_ng   1
-resetl_w_um 1.0
+resetl_w_um 1.5
 resetl_ng   1
 resetx_w_um 1.0
 resetx_ng   1

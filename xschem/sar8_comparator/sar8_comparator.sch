@@ -151,7 +151,7 @@ N 420 160 440 160 {lab=vdd}
 C {lab_pin.sym} 440 160 0 1 {name=l_MLPN_36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 160 0 0 {name=MRLP
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -167,7 +167,7 @@ N 620 160 640 160 {lab=vdd}
 C {lab_pin.sym} 640 160 0 1 {name=l_MRLP_40 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=MRLN
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
