@@ -21,5 +21,5 @@ invp_w_um   2.0
 invp_ng     2
 
 # hand figures of doc/comparator.md at tt and 27 C
-hand_noise_uv 386
+hand_noise_uv 384
 hand_tint_ps  55

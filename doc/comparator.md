@@ -22,12 +22,12 @@ All devices have L = 0.13 um. Widths are totals over all fingers. The tail and t
 | MDUM1, MDUM2 | nmos | 1.0 | 1 |
 | MLNP, MLNN | nmos | 2.0 | 2 |
 | MLPP, MLPN | pmos | 0.5 | 1 |
-| MRLP, MRLN | pmos | 1.0 | 1 |
+| MRLP, MRLN | pmos | 1.5 | 1 |
 | MRXP, MRXN | pmos | 1.0 | 1 |
 | MOPN, MONN | nmos | 0.5 | 1 |
 | MOPP, MONP | pmos | 2.0 | 2 |
 
-The sizes are set by the decision time at ss and 125 C on the extracted netlist, whose wiring adds capacitance on xp, xn, latp and latn. The pair and the tail are widened to discharge xp and xn faster, and the latch NMOS devices are doubled to shorten the regeneration. The latch PMOS devices are kept small because they only load latp and latn during the common-mode fall. The output inverters are skewed towards the PMOS, because the decision edge is the rising output and a strong NMOS only adds crowbar current while latp and latn pass through mid-supply. The reset devices are 1 um wide. Note that with these sizes a reset of about 190 ps does not restore the latch at ss and 125 C (see Operating points and reset).
+The sizes are set by the decision time at ss and 125 C on the extracted netlist, whose wiring adds capacitance on xp, xn, latp and latn. The pair and the tail are widened to discharge xp and xn faster, and the latch NMOS devices are doubled to shorten the regeneration. The latch PMOS devices are kept small because they only load latp and latn during the common-mode fall. The output inverters are skewed towards the PMOS, because the decision edge is the rising output and a strong NMOS only adds crowbar current while latp and latn pass through mid-supply. The reset devices of latp and latn (MRLP, MRLN) are 1.5 um wide, so that the reset of about 190 ps that the 600 ps bit cycle leaves restores the latch at ss and 125 C (see Operating points and reset). The reset devices of xp and xn (MRXP, MRXN) are 1 um wide.
 
 ## Hand calculation
 
@@ -45,7 +45,7 @@ vn^2 = 4 k T gamma / ((gm/ID) Q)
 
 The window ends where the common mode of latp and latn has fallen by 10 % of vdd, so dVlat = 0.12 V. At that point xp has fallen from the clock feedthrough peak (about 0.1 V above vdd) to one latch NMOS threshold (0.52 V at a source-bulk voltage of 0.6 V) and about 0.1 V of overdrive below 1.08 V, which gives dVx = 0.84 V. Only the latch and the pair are modelled. The noise of the latch devices during regeneration and the kT/C noise of the precharge are left out.
 
-Clat is summed by hand from the widths on latp, at 1.08 fF for every micron of gate or drain width. The gates of MLNN, MLPN, MOPP and MOPN give 5.0 um and the drains of MLNP, MLPP and MRLP give 3.5 um, so Clat = 8.5 um x 1.08 fF/um = 9.2 fF.
+Clat is summed from the widths on latp, at 1.08 fF for every micron of gate or drain width. The gates of MLNN, MLPN, MOPP and MOPN give 5.0 um and the drains of MLNP, MLPP and MRLP give 4.0 um, so Clat = 9.0 um x 1.08 fF/um = 9.7 fF.
 
 | Quantity | Value | Source |
 |---|---|---|
@@ -53,17 +53,17 @@ Clat is summed by hand from the widths on latp, at 1.08 fF for every micron of g
 | ID of MINP | 228.0 uA | comparator_op_tt.sp |
 | gm of MINP | 2.38 mS | comparator_op_tt.sp |
 | gamma (sid / 4kT gm) | 0.85 | comparator_op_tt.sp |
-| Cx | 9.50 fF | comparator_window.sp at tt |
-| Clat | 9.2 fF | hand, gate and drain widths on latp |
+| Cx | 9.52 fF | comparator_window.sp at tt |
+| Clat | 9.7 fF | hand, gate and drain widths on latp |
 | dVx | 0.84 V | hand |
 | dVlat | 0.12 V | definition of the window |
-| Q | 9.09 fC | hand |
-| (gm/ID) Q | 9.47e-14 A s | hand |
+| Q | 9.16 fC | hand |
+| (gm/ID) Q | 9.54e-14 A s | hand |
 | T | 300.15 K | |
 
 The operating point holds xp and xn at 0.8 V, the middle of their fall, with clk high and both inputs at 0.6 V. The tail then sits at 25 mV.
 
-**Hand-calculated input-referred noise at tt and 27 C: 0.386 mV rms, which is 0.062 LSB of 6.25 mV.**
+**Hand-calculated input-referred noise at tt and 27 C: 0.384 mV rms, which is 0.061 LSB of 6.25 mV.**
 
 This is about 40 % of the design target of 0.94 mV (0.15 LSB), which leaves room for the latch noise that the hand model omits.
 
@@ -71,17 +71,17 @@ This is about 40 % of the design target of 0.94 mV (0.15 LSB), which leaves room
 
 The window opens with the clock edge. The tail needs about 15 ps after clk passes 50 % to pull the source of the pair from its precharged 0.56 V down to 25 mV. After that the pair removes Q at about ID.
 
-Tint = 15 ps + Q / ID = 15 ps + 9.09 fC / 228.0 uA = 55 ps
+Tint = 15 ps + Q / ID = 15 ps + 9.16 fC / 228.0 uA = 55 ps
 
 ### Regeneration and decision time at ss and 125 C
 
 At the start of regeneration latp and latn are taken to sit near 0.62 V and xp and xn near 50 mV. There the latch NMOS has gm = 243 uS and the latch PMOS 39 uS (comparator_latch_ss.sp).
 
-tau = Clat / (gmn + gmp) = 9.2 fF / 282 uS = 33 ps
+tau = Clat / (gmn + gmp) = 9.7 fF / 282 uS = 34.4 ps
 
-A 3.1 mV input leaves (gm/ID) dVx Vid = 9.74 x 0.84 x 3.1 mV = 25 mV between xp and xn at the end of integration, where 9.74 is the gm/ID of MINP over the window at ss and 125 C (comparator_window.sp). About three quarters of it (19 mV) is taken to reach the latch. The latch must grow that to 0.6 V, which takes ln(32) = 3.45 time constants. The ss integration time is taken as 15 ps + (Q / ID) / 0.8 = 65 ps, because ID falls by about a fifth at ss and 125 C. The output inverter adds about 20 ps into 5 fF and its own 1.6 fF of drains.
+A 3.1 mV input leaves (gm/ID) dVx Vid = 9.76 x 0.84 x 3.1 mV = 25 mV between xp and xn at the end of integration, where 9.76 is the gm/ID of MINP over the window at ss and 125 C (comparator_window.sp). About three quarters of it (19 mV) is taken to reach the latch. The latch must grow that to 0.6 V, which takes ln(32) = 3.45 time constants. The ss integration time is taken as 15 ps + (Q / ID) / 0.8 = 65 ps, because ID falls by about a fifth at ss and 125 C. The output inverter adds about 20 ps into 5 fF and its own 1.6 fF of drains.
 
-t_dec = 65 ps + 3.45 x 33 ps + 20 ps = 198 ps
+t_dec = 65 ps + 3.45 x 34.4 ps + 20 ps = 204 ps
 
 This is within the 300 ps target and the 250 ps comparator share of the 600 ps bit cycle.
 
@@ -89,7 +89,7 @@ This is within the 300 ps target and the 250 ps comparator share of the 600 ps b
 
 Every comparison discharges xp and xn fully, latp of the deciding side fully, latn by about 0.6 V, and charges one output. The precharge and the output inverters return this charge from vdd.
 
-E = vdd (2 Cx vdd + Clat vdd + Clat 0.6 V + Cout vdd) = 1.2 V x (22.8 + 11.0 + 5.5 + 7.9) fC = 57 fJ
+E = vdd (2 Cx vdd + Clat vdd + Clat 0.6 V + Cout vdd) = 1.2 V x (22.8 + 11.6 + 5.8 + 7.9) fC = 58 fJ
 
 Cout is the 5 fF load and about 1.6 fF of inverter drains. The hand figure leaves out the crowbar current of the latch and the inverters while latp and latn pass slowly through mid-supply, which is taken to make up the difference to the simulated energy.
 
@@ -97,11 +97,11 @@ Cout is the 5 fF load and about 1.6 fF of inverter drains. The hand figure leave
 
 | Figure | Hand value |
 |---|---|
-| input-referred noise at tt and 27 C | 386 uV rms (0.062 LSB) |
+| input-referred noise at tt and 27 C | 384 uV rms (0.061 LSB) |
 | integration time at tt and 27 C | 55 ps |
-| regeneration time constant at ss and 125 C | 33 ps |
-| decision time at 3.1 mV, ss and 125 C | 198 ps |
-| energy per comparison from vdd | 57 fJ |
+| regeneration time constant at ss and 125 C | 34 ps |
+| decision time at 3.1 mV, ss and 125 C | 204 ps |
+| energy per comparison from vdd | 58 fJ |
 
 ## Simulation
 
@@ -127,14 +127,14 @@ The figures below were made on the schematic netlist by `signoff sim signoff/sar
 
 | Figure | tt, 27 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
-| decision time, +3.1 mV (ps) | 168.4 | 197.1 | 134.9 |
-| decision time, -3.1 mV (ps) | 166.7 | 195.1 | 133.5 |
-| decision_ps (ps) | 168.4 | 197.1 | 134.9 |
-| energy_fj (fJ) | 83.7 | 85.5 | 85.7 |
+| decision time, +3.1 mV (ps) | 169.6 | 198.9 | 136.0 |
+| decision time, -3.1 mV (ps) | 168.0 | 196.8 | 134.6 |
+| decision_ps (ps) | 169.6 | 198.9 | 136.0 |
+| energy_fj (fJ) | 84.7 | 86.6 | 86.6 |
 
 The schematic meets the 300 ps limit at every corner, with about 100 ps to spare at ss and 125 C for the wiring of the layout.
 
-The energy per comparison is about 85 fJ on the schematic and over 100 fJ on the extracted netlist, which is above the energy budget of 60 fJ per comparison. At 100 MS/s, eight comparisons of 105 fJ draw 84 uW, so the power row of the converter (1.5 mW) is not at risk.
+The energy per comparison is about 86 fJ on the schematic and over 100 fJ on the extracted netlist, which is above the energy budget of 60 fJ per comparison. At 100 MS/s, eight comparisons of 115 fJ draw 92 uW, so the power row of the converter (1.5 mW) is not at risk.
 
 ### Integration window and regeneration
 
@@ -142,34 +142,44 @@ comparator_window.sp applies the stimulus of comparator_delay.sp at 1.2 V to the
 
 | Figure | tt, 27 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
-| clock load (fF) | 26.0 | 24.8 | 27.5 |
-| clock energy (fJ) | 37.5 | 35.7 | 39.6 |
-| integration time (ps) | 53.5 | 59.9 | 45.2 |
-| average gm of MINP (mS) | 1.83 | 1.51 | 2.18 |
-| gm/ID of MINP | 10.59 | 9.74 | 10.71 |
-| Cx (fF) | 9.50 | 9.60 | 9.47 |
-| regeneration time constant (ps) | 42.6 | 51.9 | 34.7 |
-| pair noise over the window (uV rms) | 380 | 462 | 326 |
+| clock load (fF) | 27.7 | 26.4 | 29.2 |
+| clock energy (fJ) | 39.9 | 38.0 | 42.1 |
+| integration time (ps) | 56.2 | 62.9 | 47.4 |
+| average gm of MINP (mS) | 1.85 | 1.53 | 2.21 |
+| gm/ID of MINP | 10.61 | 9.76 | 10.72 |
+| Cx (fF) | 9.52 | 9.62 | 9.48 |
+| regeneration time constant (ps) | 42.2 | 51.5 | 34.6 |
+| pair noise over the window (uV rms) | 368 | 448 | 316 |
 
 ### Operating points and reset
 
 comparator_op_tt.sp gives the integration bias at tt and 27 C (ID = 228.0 uA, gm = 2.38 mS, gm/ID = 10.42, gamma = 0.85, tail at 25 mV). comparator_latch_ss.sp gives the latch at its balance point at ss and 125 C (gmn = 243 uS, gmp = 39 uS, ID of the latch NMOS 22.6 uA).
 
-comparator_reset_ss.sp runs four cycles of 600 ps at ss and 125 C with about 190 ps of reset and an input of 3.1 mV whose sign alternates every cycle. The first decision is correct, at 197 ps. In the second cycle outp rises again although inn is now above inp, so the comparator repeats its previous decision, and the measures of the second and fourth decisions fail. After clk falls, xp reaches 95 % of vdd in 162 ps, latp in 141 ps, and outp falls below 5 % of vdd in 184 ps. A waveform of the same deck shows latp still about 20 mV below latn when clk rises again, which outweighs the 3.1 mV input. The comparator cannot run at a 600 ps bit cycle at ss and 125 C until the reset of latp and latn is made faster or longer.
+comparator_reset_ss.sp runs four cycles of 600 ps at ss and 125 C with about 190 ps of reset and an input of 3.1 mV whose sign alternates every cycle. With reset devices of 1.0 um on latp and latn, latp was still about 20 mV below latn when clk rose again, and the comparator repeated its previous decision in the second and fourth cycles, which is why MRLP and MRLN are 1.5 um wide. With 1.5 um all four decisions are correct, at 198.9, 199.3, 199.2 and 199.2 ps. After clk falls, xp reaches 95 % of vdd in 155 ps, latp in 103 ps, and outp falls below 5 % of vdd in 163 ps, all within the reset phase.
 
 ### Comparison with the hand figures
 
-The pair noise over the window (380 uV at tt) is the pair-only figure of the hand model and lies within 2 % of the hand value of 386 uV, and the simulated integration time at tt (53.5 ps) is within 3 % of the hand value of 55 ps. The pair noise is not the comparator noise. The comparator noise bench gives the full figure, which also contains the latch.
+The pair noise over the window (368 uV at tt) is the pair-only figure of the hand model and lies within 5 % of the hand value of 384 uV, and the simulated integration time at tt (56.2 ps) is within 3 % of the hand value of 55 ps. The pair noise is not the comparator noise. The comparator noise bench gives the full figure, which also contains the latch.
 
-`signoff sim signoff/sar8.toml comparator_noise --schematic --corner tt` gives 383.9 uV rms (0.061 LSB) on the schematic at tt and 27 C, with an offset of -0.001 mV. The hand figure of 386 uV is 1.01 times that value. Within the accuracy of the bench, the latch noise that the hand model omits is therefore small at tt. The bench figure rests on 40 decisions at each of seven inputs, so an agreement closer than about 10 % is partly chance.
+`signoff sim signoff/sar8.toml comparator_noise --schematic --corner tt` gives 380.8 uV rms (0.061 LSB) on the schematic at tt and 27 C, with an offset of -0.001 mV. The hand figure of 384 uV is 1.01 times that value. Within the accuracy of the bench, the latch noise that the hand model omits is therefore small at tt. The bench figure rests on 40 decisions at each of seven inputs, so an agreement closer than about 10 % is partly chance.
 
-The simulated regeneration time constant is longer than the hand value because the window from 20 mV to 200 mV still contains part of the common-mode fall, where latp and latn are above the balance point of the hand model and the latch PMOS is not yet fully on. The hand decision time (198 ps) is close to the 197 ps of comparator_delay at ss and 125 C, although its time constant is 19 ps shorter than the simulated one. The simulated energy of the schematic is about 50 % above the hand figure because of the slow common-mode passage. The clock energy is drawn by the clock driver and is not part of it.
+The simulated regeneration time constant is longer than the hand value because the window from 20 mV to 200 mV still contains part of the common-mode fall, where latp and latn are above the balance point of the hand model and the latch PMOS is not yet fully on. The hand decision time (204 ps) is close to the 198.9 ps of comparator_delay at ss and 125 C, although its time constant is 17 ps shorter than the simulated one. The simulated energy of the schematic is about 50 % above the hand figure because of the slow common-mode passage. The clock energy is drawn by the clock driver and is not part of it.
 
 ## After extraction
 
-The extracted figures are in the signoff report of the CI run (build/signoff/sar8/report.json). The table below lists them as made by signoff sim signoff/sar8.toml comparator_delay (extracted) on the layout of this commit.
+The figures below come from `signoff run signoff/sar8.toml` as `.ci/run` runs it on a clean clone of commit d3597da, which has the sizes and layout of this note. The benches comparator_delay and comparator_noise ran on the netlist that signoff extracted with Magic (capacitance only, 34.5 fF of wiring in all). The wiring capacitance is the sum of the extracted capacitors on each net.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
+| decision_ps, +3.1 mV (ps) | 229.2 | 271.6 | 179.1 |
+| decision_ps, -3.1 mV (ps) | 225.6 | 266.8 | 176.5 |
+| energy_fj (fJ) | 109.4 | 113.8 | 110.0 |
+| noise_uv (uV rms) | 338.0 | 422.8 | 286.8 |
+| noise_lsb (LSB rms) | 0.054 | 0.068 | 0.046 |
+| offset_mv (mV) | 0.13 | 0.14 | 0.13 |
 
-The lead fills this table from the final sign-off run.
+| Net | xp | xn | latp | latn | tail | outp | outn |
+|---|---|---|---|---|---|---|---|
+| wiring capacitance (fF) | 5.46 | 5.42 | 6.78 | 6.76 | 7.58 | 2.56 | 2.56 |
+
+The extracted comparator meets the decision row of 300 ps with 28 ps to spare at ss_hot and the noise row of 0.3 LSB at every corner. Against the schematic (198.9 ps and 86.6 fJ at ss_hot), the wiring adds about 73 ps to the decision and about 27 fJ to the energy, mostly through latp and latn. The remaining difference of 5 ps between the two signs at ss_hot is left by the input row. Its outer fingers put the xp drains next to the dummies, so xp sees about 10 % more coupling to vss than xn, which the routing cannot mirror away.
