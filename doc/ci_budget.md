@@ -17,6 +17,6 @@ Every run that `.ci/run` makes is listed below in core-minutes. The times were m
 | guard-ring fault (rebuilt layout and the check in a copy) | 1 | 10 s | 0.2 |
 | total | | | 19.8 |
 
-The comparator noise bench is the largest item. Its three corners run in parallel, so they take about 5 minutes of wall time on three or more cores and about 10 minutes on two. The whole run is expected to take about 16 minutes on two cores, which was estimated from the table and not measured.
+The comparator noise bench is the largest item. Its three corners run in parallel, so they take about 5 minutes of wall time on three or more cores and about 10 minutes on two. A second run of `.ci/run` on a clean clone of commit 3da54e9, held to two cores with `taskset -c 0,1`, took 14.5 minutes of wall time and 19.9 minutes of user time.
 
 Not counted yet, because the blocks do not exist: the tables of the sizing tool, the transistor-level FFT (which must be timed on the first extracted sar8 before the bench list is settled), the linearity, tracking, kickback, settling and carry benches, the Monte Carlo samples and the faults that re-run rows or re-extract layouts.
