@@ -23,7 +23,7 @@ CACE is not used yet, because no cell has a datasheet. The benches are plain ngs
 
 | Cell | Schematic | Layout | Signed off |
 |---|---|---|---|
-| sar8_comparator | xschem/sar8_comparator | layout/sar8_comparator.py | drc, lvs, pex and the comparator noise row (see signoff/pending for what remains open) |
+| sar8_comparator | xschem/sar8_comparator | layout/sar8_comparator.py | drc, lvs, pex, the comparator noise row and the project's decision-time row, at tt, ss_hot and ff_cold |
 | sar8_dac, sar8_switch, sar8_logic, sar8 | not yet | not yet | no |
 
 The comparator is described in doc/comparator.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.
