@@ -2,7 +2,6 @@ comparator noise: offset by bisection, .noise at the static integration point, s
 .lib cornerMOSlv.lib mos_tt
 .param vdd=1.2
 .param vcm=0.6
-.param step_ps=10
 
 * clocked comparator, low 1 ns to reset and high 1 ns to decide
 Vdd vdd 0 {vdd}
@@ -13,9 +12,10 @@ Xdut inp inn clk outp outn vdd 0 sar8_comparator
 Cloadp outp 0 5f
 Cloadn outn 0 5f
 
-* repeatable gaussian source in series with inp, scaled by v(gain)
+* repeatable gaussian source in series with inp, scaled by v(gain); the control section takes
+* the same 10 ps step for the source level and the sampling grid
 * its steps fall half a step off the clock edges, because coincident breakpoints stall the extracted netlist
-Vraw raw 0 dc 0 trrandom(2 {step_ps*1p} {step_ps*0.5p} 1 0)
+Vraw raw 0 dc 0 trrandom(2 10p 5p 1 0)
 Vgain gain 0 0
 Vsigma sigma 0 0
 Bnoise inp inpc V = v(raw)*v(sigma)*v(gain)

@@ -44,7 +44,7 @@ First review
      - The comparator noise fit failed in a sample with a 5 mV offset. A sweep of plus and minus 3 sigma around zero saw no ones, the fit had no slope, and a printed 0 met the 0.3 LSB row.
      - high
      - The noise bench finds the offset by bisection and sweeps around it. A fit with fewer than three inputs whose share of ones lies between 5 % and 95 % exits non-zero and prints nothing.
-     - benches/comparator_noise.sp and its post-processing, run by signoff at tt, ss_hot and ff_cold on the extracted comparator. tests/noisefit.test holds the cases of two and three inputs in the band, the band edges at 2 and 38 of 40 ones, a falling share, a garbled, empty or missing run log, and the source check just inside and just past 15 %.
+     - benches/comparator_noise.sp and its post-processing, run by signoff at tt, ss_hot and ff_cold on the extracted comparator. tests/noisefit.test holds the cases of two and three inputs in the band, the band edges at 2 and 38 of 40 ones, a falling share, an offset just inside and at the edge of the bisection range, a garbled, empty or missing run log, and the source check just inside and just past 15 %.
    * - R7
      - Cpar was fed back after signoff run, which empties its folder, so a fresh run saw no trim code. The sum also counted Catt's own MIMs and missed the device capacitance inside the MOS models.
      - medium
