@@ -2,12 +2,26 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-SIZES := specs/sar8_comparator_hand.tcl
+SPEC := specs/sar8.tcl
+SIZES := build/size/sar8.tcl
+TOOL := bin/aursar $(wildcard lib/aursar/*.tcl)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all schematics netlists gds signoff test guard-ring-check lvs-klayout clean
+.PHONY: all tables size schematics netlists gds signoff test guard-ring-check lvs-klayout clean
 
 all: signoff
+
+tables: build/tables/built
+
+build/tables/built: bin/aursar lib/aursar/tables_build.tcl
+	rm -f $@
+	tclsh bin/aursar tables build/tables
+	touch $@
+
+size: $(SIZES)
+
+$(SIZES): $(SPEC) build/tables/built $(TOOL)
+	tclsh bin/aursar size $(SPEC) -out $@
 
 schematics: xschem/sar8_comparator/sar8_comparator.sch
 
@@ -47,6 +61,15 @@ lvs-klayout: build/gds/sar8_comparator.gds build/netlist/sar8_comparator.cdl
 
 test: netlists gds
 	tclsh tests/all.tcl
+
+.PHONY: predictions
+
+# tcltest exits 0 after failures, so its summary decides
+predictions:
+	mkdir -p build/prediction
+	tclsh tests/predictions.test > build/prediction/predictions.log 2>&1; status=$$?; \
+	cat build/prediction/predictions.log; \
+	test $$status -eq 0 && grep -Eq 'Skipped[[:space:]]+0[[:space:]]+Failed[[:space:]]+0[[:space:]]*$$' build/prediction/predictions.log
 
 clean:
 	rm -rf build

@@ -34,7 +34,7 @@ namespace eval ::sizes_test {
     } -returnCodes error -match glob -result {*lack the key tail_w_um*}
 
     test schematic-committed {the committed schematic is the one the sizes give} -body {
-        set sizes [aursar::sizes::read [file join $root specs sar8_comparator_hand.tcl]]
+        set sizes [aursar::sizes::read [file join $root build size sar8.tcl]]
         set channel [open [file join $root xschem sar8_comparator sar8_comparator.sch]]
         set committed [read $channel]
         close $channel

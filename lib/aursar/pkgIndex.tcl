@@ -1,3 +1,8 @@
 package ifneeded aursar::sizes 0.1 [list source [file join $dir sizes.tcl]]
 package ifneeded aursar::schematic 0.1 [list source [file join $dir schematic.tcl]]
 package ifneeded aursar::noisefit 0.1 [list source [file join $dir noisefit.tcl]]
+package ifneeded aursar::kit 0.1 [list source [file join $dir kit.tcl]]
+package ifneeded aursar::spec 0.1 [list source [file join $dir spec.tcl]]
+package ifneeded aursar::tables 0.1 [list source [file join $dir tables.tcl]]
+package ifneeded aursar::size 0.1 [list source [file join $dir size.tcl]]
+package ifneeded aursar::tables_build 0.1 [list source [file join $dir tables_build.tcl]]

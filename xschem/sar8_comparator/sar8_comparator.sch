@@ -7,7 +7,7 @@ E {}
 T {written by lib/aursar/schematic.tcl from the comparator sizes; edit the generator, not this file} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTAIL
 l=0.13u
-w=12u
+w=13u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -23,7 +23,7 @@ N 20 0 40 0 {lab=vss}
 C {lab_pin.sym} 40 0 0 1 {name=l_MTAIL_4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MINP
 l=0.13u
-w=12u
+w=13u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -39,7 +39,7 @@ N 220 0 240 0 {lab=vss}
 C {lab_pin.sym} 240 0 0 1 {name=l_MINP_8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MINN
 l=0.13u
-w=12u
+w=13u
 ng=4
 m=1
 model=sg13_lv_nmos

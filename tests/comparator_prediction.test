@@ -1,6 +1,6 @@
 package require tcltest
 
-namespace eval ::comparator_hand_test {
+namespace eval ::comparator_prediction_test {
     namespace import ::tcltest::*
 
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -19,17 +19,18 @@ namespace eval ::comparator_hand_test {
         return $value
     }
 
-    # within 25 %, so that a factor of 2 in either the bench or the hand calculation fails
-    test noise-against-hand {the bench noise at tt lies within 25 % of the hand calculation} -body {
-        set hand [dict get [aursar::sizes::read [file join $root specs sar8_comparator_hand.tcl]] hand_noise_uv]
+    # within 25 %, so that a factor of 2 in either the bench or the tool fails
+    test noise-against-tool {the bench noise at tt lies within 25 % of the tool's prediction} -body {
+        set predicted [dict get [aursar::sizes::read [file join $root build size sar8.tcl]] comparator_noise_uv]
         set bench [bench_noise_uv]
-        set ratio [expr {$hand / $bench}]
+        set ratio [expr {$predicted / $bench}]
+        puts [format "comparator noise: tool %.0f uV, bench %.0f uV, ratio %.3f" $predicted $bench $ratio]
         if {abs($ratio - 1.0) > 0.25} {
-            error [format "hand %.0f uV, bench %.0f uV, ratio %.2f" $hand $bench $ratio]
+            error [format "comparator noise: tool %.0f uV, bench %.0f uV, ratio %.2f, outside 25 %%" $predicted $bench $ratio]
         }
         format ok
     } -result ok
 
     cleanupTests
 }
-namespace delete ::comparator_hand_test
+namespace delete ::comparator_prediction_test

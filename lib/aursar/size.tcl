@@ -1,0 +1,522 @@
+package require aursar::kit
+package require aursar::tables
+
+namespace eval aursar::size {
+    variable boltzmann 1.380649e-23
+
+    # comparator devices other than the input pair and the tail; they are set by
+    # the regeneration and the reset of the latch, not by the noise target
+    variable comparator_fixed {
+        dummy_w_um 1.0 dummy_ng 1
+        latchn_w_um 2.0 latchn_ng 2
+        latchp_w_um 0.5 latchp_ng 1
+        resetl_w_um 1.5 resetl_ng 1
+        resetx_w_um 1.0 resetx_ng 1
+        invn_w_um 0.5 invn_ng 1
+        invp_w_um 2.0 invp_ng 2
+    }
+    variable comparator_fingers 4
+    variable comparator_step_um 1.0
+
+    # integration-phase model of the comparator: the tail settles near vss, xp and xn
+    # start 0.1 V above vdd from clock feedthrough and the window ends when the latch
+    # common mode has fallen by a tenth of vdd
+    variable tail_v 0.025
+    variable feedthrough_v 0.1
+    variable latch_overdrive_v 0.1
+    variable latch_fall 0.1
+
+    # the comparator decides its 0.5 LSB input at ss and the hottest temperature
+    variable decision_corner {ss 125}
+
+    variable switch_finger_um 4.0
+    variable source_step_v 0.05
+}
+
+proc aursar::size::kelvin {celsius} {
+    return [expr {$celsius + 273.15}]
+}
+
+proc aursar::size::snap_up {value step} {
+    return [expr {ceil($value / $step - 1e-9) * $step}]
+}
+
+# rms of the sampled noise on one capacitor, single-ended
+proc aursar::size::ktc_noise_v {capacitance_f temperature_k} {
+    variable boltzmann
+    if {$capacitance_f <= 0} {
+        error "kT/C of a capacitance of $capacitance_f F"
+    }
+    return [expr {sqrt($boltzmann * $temperature_k / $capacitance_f)}]
+}
+
+proc aursar::size::beta {cdac cpar catt} {
+    return [expr {double($cdac) / ($cdac + $cpar + $catt)}]
+}
+
+proc aursar::size::mim_capacitance {kit side_um} {
+    set area [aursar::kit::get $kit mim_area_f_um2]
+    set perimeter [aursar::kit::get $kit mim_perimeter_f_um]
+    return [expr {$area * $side_um * $side_um + $perimeter * 4.0 * $side_um}]
+}
+
+# drain junction area per width of a device of ng fingers against the single finger
+# of the tables, from the kit's own area formulas
+proc aursar::size::drain_area_ratio {kit ng} {
+    set end [aursar::kit::get $kit diffusion_end_um]
+    set inner [aursar::kit::get $kit diffusion_inner_um]
+    if {$ng % 2} {
+        set area [expr {($end + ($ng - 1) / 2.0 * $inner) / $ng}]
+    } else {
+        set area [expr {$inner / 2.0}]
+    }
+    return [expr {$area / $end}]
+}
+
+proc aursar::size::tables_at {folder corner temperature} {
+    return [list \
+        nmos [aursar::tables::load $folder nmos $corner $temperature] \
+        pmos [aursar::tables::load $folder pmos $corner $temperature]]
+}
+
+proc aursar::size::all_corners {kit} {
+    set result {}
+    foreach corner [aursar::kit::get $kit corners] {
+        foreach temperature [aursar::kit::get $kit temperatures] {
+            lappend result [list $corner $temperature]
+        }
+    }
+    return $result
+}
+
+# figures common to every derivation
+proc aursar::size::basics {spec} {
+    dict with spec {}
+    set lsb [expr {$full_scale_vppd / (2.0 ** $bits)}]
+    set beta [expr {$full_scale_vppd / (2.0 * $vdd_v)}]
+    set swing [expr {$full_scale_vppd / 4.0}]
+    return [dict create \
+        lsb_v $lsb \
+        beta $beta \
+        units [expr {2 ** ($bits - 1)}] \
+        midscale_units [expr {2 ** ($bits - 1) - 1}] \
+        source_low_v [expr {$vcm_v - $swing}] \
+        source_high_v [expr {$vcm_v + $swing}] \
+        amplitude_vpd [expr {$full_scale_vppd / 2.0 * 10.0 ** ($input_dbfs / 20.0)}] \
+        fin_hz [expr {double($fin_bin) / $fft_points * $fs_target_msps * 1e6}] \
+        hottest_k [kelvin [tcl::mathfunc::max {*}[aursar::kit::get $kit temperatures]]]]
+}
+
+# unit capacitor: the largest of the matching, thermal and kit bounds
+proc aursar::size::unit_capacitor {spec} {
+    set basics [basics $spec]
+    set kit [dict get $spec kit]
+    set grid [aursar::kit::get $kit grid_um]
+    set mismatch [aursar::kit::get $kit mim_mismatch_um]
+    set area_f [aursar::kit::get $kit mim_area_f_um2]
+    set perimeter_f [aursar::kit::get $kit mim_perimeter_f_um]
+    set midscale [dict get $basics midscale_units]
+    set units [dict get $basics units]
+    set beta [dict get $basics beta]
+    set lsb [dict get $basics lsb_v]
+    variable boltzmann
+
+    set match_area [expr {($mismatch * sqrt($midscale) / [dict get $spec matching_lsb]) ** 2}]
+    set match_side [expr {sqrt($match_area)}]
+
+    # sqrt(2kT/Cs) differential at the hottest corner, with Cs = units Cu / beta
+    set noise [expr {[dict get $spec sampled_noise_lsb] * $lsb}]
+    set cs_least [expr {2.0 * $boltzmann * [dict get $basics hottest_k] / ($noise * $noise)}]
+    set cu_least [expr {$cs_least * $beta / $units}]
+    set b [expr {4.0 * $perimeter_f}]
+    set thermal_side [expr {(-$b + sqrt($b * $b + 4.0 * $area_f * $cu_least)) / (2.0 * $area_f)}]
+
+    set kit_side [aursar::kit::get $kit mim_min_side_um]
+    lassign [aursar::tables::greatest [list \
+        [list matching $match_side] [list thermal $thermal_side] [list kit $kit_side]]] binding side
+    set side [snap_up $side $grid]
+    while {$side * $side < [aursar::kit::get $kit mim_min_area_um2] - 1e-12} {
+        set side [expr {$side + $grid}]
+    }
+    set side [format %.3f $side]
+    set cu [mim_capacitance $kit $side]
+    set sigma [expr {$mismatch / $side}]
+    return [dict create \
+        unit_side_um $side \
+        unit_area_um2 [expr {$side * $side}] \
+        unit_f $cu \
+        unit_sigma [expr {$sigma}] \
+        midscale_sigma_lsb [expr {sqrt($midscale) * $sigma}] \
+        side_matching_um $match_side \
+        side_thermal_um $thermal_side \
+        side_kit_um $kit_side \
+        binding $binding \
+        cdac_f [expr {$units * $cu}]]
+}
+
+# resistance of the switch over the source range at one corner, ohm um
+proc aursar::size::switch_ron_w {tables spec vgs vsource} {
+    set l [aursar::kit::get [dict get $spec kit] l_min_um]
+    return [aursar::tables::lookup [dict get $tables nmos] ron_ohm_um $l $vsource 0.1 $vgs]
+}
+
+proc aursar::size::source_points {basics} {
+    variable source_step_v
+    set low [dict get $basics source_low_v]
+    set high [dict get $basics source_high_v]
+    set count [expr {int(round(($high - $low) / $source_step_v))}]
+    set points {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend points [expr {$low + ($high - $low) * $i / double($count)}]
+    }
+    return $points
+}
+
+# worst Ron W over the source range at one corner, and the relative change of the
+# differential sum Ron(vcm + x) + Ron(vcm - x) from x = 0 to the full swing
+proc aursar::size::switch_corner {tables spec basics vgs} {
+    set worst 0.0
+    foreach vsource [source_points $basics] {
+        set worst [expr {max($worst, [switch_ron_w $tables $spec $vgs $vsource])}]
+    }
+    set vcm [dict get $spec vcm_v]
+    set middle [expr {2.0 * [switch_ron_w $tables $spec $vgs $vcm]}]
+    set edge [expr {[switch_ron_w $tables $spec $vgs [dict get $basics source_low_v]]
+        + [switch_ron_w $tables $spec $vgs [dict get $basics source_high_v]]}]
+    return [list $worst [expr {abs($edge - $middle) / $middle}]]
+}
+
+proc aursar::size::boot_vgs {spec gate_f} {
+    set cb [expr {[dict get $spec boot_cap_ff] * 1e-15}]
+    set cp [expr {[dict get $spec boot_parasitic_ff] * 1e-15}]
+    return [expr {[dict get $spec vdd_v] * $cb / ($cb + $gate_f + $cp)}]
+}
+
+# sampling switch: Ron from (N+1) ln 2 time constants in half a period at the target
+# rate, and from the phase error of the signal-dependent Ron, at the worst corner
+proc aursar::size::sampling_switch {spec folder cs_f} {
+    variable switch_finger_um
+    set basics [basics $spec]
+    set kit [dict get $spec kit]
+    set bits [dict get $spec bits]
+    set l [aursar::kit::get $kit l_min_um]
+    set tau_settle [expr {1.0 / (2.0 * [dict get $spec fs_target_msps] * 1e6) / (($bits + 1) * log(2.0))}]
+    set error_v [expr {[dict get $spec switch_distortion_lsb] * [dict get $basics lsb_v]}]
+    set omega [expr {2.0 * acos(-1) * [dict get $basics fin_hz]}]
+    set amplitude [dict get $basics amplitude_vpd]
+    set typical [tables_at $folder tt 27]
+
+    set vgs [boot_vgs $spec 0.0]
+    set width 0.0
+    for {set iteration 0} {$iteration < 50} {incr iteration} {
+        set rons {}
+        set slopes {}
+        foreach point [all_corners $kit] {
+            lassign $point corner temperature
+            lassign [switch_corner [tables_at $folder $corner $temperature] $spec $basics $vgs] ron slope
+            lappend rons [list "$corner $temperature" $ron]
+            lappend slopes [list "$corner $temperature" $slope]
+        }
+        lassign [aursar::tables::greatest $rons] worst_corner ron_w
+        lassign [aursar::tables::greatest $slopes] slope_corner slope
+
+        # the phase error 2 pi fin tau dRon/Ron on the differential amplitude
+        set tau_distortion [expr {$slope > 0 ? $error_v / ($amplitude * $omega * $slope) : Inf}]
+        lassign [aursar::tables::least [list [list settling $tau_settle] [list distortion $tau_distortion]]] binding tau
+        set ron [expr {$tau / $cs_f}]
+        set new_width [expr {$ron_w / $ron}]
+        set gate [expr {$new_width * [aursar::tables::lookup [dict get $typical nmos] cgg_f_um $l [dict get $spec vcm_v] 0.1 $vgs]}]
+        set new_vgs [boot_vgs $spec $gate]
+        set converged [expr {abs($new_width - $width) <= 1e-4 * $new_width && abs($new_vgs - $vgs) < 1e-5}]
+        set width $new_width
+        set vgs $new_vgs
+        if {$converged} break
+    }
+    if {!$converged} {
+        error "the switch width and the bootstrap Vgs did not converge in 50 iterations"
+    }
+
+    set fingers [expr {max(1, int(ceil($width / $switch_finger_um - 1e-9)))}]
+    set finger [snap_up [expr {$width / $fingers}] 0.01]
+    set drawn [format %.2f [expr {$finger * $fingers}]]
+    return [dict create \
+        switch_w_um $drawn \
+        switch_ng $fingers \
+        switch_l_um $l \
+        switch_vgs_v $vgs \
+        switch_gate_f [expr {$drawn * [aursar::tables::lookup [dict get $typical nmos] cgg_f_um $l [dict get $spec vcm_v] 0.1 $vgs]}] \
+        tau_settle_s $tau_settle \
+        tau_distortion_s $tau_distortion \
+        binding $binding \
+        ron_w_ohm_um $ron_w \
+        worst_corner $worst_corner \
+        slope $slope \
+        slope_corner $slope_corner \
+        ron_ohm [expr {$ron_w / $drawn}] \
+        tau_s [expr {$ron_w / $drawn * $cs_f}] \
+        phase_rad [expr {$omega * $ron_w / $drawn * $cs_f * $slope}]]
+}
+
+# predicted time constant of the switch with its load at one corner and source voltage
+proc aursar::size::switch_tau_s {folder spec corner temperature vsource width_um vgs load_f} {
+    set tables [tables_at $folder $corner $temperature]
+    return [expr {[switch_ron_w $tables $spec $vgs $vsource] / $width_um * $load_f}]
+}
+
+# operating point of the integration phase, per width of each device
+proc aursar::size::comparator_point {tables spec} {
+    variable tail_v
+    variable feedthrough_v
+    variable latch_overdrive_v
+    variable latch_fall
+    set kit [dict get $spec kit]
+    set l [aursar::kit::get $kit l_min_um]
+    set vdd [dict get $spec vdd_v]
+    set vcm [dict get $spec vcm_v]
+    set nmos [dict get $tables nmos]
+    set pmos [dict get $tables pmos]
+
+    # xp falls from the feedthrough peak to one latch threshold and an overdrive
+    # below the latch common mode at the end of the window
+    set latch_end [expr {$vdd * (1.0 - $latch_fall)}]
+    set vth [aursar::tables::lookup $nmos vth_v $l 0.6 0.6 0.6]
+    set x_end [expr {$latch_end - $vth - $latch_overdrive_v}]
+    set vth [aursar::tables::lookup $nmos vth_v $l $x_end 0.6 0.6]
+    set x_end [expr {$latch_end - $vth - $latch_overdrive_v}]
+    set dvx [expr {$vdd + $feedthrough_v - $x_end}]
+    set x_middle [expr {($vdd + $x_end) / 2.0}]
+
+    set vgs [expr {$vcm - $tail_v}]
+    set vds [expr {$x_middle - $tail_v}]
+    set id [aursar::tables::lookup $nmos id_a_um $l $tail_v $vds $vgs]
+    set gm_id [aursar::tables::lookup $nmos gm_id $l $tail_v $vds $vgs]
+    set sid [aursar::tables::lookup $nmos sid_a2hz_um $l $tail_v $vds $vgs]
+    variable comparator_fingers
+    set pair_drain [expr {[aursar::tables::lookup $nmos cdd_f_um $l $tail_v $vds $vgs]
+        + [drain_area_ratio $kit $comparator_fingers] * [aursar::tables::lookup $nmos cjd_f_um $l $tail_v $vds $vgs]}]
+
+    # the latch nmos source and the reset pmos drain sit on xp, both off
+    set latch_vgs [expr {$vdd - $x_middle}]
+    set latch_source [expr {[aursar::tables::lookup $nmos cgs_f_um $l $x_middle [expr {$vdd - $x_middle}] $latch_vgs]
+        + [aursar::tables::lookup $nmos cjs_f_um $l $x_middle [expr {$vdd - $x_middle}] $latch_vgs]}]
+    set reset_drain [expr {[aursar::tables::lookup $pmos cgd_f_um $l 0 [expr {$vdd - $x_middle}] 0]
+        + [aursar::tables::lookup $pmos cjd_f_um $l 0 [expr {$vdd - $x_middle}] 0]}]
+
+    # latp near vdd: gates of the other latch pair and the output inverter, drains of
+    # the latch and the reset device
+    set half [expr {$vdd / 2.0}]
+    set ngate [aursar::tables::lookup $nmos cgg_f_um $l 0 $half $half]
+    set pgate [aursar::tables::lookup $pmos cgg_f_um $l 0 $half $half]
+    set ndrain [expr {[aursar::tables::lookup $nmos cdd_f_um $l 0 $half $half] + [aursar::tables::lookup $nmos cjd_f_um $l 0 $half $half]}]
+    set pdrain [expr {[aursar::tables::lookup $pmos cdd_f_um $l 0 $half 0] + [aursar::tables::lookup $pmos cjd_f_um $l 0 $half 0]}]
+    return [dict create id $id gm_id $gm_id sid $sid pair_drain $pair_drain \
+        latch_source $latch_source reset_drain $reset_drain \
+        ngate $ngate pgate $pgate ndrain $ndrain pdrain $pdrain \
+        dvx $dvx dvlat [expr {$vdd * $latch_fall}]]
+}
+
+# noise and integration time of the comparator with input pair width w
+proc aursar::size::comparator_model {point sizes width temperature_k {wiring_x_f 0.0} {wiring_latch_f 0.0}} {
+    variable boltzmann
+    dict with point {}
+    set cx [expr {$width * $pair_drain + [dict get $sizes latchn_w_um] * $latch_source
+        + [dict get $sizes resetx_w_um] * $reset_drain + $wiring_x_f}]
+    set clat [expr {$wiring_latch_f + ([dict get $sizes latchn_w_um] + [dict get $sizes invn_w_um]) * $ngate
+        + ([dict get $sizes latchp_w_um] + [dict get $sizes invp_w_um]) * $pgate
+        + [dict get $sizes latchn_w_um] * $ndrain
+        + ([dict get $sizes latchp_w_um] + [dict get $sizes resetl_w_um]) * $pdrain}]
+    set charge [expr {$cx * $dvx + $clat * $dvlat}]
+    set gamma [expr {$sid / (4.0 * $boltzmann * $temperature_k * $gm_id * $id)}]
+    set noise [expr {sqrt(4.0 * $boltzmann * $temperature_k * $gamma / ($gm_id * $charge))}]
+    return [dict create noise_v $noise integration_s [expr {$charge / ($width * $id)}] \
+        cx_f $cx clat_f $clat charge_c $charge gamma $gamma gm_id $gm_id]
+}
+
+# input pair: the least width on the finger grid that meets the noise target at every
+# corner and the integration time at the decision corner, both with the wiring of the
+# last extraction on xp, xn, latp and latn
+proc aursar::size::comparator {spec folder} {
+    variable comparator_fixed
+    variable comparator_fingers
+    variable comparator_step_um
+    set basics [basics $spec]
+    set kit [dict get $spec kit]
+    set target_v [expr {[dict get $spec comparator_noise_lsb] * [dict get $basics lsb_v]}]
+    set target_s [expr {[dict get $spec comparator_integration_ps] * 1e-12}]
+    set sizes $comparator_fixed
+    set wiring [list [expr {[dict get $spec comparator_wiring_x_ff] * 1e-15}] \
+        [expr {[dict get $spec comparator_wiring_latch_ff] * 1e-15}]]
+
+    variable decision_corner
+    set points {}
+    foreach corner [all_corners $kit] {
+        lassign $corner name temperature
+        lappend points [list $name $temperature [comparator_point [tables_at $folder $name $temperature] $spec]]
+    }
+    lassign $decision_corner slow_corner slow_temperature
+    set slow [comparator_point [tables_at $folder $slow_corner $slow_temperature] $spec]
+
+    set noise_width {}
+    set speed_width {}
+    for {set width $comparator_step_um} {$width <= 64.0} {set width [expr {$width + $comparator_step_um}]} {
+        set noises {}
+        foreach entry $points {
+            lassign $entry name temperature point
+            set model [comparator_model $point $sizes $width [kelvin $temperature] {*}$wiring]
+            lappend noises [list "$name $temperature" [dict get $model noise_v]]
+        }
+        lassign [aursar::tables::greatest $noises] noise_corner noise
+        set time_corner $decision_corner
+        set time [dict get [comparator_model $slow $sizes $width [kelvin $slow_temperature] {*}$wiring] integration_s]
+        if {$noise_width eq "" && $noise <= $target_v} {
+            set noise_width $width
+            set noise_at [list $noise_corner $noise]
+        }
+        if {$speed_width eq "" && $time <= $target_s} {
+            set speed_width $width
+            set speed_at [list $time_corner $time]
+        }
+        if {$noise_width ne "" && $speed_width ne ""} break
+    }
+    if {$noise_width eq ""} {
+        error "no input pair up to 64 um meets the comparator noise target of [format %.3g $target_v] V"
+    }
+    if {$speed_width eq ""} {
+        error "no input pair up to 64 um meets the integration time of [dict get $spec comparator_integration_ps] ps"
+    }
+    lassign [aursar::tables::greatest [list [list noise $noise_width] [list integration $speed_width]]] binding width
+    set width [format %.2f $width]
+    dict set sizes input_w_um $width
+    dict set sizes input_ng $comparator_fingers
+    dict set sizes tail_w_um $width
+    dict set sizes tail_ng $comparator_fingers
+    dict set sizes l_um [aursar::kit::get $kit l_min_um]
+
+    # the schematic figures leave the wiring out, so that the schematic bench can hold them
+    set typical [comparator_point [tables_at $folder tt 27] $spec]
+    set model [comparator_model $typical $sizes $width [kelvin 27]]
+    set wired [comparator_model $slow $sizes $width [kelvin $slow_temperature] {*}$wiring]
+    return [dict create sizes $sizes binding $binding \
+        noise_width_um $noise_width noise_at $noise_at \
+        speed_width_um $speed_width speed_at $speed_at \
+        typical $model wired $wired]
+}
+
+proc aursar::size::comparator_noise_v {spec folder corner temperature sizes} {
+    set point [comparator_point [tables_at $folder $corner $temperature] $spec]
+    return [dict get [comparator_model $point $sizes [dict get $sizes input_w_um] [kelvin $temperature]] noise_v]
+}
+
+# capacitance that devices add to one top plate: the comparator's input gate while it
+# integrates and the off sampling switch at the common mode
+proc aursar::size::top_plate_device_f {spec folder input_w_um switch_w_um} {
+    set tables [tables_at $folder tt 27]
+    set l [aursar::kit::get [dict get $spec kit] l_min_um]
+    set vcm [dict get $spec vcm_v]
+    variable tail_v
+    set nmos [dict get $tables nmos]
+    set gate [expr {$input_w_um * [aursar::tables::lookup $nmos cgg_f_um $l $tail_v 0.6 [expr {$vcm - $tail_v}]]}]
+    set switch [expr {$switch_w_um * ([aursar::tables::lookup $nmos cjs_f_um $l $vcm 0.1 0]
+        + [aursar::tables::lookup $nmos cgs_f_um $l $vcm 0.1 0])}]
+    return [list $gate $switch]
+}
+
+# Catt: a fixed part and a binary trim that cover Cpar from the devices alone to the
+# devices and the largest wiring
+proc aursar::size::attenuation {spec cdac_f device_f} {
+    set basics [basics $spec]
+    set beta [dict get $basics beta]
+    set total [expr {$cdac_f * (1.0 / $beta - 1.0)}]
+    set low $device_f
+    set high [expr {$device_f + [dict get $spec top_plate_wiring_max_ff] * 1e-15}]
+    set estimate [expr {$device_f + [dict get $spec top_plate_wiring_ff] * 1e-15}]
+    set steps [expr {2 ** [dict get $spec trim_bits] - 1}]
+    set step [expr {($high - $low) / $steps}]
+    set fixed [expr {$total - $high}]
+    if {$fixed <= 0} {
+        error "Cpar up to [format %.1f [expr {$high * 1e15}]] fF leaves no room for Catt under a total of [format %.1f [expr {$total * 1e15}]] fF"
+    }
+    set code [expr {$step > 0 ? int(round(($high - $estimate) / $step)) : 0}]
+    return [dict create total_f $total fixed_f $fixed step_f $step code $code \
+        cpar_low_f $low cpar_high_f $high cpar_estimate_f $estimate \
+        cs_f [expr {$cdac_f / $beta}] \
+        step_fraction [expr {$step / ($cdac_f / $beta)}]]
+}
+
+# every derivation, in the order that each needs the last
+proc aursar::size::derive {spec folder} {
+    set basics [basics $spec]
+    set unit [unit_capacitor $spec]
+    set cdac [dict get $unit cdac_f]
+    set cs [expr {$cdac / [dict get $basics beta]}]
+    set switch [sampling_switch $spec $folder $cs]
+    set comparator [comparator $spec $folder]
+    lassign [top_plate_device_f $spec $folder \
+        [dict get $comparator sizes input_w_um] [dict get $switch switch_w_um]] gate junction
+    set attenuation [attenuation $spec $cdac [expr {$gate + $junction}]]
+    return [dict create basics $basics unit $unit switch $switch comparator $comparator \
+        device_gate_f $gate device_switch_f $junction attenuation $attenuation]
+}
+
+proc aursar::size::f {value scale digits} {
+    return [format %.${digits}f [expr {$value * $scale}]]
+}
+
+# the sizes file: 'key value' lines, each group under comments that give its source
+proc aursar::size::format_sizes {spec derived} {
+    dict with derived {}
+    set out "# written by aursar size (lib/aursar/size.tcl) from the specification and the tables; edit neither this file nor its copies\n"
+
+    append out "\n# unit capacitor: matching bound [f [dict get $unit side_matching_um] 1 3] um, thermal bound [f [dict get $unit side_thermal_um] 1 3] um, kit bound [f [dict get $unit side_kit_um] 1 3] um; the [dict get $unit binding] bound holds\n"
+    append out "# sigma of one unit [f [dict get $unit unit_sigma] 100 3] %, of the mid-scale code width [f [dict get $unit midscale_sigma_lsb] 1 3] LSB\n"
+    append out "unit_side_um [dict get $unit unit_side_um]\n"
+    append out "unit_ff [f [dict get $unit unit_f] 1e15 4]\n"
+    append out "units_per_side [dict get $basics units]\n"
+    append out "cdac_ff [f [dict get $unit cdac_f] 1e15 2]\n"
+
+    append out "\n# full scale [dict get $spec full_scale_vppd] V peak to peak differential, LSB [f [dict get $basics lsb_v] 1e3 3] mV\n"
+    append out "beta [format %.4f [dict get $basics beta]]\n"
+    append out "cs_ff [f [dict get $attenuation cs_f] 1e15 2]\n"
+
+    set s $switch
+    append out "\n# sampling switch: tau [f [dict get $s tau_settle_s] 1e9 4] ns for settling at [dict get $spec fs_target_msps] MS/s, [f [dict get $s tau_distortion_s] 1e9 4] ns for a phase error of [dict get $spec switch_distortion_lsb] LSB; the [dict get $s binding] bound holds\n"
+    append out "# worst Ron W [f [dict get $s ron_w_ohm_um] 1 1] ohm um at [dict get $s worst_corner] C over sources [f [dict get $basics source_low_v] 1 2] to [f [dict get $basics source_high_v] 1 2] V; dRon/Ron [f [dict get $s slope] 1 4] at [dict get $s slope_corner] C\n"
+    append out "# bootstrap Vgs from [dict get $spec boot_cap_ff] fF against [f [dict get $s switch_gate_f] 1e15 2] fF of gate and [dict get $spec boot_parasitic_ff] fF of parasitics\n"
+    append out "switch_w_um [dict get $s switch_w_um]\n"
+    append out "switch_ng [dict get $s switch_ng]\n"
+    append out "switch_l_um [dict get $s switch_l_um]\n"
+    append out "switch_vgs_v [format %.4f [dict get $s switch_vgs_v]]\n"
+    append out "switch_ron_ohm [f [dict get $s ron_ohm] 1 1]\n"
+    append out "switch_tau_ns [f [dict get $s tau_s] 1e9 4]\n"
+    append out "switch_phase_mrad [f [dict get $s phase_rad] 1e3 3]\n"
+    append out "boot_cap_ff [dict get $spec boot_cap_ff]\n"
+
+    set c $comparator
+    set t [dict get $c typical]
+    lassign [dict get $c noise_at] noise_corner noise_value
+    lassign [dict get $c speed_at] speed_corner speed_value
+    append out "\n# comparator input pair: noise target [dict get $spec comparator_noise_lsb] LSB met from [dict get $c noise_width_um] um ([f $noise_value 1e6 1] uV at $noise_corner C),\n"
+    append out "# integration within [dict get $spec comparator_integration_ps] ps from [dict get $c speed_width_um] um ([f $speed_value 1e12 1] ps at $speed_corner C); the [dict get $c binding] bound holds\n"
+    append out "# with wiring of [dict get $spec comparator_wiring_x_ff] fF on xp and [dict get $spec comparator_wiring_latch_ff] fF on latp\n"
+    append out "# at tt and 27 C: gm/ID [f [dict get $t gm_id] 1 2], gamma [f [dict get $t gamma] 1 3], Cx [f [dict get $t cx_f] 1e15 2] fF, Clat [f [dict get $t clat_f] 1e15 2] fF, Q [f [dict get $t charge_c] 1e15 2] fC\n"
+    foreach key {l_um tail_w_um tail_ng input_w_um input_ng dummy_w_um dummy_ng latchn_w_um latchn_ng
+            latchp_w_um latchp_ng resetl_w_um resetl_ng resetx_w_um resetx_ng invn_w_um invn_ng invp_w_um invp_ng} {
+        append out "$key [dict get $c sizes $key]\n"
+    }
+    append out "# schematic figures at tt and 27 C, without wiring\n"
+    append out "comparator_noise_uv [f [dict get $t noise_v] 1e6 1]\n"
+    append out "comparator_integration_ps [f [dict get $t integration_s] 1e12 1]\n"
+
+    set a $attenuation
+    append out "\n# Catt: Cpar + Catt = [f [dict get $a total_f] 1e15 2] fF; devices [f $device_gate_f 1e15 2] fF of comparator gate and [f $device_switch_f 1e15 2] fF of switch at tt and 27 C\n"
+    append out "# the trim covers Cpar from [f [dict get $a cpar_low_f] 1e15 1] to [f [dict get $a cpar_high_f] 1e15 1] fF, one step moves the full scale by [f [dict get $a step_fraction] 100 2] %\n"
+    append out "cpar_device_ff [f [expr {$device_gate_f + $device_switch_f}] 1e15 2]\n"
+    append out "cpar_estimate_ff [f [dict get $a cpar_estimate_f] 1e15 2]\n"
+    append out "catt_fixed_ff [f [dict get $a fixed_f] 1e15 2]\n"
+    append out "catt_step_ff [f [dict get $a step_f] 1e15 2]\n"
+    append out "trim_bits [dict get $spec trim_bits]\n"
+    append out "trim_code [dict get $a code]\n"
+    return $out
+}
+
+package provide aursar::size 0.1

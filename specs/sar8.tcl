@@ -1,0 +1,34 @@
+# sar8: 8-bit differential asynchronous SAR ADC with top-plate sampling
+kit                       ihp-sg13g2
+bits                      8
+vdd_v                     1.2
+vcm_v                     0.6
+fs_msps                   50
+fs_target_msps            100
+full_scale_vppd           1.6
+fft_points                64
+fin_bin                   31
+input_dbfs                -1
+
+# design targets of the noise budget
+comparator_noise_lsb      0.15
+sampled_noise_lsb         0.1
+matching_lsb              0.08
+
+# integration share of the 300 ps decision at ss and 125 C, beside about 175 ps of
+# regeneration, 20 ps for the output inverter and 25 ps of margin for the model
+comparator_integration_ps 80
+
+# wiring of the extracted comparator on xp and on latp, each side
+comparator_wiring_x_ff    5.5
+comparator_wiring_latch_ff 6.8
+
+# peak error of the signal-dependent switch resistance on the differential input
+switch_distortion_lsb     0.25
+boot_cap_ff               200
+boot_parasitic_ff         20
+
+# top-plate wiring before layout, and the most that the Catt trim must absorb
+top_plate_wiring_ff       30
+top_plate_wiring_max_ff   80
+trim_bits                 3

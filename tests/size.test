@@ -1,0 +1,163 @@
+package require tcltest
+
+namespace eval ::size_test {
+    namespace import ::tcltest::*
+
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable cases [file join $root tests cases size]
+    variable tables [file join $root build tables]
+    lappend ::auto_path [file join $root lib aursar]
+    package require aursar::spec
+    package require aursar::size
+
+    variable spec [aursar::spec::read [file join $root specs sar8.tcl]]
+
+    proc near {value expected tolerance} {
+        if {abs($value - $expected) <= $tolerance} {
+            return ok
+        }
+        return "got $value, expected $expected"
+    }
+
+    # sar8 with the keys of a hand figure pinned, whatever the file holds today
+    proc pinned {args} {
+        variable spec
+        return [dict merge $spec {full_scale_vppd 1.6 vdd_v 1.2 vcm_v 0.6} $args]
+    }
+
+    # derive takes some seconds, so the tests share one run
+    proc derived {} {
+        variable spec
+        variable tables
+        variable derived
+        if {![info exists derived]} {
+            set derived [aursar::size::derive $spec $tables]
+        }
+        return $derived
+    }
+
+    proc corner_names {} {
+        set names {}
+        foreach point [aursar::size::all_corners ihp-sg13g2] {
+            lappend names [join $point]
+        }
+        return $names
+    }
+
+    # unit capacitor
+    test unit-sar8 {sar8 gives a 1.41 um unit of about 3.2 fF} -body {
+        set unit [aursar::size::unit_capacitor $spec]
+        list [expr {[dict get $unit unit_side_um] == 1.41}] \
+            [expr {[dict get $unit unit_area_um2] >= 1.30}] \
+            [near [dict get $unit unit_f] 3.2e-15 0.05e-15] \
+            [expr {[dict get $unit midscale_sigma_lsb] <= 0.08}]
+    } -result {1 1 ok 1}
+
+    # 1.14 um squared is 1.2996 um2, under rule MIM.f; the next side on the 5 nm grid
+    # is 1.145 um with 1.311 um2
+    test unit-mim-f {with tiny matching and thermal bounds the kit area holds} -body {
+        set unit [aursar::size::unit_capacitor [dict merge $spec {matching_lsb 1 sampled_noise_lsb 1}]]
+        set side [dict get $unit unit_side_um]
+        list [dict get $unit binding] [expr {$side == 1.145}] \
+            [expr {$side * $side >= 1.30}] [expr {($side - 0.005) ** 2 < 1.30}]
+    } -result {kit 1 1 1}
+
+    test mim-capacitance {a 1.41 um square by the area and perimeter figures} -body {
+        near [aursar::size::mim_capacitance ihp-sg13g2 1.41] [expr {1.5e-15 * 1.9881 + 40e-18 * 5.64}] 1e-20
+    } -result ok
+
+    test mim-capacitance-kit {a kit that is not known fails} -body {
+        aursar::size::mim_capacitance nokit 1.41
+    } -returnCodes error -match glob -result {kit nokit is not known*}
+
+    # noise and feedback
+    test ktc-noise {100 fF at 300 K gives 203.5 uV} -body {
+        near [aursar::size::ktc_noise_v 100e-15 300] 203.5e-6 0.5e-6
+    } -result ok
+
+    test ktc-noise-zero {a zero capacitance fails} -body {
+        aursar::size::ktc_noise_v 0 300
+    } -returnCodes error -result {kT/C of a capacitance of 0 F}
+
+    test ktc-noise-negative {a negative capacitance fails} -body {
+        aursar::size::ktc_noise_v -1e-15 300
+    } -returnCodes error -match glob -result {kT/C of a capacitance of *}
+
+    # 411 / (411 + 65 + 140) = 411 / 616 = 0.667208
+    test beta {Cdac over the sum with Cpar and Catt} -body {
+        near [aursar::size::beta 411 65 140] 0.667208 1e-6
+    } -result ok
+
+    # attenuation
+    # beta 1.6 / 2.4 makes Cpar + Catt half of Cdac: 200 fF for 400 fF. Cpar runs
+    # from 30 fF of devices to 100 fF with 70 fF of wiring, so Catt is 100 fF fixed
+    # and 7 steps of 10 fF; the 60 fF estimate needs 140 fF, code 4
+    test attenuation-hand {fixed part, step and code by hand} -body {
+        set result [aursar::size::attenuation \
+            [pinned trim_bits 3 top_plate_wiring_ff 30 top_plate_wiring_max_ff 70] 400e-15 30e-15]
+        list [near [dict get $result total_f] 200e-15 1e-20] \
+            [near [dict get $result fixed_f] 100e-15 1e-20] \
+            [near [dict get $result step_f] 10e-15 1e-20] \
+            [dict get $result code]
+    } -result {ok ok ok 4}
+
+    test attenuation-range {the fixed part and seven steps span Cpar exactly} -body {
+        set result [aursar::size::attenuation \
+            [pinned trim_bits 3 top_plate_wiring_ff 30 top_plate_wiring_max_ff 70] 400e-15 30e-15]
+        dict with result {}
+        list [near [expr {$fixed_f + $cpar_high_f}] $total_f 1e-20] \
+            [near [expr {$fixed_f + 7 * $step_f + $cpar_low_f}] $total_f 1e-20]
+    } -result {ok ok}
+
+    test attenuation-no-room {Cpar up to the largest wiring above the total fails} -body {
+        aursar::size::attenuation \
+            [pinned trim_bits 3 top_plate_wiring_ff 30 top_plate_wiring_max_ff 80] 100e-15 30e-15
+    } -returnCodes error -result {Cpar up to 110.0 fF leaves no room for Catt under a total of 50.0 fF}
+
+    # tables
+    test tables-missing-folder {a missing table folder is named} -body {
+        aursar::tables::forget
+        aursar::size::derive $spec [file join $cases no_tables]
+    } -returnCodes error -match glob -result "table [file join $cases no_tables]* cannot be read*"
+
+    # the real tables come from 'aursar tables'; a missing one fails these tests
+    test tables-real {every real table can be read} -body {
+        set missing {}
+        foreach device {nmos pmos} {
+            foreach point [aursar::size::all_corners ihp-sg13g2] {
+                set path [aursar::tables::path $tables $device {*}$point]
+                if {![file readable $path]} {
+                    lappend missing $path
+                }
+            }
+        }
+        set missing
+    } -result {}
+
+    test switch-worst-corner {the worst corner is one of the 15 points} -body {
+        set switch [dict get [derived] switch]
+        list [llength [corner_names]] \
+            [expr {[dict get $switch worst_corner] in [corner_names]}] \
+            [expr {[dict get $switch slope_corner] in [corner_names]}]
+    } -result {15 1 1}
+
+    test switch-worst-is-greatest {the worst corner has the greatest Ron W} -body {
+        set switch [dict get [derived] switch]
+        set basics [dict get [derived] basics]
+        set rons {}
+        foreach point [aursar::size::all_corners ihp-sg13g2] {
+            lassign [aursar::size::switch_corner [aursar::size::tables_at $tables {*}$point] \
+                $spec $basics [dict get $switch switch_vgs_v]] ron
+            lappend rons [list [join $point] $ron]
+        }
+        expr {[lindex [aursar::tables::greatest $rons] 0] eq [dict get $switch worst_corner]}
+    } -result 1
+
+    test switch-width {the switch has a positive width and a named bound} -body {
+        set switch [dict get [derived] switch]
+        list [expr {[dict get $switch switch_w_um] > 0}] [dict get $switch binding]
+    } -match regexp -result {^1 (settling|distortion)$}
+
+    cleanupTests
+}
+namespace delete ::size_test

@@ -1,0 +1,98 @@
+# Sizing tool
+
+aursar derives the critical sizes of sar8 from its specification and from gm/ID tables of the kit's sg13_lv_nmos and sg13_lv_pmos. The tables come from ngspice sweeps at every cornerMOSlv corner. The derivations are written so that each figure can be held to a simulation, and the prediction tests do that for the four figures that ngspice can check.
+
+| Command | Reads | Writes |
+|---|---|---|
+| `tclsh bin/aursar tables ?FOLDER? ?-jobs N?` | the kit's cornerMOSlv.lib | build/tables/DEVICE_CORNER_TEMP.tsv, 30 tables |
+| `tclsh bin/aursar size SPEC ?-tables FOLDER? ?-out FILE?` | the specification and the tables | build/size/NAME.tcl |
+| `tclsh bin/aursar schematics SIZES ?FOLDER?` | the sizes | the comparator's schematic and symbol |
+
+`make tables` and `make size` run the first two for sar8, and the schematic and the layout of the comparator are built from build/size/sar8.tcl.
+
+## Specification
+
+A specification is a Tcl dict whose key names carry their units. Lines that start with `#` are comments. The reader rejects an unknown key, a missing key, a key given twice, a value that is not a number (or has a leading zero, which Tcl would read as octal), a value out of its range and an unknown kit, and each message names the key. It also checks the relations that no single range can hold, such as a common mode that leaves room for the swing.
+
+| Key | sar8 | Meaning |
+|---|---|---|
+| kit | ihp-sg13g2 | process kit |
+| bits | 8 | resolution |
+| vdd_v | 1.2 | supply, also the DAC reference |
+| vcm_v | 0.6 | input common mode |
+| fs_msps | 50 | sample rate that every corner must reach |
+| fs_target_msps | 100 | design target of the sample rate, which sizes the switch |
+| full_scale_vppd | 1.6 | differential full scale, peak to peak |
+| fft_points, fin_bin, input_dbfs | 64, 31, -1 | the FFT test signal, which sets the input frequency of the distortion bound |
+| comparator_noise_lsb | 0.15 | design target of the comparator's input-referred noise |
+| comparator_integration_ps | 80 | integration share of the 300 ps decision at ss and 125 C |
+| comparator_wiring_x_ff, comparator_wiring_latch_ff | 5.5, 6.8 | wiring on xp and on latp from the last extraction of the comparator |
+| sampled_noise_lsb | 0.1 | bound on sqrt(2kT/Cs), differential |
+| matching_lsb | 0.08 | bound on the standard deviation of the mid-scale code width |
+| switch_distortion_lsb | 0.25 | bound on the peak error of the signal-dependent switch resistance |
+| boot_cap_ff, boot_parasitic_ff | 200, 20 | bootstrap capacitor and its parasitics |
+| top_plate_wiring_ff, top_plate_wiring_max_ff | 30, 80 | top-plate wiring expected before layout, and the most that the Catt trim must absorb |
+| trim_bits | 3 | Catt trim bank |
+
+## Tables
+
+Each table holds one device at one corner (tt, ss, ff, sf, fs) and one temperature (-40, 27 and 125 C). The grid is Vgs from 0 to 1.2 V in 25 mV steps, Vds of 0.1, 0.3, 0.6, 0.9 and 1.2 V, Vsb of 0, 0.3, 0.6, 0.9 and 1.2 V, and lengths of 0.13, 0.18, 0.26, 0.5 and 1 um, so each table has 6125 rows. A PMOS table holds magnitudes. The device is 2 um wide with one finger, and every extensive figure is divided by the width.
+
+| Column | Figure |
+|---|---|
+| id_a_um | drain current per width |
+| gm_id, gds_id | gm/ID and gds/ID |
+| cgg_f_um, cgs_f_um, cgd_f_um, cdd_f_um | gate, gate-source, gate-drain and drain capacitance per width, with the gate overlaps |
+| cjd_f_um, cjs_f_um | drain and source junction capacitance per width of a single finger |
+| vth_v | threshold |
+| ron_ohm_um | resistance times width of a twin device at Vds = 5 mV |
+| sid_a2hz_um | drain noise current density per width |
+
+The operating-point capacitances of the kit's PSP model leave out the gate overlaps. The tables add cgsol and cgdol, so cgg of a 2 um device at Vgs = Vds = 0.6 V reads 3.21 fF, which is what an AC analysis of the gate gives. Without them it would read 0.74 fF.
+
+Each sweep is one ngspice run with one thread in its own folder under build/tables/run, and the runs go in parallel up to the number of cores. A run that fails, an output that is short or holds a value that is not a finite number, and a missing kit or ngspice each fail the command, and no partial table is left under a table's name. A lookup interpolates linearly in Vsb, Vds and Vgs and takes the length only from the grid. A lookup outside the grid is an error that names the quantity and the axis.
+
+## Derivations
+
+### Unit capacitor
+
+The unit is the largest of three bounds, rounded up to the 5 nm grid until its area reaches the 1.30 um2 of rule MIM.f. The matching bound uses the kit's mismatch model, in which the relative standard deviation of a cap_cmim is 1 % divided by the square root of its area in um2, and requires sqrt(127) sigma(Cu)/Cu to stay within matching_lsb, because the width of the mid-scale code depends on 127 units. The thermal bound holds sqrt(2kT/Cs) within sampled_noise_lsb at 125 C, with Cs = 128 Cu/beta. The kit bound is the 1.14 um side of rule MIM.a. For sar8 the matching bound holds and gives a 1.41 um square of 3.208 fF, from the kit's 1.5 fF/um2 of area and 40 aF/um of perimeter. Cdac is 410.6 fF per side and Cs is 615.9 fF.
+
+### Sampling switch
+
+The switch must settle to half an LSB in half a period at the target rate, so tau = T/(2 (N+1) ln 2) = 0.80 ns at 100 MS/s. Its Vgs is what the bootstrap delivers, vdd Cb/(Cb + Cgate + Cpar,boot), and Cgate grows with the width, so the width and Vgs are iterated together. The tool reads Ron times width from the tables at that Vgs over the source range of 0.2 to 1.0 V at every corner and temperature, and takes the worst. For sar8 the worst is ss at 125 C at the top of the range.
+
+Because the input is near Nyquist, a signal-dependent Ron also distorts. The differential error follows the sum Ron(vcm + x) + Ron(vcm - x), whose change from x = 0 to the full swing is the figure dRon/Ron. The tool reports the phase error 2 pi fin tau dRon/Ron and bounds its product with the differential amplitude by switch_distortion_lsb. The switch is sized for the tighter of the two bounds, which for sar8 is settling. The tool rounds the width up to whole fingers of at most 4 um, on a 10 nm finger step.
+
+### Comparator
+
+The input-referred noise of the integration phase is taken as that of the input pair over the window,
+
+vn^2 = 4 k T gamma / ((gm/ID) Q), Q = Cx dVx + Clat dVlat,
+
+where Q is the charge that each input device removes before the latch takes over. gm/ID, the current and gamma (sid / 4kT gm) come from the tables at the integration point (Vgs = vcm - 25 mV, xp at the middle of its fall). Cx sums the drain of the pair, with its junction scaled to four fingers by the kit's own area formula, the source of the latch NMOS, the drain of the xp reset device and the wiring. Clat sums the gates and drains on latp and its wiring. dVx runs from the clock feedthrough peak 0.1 V above vdd to one latch threshold and 0.1 V of overdrive below the latch common mode at the end of the window, and dVlat is a tenth of vdd. The integration time is Q over the current of the pair.
+
+The input pair is the least width on a 1 um step (four fingers) that meets the noise target at every corner and the integration share at ss and 125 C, both with the extracted wiring of comparator_wiring_x_ff and comparator_wiring_latch_ff. The latch, reset and output devices keep the widths that the regeneration and the reset need (see the comparator note), and the tail is as wide as the pair. For sar8 the noise target is met at every width, and the integration share sets the pair at 13 um (78.2 ps at ss and 125 C). The prediction that the tests hold to the schematic is the noise at tt and 27 C without wiring, 340 uV rms.
+
+### Catt and the trim
+
+beta = full_scale / (2 vdd) = 0.667, so Cpar + Catt = Cdac (1/beta - 1) = 205.3 fF. Cpar holds the devices on the top plate and the wiring. The device part comes from the tables at tt and 27 C, because the extracted netlist keeps device capacitance inside the MOS models: the gate of the comparator's input device while it integrates (20.6 fF) and the off sampling switch (0.9 fF). The trim covers Cpar from the devices alone to the devices and top_plate_wiring_max_ff, so Catt is a fixed 103.8 fF and 7 steps of 11.4 fF. One step moves the full scale by 1.9 %. With the expected wiring the code is 4.
+
+The off switch has its gate at vss and so a negative Vgs, which the tables do not hold. The tool takes its junction and overlap at Vgs = 0. The beta prediction test biases the switch as the circuit does.
+
+## Sizes file
+
+build/size/NAME.tcl holds `key value` lines. Each group is preceded by comment lines that give the figures it was derived from and the bound that holds. The comparator's schematic generator and its KLayout generator read the comparator keys from this file, so a change of the specification or of a table reaches the layout through `make`.
+
+## Prediction tests
+
+Each prediction must lie within 25 % of ngspice, so a factor of 2 fails.
+
+| Figure | Test | Simulation |
+|---|---|---|
+| tracking time constant | tests/predictions.test | transient of the switch with its load at ss and 125 C, source at 1.0 V |
+| sampled kT/C noise | tests/predictions.test | .noise over the tracking network at tt and 27 C |
+| beta | tests/predictions.test | AC analysis of a 16-unit array with Catt, the comparator's input device and the off switch |
+| comparator input noise | tests/comparator_prediction.test | the comparator noise bench on the schematic at tt |
+
+The kT/C test also recomputes 203 uV rms for 100 fF at 300 K. `make predictions` runs tests/predictions.test alone. The fault tables_swapped of the sign-off configuration swaps the NMOS and PMOS tables in a copy of the tool, sizes again and runs `make predictions`, which must fail.
