@@ -7,7 +7,7 @@ SIZES := build/size/sar8.tcl
 TOOL := bin/aursar $(wildcard lib/aursar/*.tcl)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all tables size schematics netlists gds signoff test guard-ring-check lvs-klayout clean
+.PHONY: all tables size predictions schematics netlists gds signoff test guard-ring-check lvs-klayout clean
 
 all: signoff
 
@@ -62,10 +62,8 @@ lvs-klayout: build/gds/sar8_comparator.gds build/netlist/sar8_comparator.cdl
 test: netlists gds
 	tclsh tests/all.tcl
 
-.PHONY: predictions
-
 # tcltest exits 0 after failures, so its summary decides
-predictions:
+predictions: $(SIZES)
 	mkdir -p build/prediction
 	tclsh tests/predictions.test > build/prediction/predictions.log 2>&1; status=$$?; \
 	cat build/prediction/predictions.log; \

@@ -24,7 +24,7 @@ First review
      - A 1.14 um square MIM has 1.2996 um2, below the 1.30 um2 of rule MIM.f, and the matching bound counted 64 units where the mid-scale code depends on 127.
      - high
      - The matching bound counts 127 units and the unit is a 1.41 um square, with sides rounded up on the grid until the area reaches 1.30 um2.
-     - Not built yet. The array, its DRC and the linearity bench come with the array.
+     - The unit capacitor of the sizing tool (doc/sizing.md). tests/size.test derives the 1.41 um unit of 3.21 fF with a mid-scale sigma of 0.080 LSB from 127 units, and holds the case just past rule MIM.f, in which a 1.14 um side would be 1.2996 um2 and the tool gives 1.145 um. The DRC of the array and the linearity bench come with the array.
    * - R3
      - The fft bench has no device noise, no clock jitter and an ideal supply. With the comparator at its 0.3 LSB limit and -47 dBc of distortion the true SNDR is 43.3 dB while the bench reports 44.8 dB.
      - high
@@ -49,12 +49,12 @@ First review
      - Cpar was fed back after signoff run, which empties its folder, so a fresh run saw no trim code. The sum also counted Catt's own MIMs and missed the device capacitance inside the MOS models.
      - medium
      - make and CI call signoff extract first, then aursar feedback on that netlist, which excludes every designed MIM and adds the device capacitance from the tables, and write the trim code before signoff run.
-     - Not built yet. It needs the array and the sizing tool.
+     - In part. aursar size takes the device part of Cpar (the gate of the comparator's input device and the off sampling switch) from the tables, and sets Catt and its trim from it. tests/predictions.test holds beta to an AC analysis of a 16-unit array that carries those devices. aursar feedback on the extracted netlist, which excludes every designed MIM, comes with the array.
    * - R8
      - The tables stopped at Vsb = 0.6 V while the switch's source reaches 1.0 V, so the worst Ron was extrapolated.
      - medium
      - Vsb is swept to 1.2 V, the switch's Vgs follows the bootstrap capacitor ratio, and a lookup outside the grid is an error that names the quantity.
-     - Not built yet. It comes with the tables of the sizing tool.
+     - The tables of the sizing tool sweep Vsb to 1.2 V, and aursar size iterates the switch width with the Vgs that the bootstrap capacitor ratio delivers. tests/tables.test holds a lookup just past each end of each axis, which fails naming the quantity, and tests/predictions.test holds the time constant at the top of the input range at ss and 125 C to a transient.
    * - R9
      - A kickback bench at zero input sees only common-mode kick, which the comparator rejects, or never resolves.
      - medium

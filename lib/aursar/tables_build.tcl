@@ -1,8 +1,12 @@
+# the workers run this file alone, so it finds its own package folder
+lappend auto_path [file dirname [file normalize [info script]]]
+package require aursar::kit
+
 namespace eval aursar::tables_build {
     variable script [file normalize [info script]]
     variable devices {nmos pmos}
-    variable corners {tt ss ff sf fs}
-    variable temperatures {-40 27 125}
+    variable corners [aursar::kit::get ihp-sg13g2 corners]
+    variable temperatures [aursar::kit::get ihp-sg13g2 temperatures]
     variable lengths_um {0.13 0.18 0.26 0.5 1}
     variable vsb_v {0 0.3 0.6 0.9 1.2}
     variable vds_v {0.1 0.3 0.6 0.9 1.2}

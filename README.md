@@ -6,8 +6,11 @@ aursar is a Tcl sizing tool for high-speed SAR ADCs on IHP SG13G2, built around 
 
 | Command | Action |
 |---|---|
-| `make` | builds the schematics, netlists and layouts of sar8 and runs `signoff run signoff/sar8.toml` |
+| `make` | builds the tables, the sizes, the schematics, netlists and layouts of sar8 and runs `signoff run signoff/sar8.toml` |
 | `make test` | builds the netlists and layouts and runs the test suites under tests/ |
+| `make tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner in build/tables |
+| `make size` | derives the sizes of sar8 from specs/sar8.tcl and the tables into build/size/sar8.tcl |
+| `make predictions` | holds the tool's tracking time constant, kT/C noise and beta to ngspice |
 | `make lvs-klayout` | compares the comparator with the kit's own KLayout LVS deck |
 | `make guard-ring-check` | checks the comparator's substrate guard ring |
 
@@ -23,7 +26,7 @@ CACE is not used yet, because no cell has a datasheet. The benches are plain ngs
 
 | Cell | Schematic | Layout | Signed off |
 |---|---|---|---|
-| sar8_comparator | xschem/sar8_comparator | layout/sar8_comparator.py | drc, lvs, pex, the comparator noise row and the project's decision-time row, at tt, ss_hot and ff_cold |
+| sar8_comparator | xschem/sar8_comparator, from the tool's sizes | layout/sar8_comparator.py, from the tool's sizes | drc, lvs, pex, the comparator noise row and the project's decision-time row, at tt, ss_hot and ff_cold |
 | sar8_dac, sar8_switch, sar8_logic, sar8 | not yet | not yet | no |
 
-The comparator is described in doc/comparator.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.
+The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, and the comparator in doc/comparator.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.
