@@ -13,12 +13,12 @@ The comparator is a StrongARM latch with an NMOS input pair, built from sg13_lv_
 
 ## Sizes
 
-All devices have L = 0.13 um. Widths are totals over all fingers. The tail and the input devices have four fingers of 3 um, the latch NMOS devices and the inverter PMOS devices two fingers of 1 um, and the other devices a single finger.
+All devices have L = 0.13 um. Widths are totals over all fingers. The tail and the input devices have four fingers of 3.25 um, the latch NMOS devices and the inverter PMOS devices two fingers of 1 um, and the other devices a single finger. The schematic and the layout take every size from build/size/sar8.tcl, which `aursar size` writes.
 
 | Device | Type | W (um) | Fingers |
 |---|---|---|---|
-| MTAIL | nmos | 12.0 | 4 |
-| MINP, MINN | nmos | 12.0 | 4 |
+| MTAIL | nmos | 13.0 | 4 |
+| MINP, MINN | nmos | 13.0 | 4 |
 | MDUM1, MDUM2 | nmos | 1.0 | 1 |
 | MLNP, MLNN | nmos | 2.0 | 2 |
 | MLPP, MLPN | pmos | 0.5 | 1 |
@@ -27,9 +27,11 @@ All devices have L = 0.13 um. Widths are totals over all fingers. The tail and t
 | MOPN, MONN | nmos | 0.5 | 1 |
 | MOPP, MONP | pmos | 2.0 | 2 |
 
-The sizes are set by the decision time at ss and 125 C on the extracted netlist, whose wiring adds capacitance on xp, xn, latp and latn. The pair and the tail are widened to discharge xp and xn faster, and the latch NMOS devices are doubled to shorten the regeneration. The latch PMOS devices are kept small because they only load latp and latn during the common-mode fall. The output inverters are skewed towards the PMOS, because the decision edge is the rising output and a strong NMOS only adds crowbar current while latp and latn pass through mid-supply. The reset devices of latp and latn (MRLP, MRLN) are 1.5 um wide, so that the reset of about 190 ps that the 600 ps bit cycle leaves restores the latch at ss and 125 C (see Operating points and reset). The reset devices of xp and xn (MRXP, MRXN) are 1 um wide.
+The input pair and the tail are sized by the tool (doc/sizing.md). The pair is the least width on a 1 um step that meets the noise target of 0.15 LSB at every corner and discharges xp and xn within the integration share of 80 ps at ss and 125 C, with the wiring of the extracted layout on xp and latp. The noise target holds at any width, so the integration share sets the pair at 13 um, for which the tool predicts 78.2 ps. The tail is as wide as the pair. The other devices keep the widths that the decision time and the reset at ss and 125 C required on the extracted netlist. The latch NMOS devices are doubled to shorten the regeneration. The latch PMOS devices are kept small because they only load latp and latn during the common-mode fall. The output inverters are skewed towards the PMOS, because the decision edge is the rising output and a strong NMOS only adds crowbar current while latp and latn pass through mid-supply. The reset devices of latp and latn (MRLP, MRLN) are 1.5 um wide, so that the reset of about 190 ps that the 600 ps bit cycle leaves restores the latch at ss and 125 C (see Operating points and reset). The reset devices of xp and xn (MRXP, MRXN) are 1 um wide.
 
 ## Hand calculation
+
+The hand calculation was made for the first sizes, which had a 12 um pair and tail. The tool's model of the integration phase follows it, and the two are compared below at 12 um.
 
 ### Noise of the integration phase
 
@@ -103,9 +105,27 @@ Cout is the 5 fF load and about 1.6 fF of inverter drains. The hand figure leave
 | decision time at 3.1 mV, ss and 125 C | 204 ps |
 | energy per comparison from vdd | 58 fJ |
 
+### Tool figures against the hand calculation
+
+The tool evaluates the same noise formula from its tables (doc/sizing.md). The table below sets both at the 12 um pair of the hand calculation, at tt and 27 C and without wiring. The tool's integration time is Q over the current of the pair, without the 15 ps that the hand calculation gives the tail.
+
+| Quantity | Hand | Tool |
+|---|---|---|
+| gm/ID of MINP | 10.42 1/V | 10.54 1/V |
+| ID of MINP | 228.0 uA | 214.0 uA |
+| gamma | 0.85 | 0.854 |
+| Cx | 9.52 fF (simulated) | 11.88 fF |
+| Clat | 9.7 fF | 10.85 fF |
+| dVx | 0.84 V | 0.816 V |
+| Q | 9.16 fC | 11.00 fC |
+| input-referred noise | 384 uV | 349 uV |
+| integration time | 55 ps | 51.4 ps |
+
+The tool's Cx is 25 % above the simulated one. Its junctions are scaled to four fingers by the kit's area formula, but its gate and overlap capacitance per width comes from a single-finger device, and the kit's model gives a four-finger gate about a fifth less capacitance per width than a single finger. The larger Q puts the tool's noise 9 % below the hand figure. At the 13 um that the tool chose, it predicts 340 uV at tt, and the comparator noise bench on the schematic gives 364 uV, a ratio of 0.93 (tests/comparator_prediction.test, run alone on the work tree of this change). At ss and 125 C with the extracted wiring, the tool's integration time at 12 um is 81.6 ps, and with about 175 ps of regeneration and 20 ps for the inverter it adds up to 277 ps, against 272 ps measured on the extracted 12 um comparator.
+
 ## Simulation
 
-The decks that hold the whole comparator instantiate the subckt sar8_comparator. The sign-off bench benches/comparator_delay.sp is run by signoff, which supplies the models, the temperature and either the schematic netlist or the extracted one. The sizing decks in benches/sizing include the netlist that xschem writes (build/netlist/sar8_comparator.spice), so they hold no sizes of their own. comparator_op_tt.sp and comparator_latch_ss.sp are partial circuits with their own few devices and do not include the cell, so their sizes must be kept equal to those of the Sizes table.
+The schematic figures of this section were made with the first sizes (a 12 um pair and tail) and were not run again at 13 um. The decks that hold the whole comparator instantiate the subckt sar8_comparator. The sign-off bench benches/comparator_delay.sp is run by signoff, which supplies the models, the temperature and either the schematic netlist or the extracted one. The sizing decks in benches/sizing include the netlist that xschem writes (build/netlist/sar8_comparator.spice), so they hold no sizes of their own. comparator_op_tt.sp and comparator_latch_ss.sp are partial circuits with their own few devices and do not include the cell. They hold the first sizes (a 12 um pair), with which their figures below were made.
 
 A sizing deck runs with one thread from its own folder under build/sizing, beside a copy of the kit's .spiceinit. comparator_window.sp takes its corner from a file corner.spice in that folder, which holds the .lib line of the corner and its .temp. The other sizing decks name their corner themselves, so they need no corner.spice. For example, comparator_window.sp at ss and 125 C is run as follows:
 
@@ -167,19 +187,19 @@ The simulated regeneration time constant is longer than the hand value because t
 
 ## After extraction
 
-The figures below come from `signoff run signoff/sar8.toml` as `.ci/run` runs it on a clean clone of commit d3597da, which has the sizes and layout of this note. The benches comparator_delay and comparator_noise ran on the netlist that signoff extracted with Magic (capacitance only, 34.5 fF of wiring in all). The wiring capacitance is the sum of the extracted capacitors on each net.
+The figures below come from `signoff run signoff/sar8.toml` on the work tree of the change that gave the comparator the tool's sizes (13 um pair and tail). The benches comparator_delay and comparator_noise ran on the netlist that signoff extracted with Magic (capacitance only, 34.9 fF of wiring in all). The wiring capacitance is the sum of the extracted capacitors on each net.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| decision_ps, +3.1 mV (ps) | 229.2 | 271.6 | 179.1 |
-| decision_ps, -3.1 mV (ps) | 225.6 | 266.8 | 176.5 |
-| energy_fj (fJ) | 109.4 | 113.8 | 110.0 |
-| noise_uv (uV rms) | 338.0 | 422.8 | 286.8 |
-| noise_lsb (LSB rms) | 0.054 | 0.068 | 0.046 |
-| offset_mv (mV) | 0.13 | 0.14 | 0.13 |
+| decision_ps, +3.1 mV (ps) | 223.4 | 265.2 | 174.6 |
+| decision_ps, -3.1 mV (ps) | 219.8 | 260.5 | 172.0 |
+| energy_fj (fJ) | 113.0 | 117.6 | 113.6 |
+| noise_uv (uV rms) | 329.6 | 419.5 | 291.8 |
+| noise_lsb (LSB rms) | 0.053 | 0.067 | 0.047 |
+| offset_mv (mV) | 0.12 | 0.14 | 0.12 |
 
 | Net | xp | xn | latp | latn | tail | outp | outn |
 |---|---|---|---|---|---|---|---|
-| wiring capacitance (fF) | 5.46 | 5.42 | 6.78 | 6.76 | 7.58 | 2.56 | 2.56 |
+| wiring capacitance (fF) | 5.57 | 5.54 | 6.78 | 6.76 | 7.97 | 2.56 | 2.56 |
 
-The extracted comparator meets the decision row of 300 ps with 28 ps to spare at ss_hot and the noise row of 0.3 LSB at every corner. Against the schematic (198.9 ps and 86.6 fJ at ss_hot), the wiring adds about 73 ps to the decision and about 27 fJ to the energy, mostly through latp and latn. The remaining difference of 5 ps between the two signs at ss_hot is left by the input row. Its outer fingers put the xp drains next to the dummies, so xp sees about 10 % more coupling to vss than xn, which the routing cannot mirror away.
+The extracted comparator meets the decision row of 300 ps with 35 ps to spare at ss_hot and the noise row of 0.3 LSB at every corner. With the first sizes (12 um) the same benches gave 229.2, 271.6 and 179.1 ps and 109 to 114 fJ, so the wider pair takes about 6 ps off the decision at ss_hot for about 4 fJ more per comparison. The wiring on xp and latp is the one that the specification gives the tool (5.5 and 6.8 fF). The remaining difference of 5 ps between the two signs at ss_hot is left by the input row. Its outer fingers put the xp drains next to the dummies, so xp sees about 10 % more coupling to vss than xn, which the routing cannot mirror away.
