@@ -7,8 +7,10 @@ set skipped 0
 foreach path [lsort [glob -directory tests *.test]] {
     set name [file tail $path]
     puts "==== $name"
+    set started [clock milliseconds]
     set status [catch {exec [info nameofexecutable] $path 2>@1} output]
     puts $output
+    puts [format "%s: %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         puts "$name: no tcltest summary, counted as one failure"
         incr failed

@@ -392,6 +392,16 @@ proc aursar::size::comparator {spec folder} {
     dict set sizes tail_ng $comparator_fingers
     dict set sizes l_um [aursar::kit::get $kit l_min_um]
 
+    # the pair's threshold makes a cold corner the slowest, which the decision corner
+    # does not hold, so the slowest point is reported beside it
+    set times {}
+    foreach entry $points {
+        lassign $entry name temperature point
+        set model [comparator_model $point $sizes $width [kelvin $temperature] {*}$wiring]
+        lappend times [list "$name $temperature" [dict get $model integration_s]]
+    }
+    set slowest [aursar::tables::greatest $times]
+
     # the schematic figures leave the wiring out, so that the schematic bench can hold them
     set typical [comparator_point [tables_at $folder tt 27] $spec]
     set model [comparator_model $typical $sizes $width [kelvin 27]]
@@ -399,7 +409,7 @@ proc aursar::size::comparator {spec folder} {
     return [dict create sizes $sizes binding $binding \
         noise_width_um $noise_width noise_at $noise_at \
         speed_width_um $speed_width speed_at $speed_at \
-        typical $model wired $wired]
+        typical $model wired $wired slowest $slowest]
 }
 
 proc aursar::size::comparator_noise_v {spec folder corner temperature sizes} {
@@ -498,6 +508,8 @@ proc aursar::size::format_sizes {spec derived} {
     append out "\n# comparator input pair: noise target [dict get $spec comparator_noise_lsb] LSB met from [dict get $c noise_width_um] um ([f $noise_value 1e6 1] uV at $noise_corner C),\n"
     append out "# integration within [dict get $spec comparator_integration_ps] ps from [dict get $c speed_width_um] um ([f $speed_value 1e12 1] ps at $speed_corner C); the [dict get $c binding] bound holds\n"
     append out "# with wiring of [dict get $spec comparator_wiring_x_ff] fF on xp and [dict get $spec comparator_wiring_latch_ff] fF on latp\n"
+    lassign [dict get $c slowest] slowest_corner slowest_time
+    append out "# integration at the slowest corner: [f $slowest_time 1e12 1] ps at $slowest_corner C, which the integration share does not hold\n"
     append out "# at tt and 27 C: gm/ID [f [dict get $t gm_id] 1 2], gamma [f [dict get $t gamma] 1 3], Cx [f [dict get $t cx_f] 1e15 2] fF, Clat [f [dict get $t clat_f] 1e15 2] fF, Q [f [dict get $t charge_c] 1e15 2] fC\n"
     foreach key {l_um tail_w_um tail_ng input_w_um input_ng dummy_w_um dummy_ng latchn_w_um latchn_ng
             latchp_w_um latchp_ng resetl_w_um resetl_ng resetx_w_um resetx_ng invn_w_um invn_ng invp_w_um invp_ng} {

@@ -203,3 +203,15 @@ The figures below come from `signoff run signoff/sar8.toml` on the work tree of 
 | wiring capacitance (fF) | 5.57 | 5.54 | 6.78 | 6.76 | 7.97 | 2.56 | 2.56 |
 
 The extracted comparator meets the decision row of 300 ps with 35 ps to spare at ss_hot and the noise row of 0.3 LSB at every corner. With the first sizes (12 um) the same benches gave 229.2, 271.6 and 179.1 ps and 109 to 114 fJ, so the wider pair takes about 6 ps off the decision at ss_hot for about 4 fJ more per comparison. The wiring on xp and latp is the one that the specification gives the tool (5.5 and 6.8 fF). The remaining difference of 5 ps between the two signs at ss_hot is left by the input row. Its outer fingers put the xp drains next to the dummies, so xp sees about 10 % more coupling to vss than xn, which the routing cannot mirror away.
+
+### Cold corners
+
+The decision row is held at ss and 125 C, but the input pair at a 0.6 V common mode works close to its threshold, which rises when the die is cold, so ss cold is the slower corner. The project row comparator_decision_cold holds the same 300 ps at -40 and 27 C for each process corner of the specification. `signoff sim signoff/sar8.toml comparator_delay --corner tt,ss_hot,ff_cold --at temp=-40,27` on the extracted 13 um comparator gives the figures below. The schematic gives 320 ps at ss and -40 C.
+
+| Corner | -40 C | 27 C |
+|---|---|---|
+| tt | 273.3 ps | 223.4 ps |
+| ss (with the wcs parasitics of ss_hot) | 458.9 ps | 354.6 ps |
+| ff (with the bcs parasitics of ff_cold) | 174.6 ps | 150.1 ps |
+
+The row misses at ss and stands in signoff/pending. The tool's model finds the same trend. Its integration time with the extracted wiring is 281 ps at ss and -40 C against 78 ps at ss and 125 C, and no pair up to 64 um brings it below 160 ps, so the cure is a change of the comparator (its common mode, its input devices or a faster tail), not a wider pair. With the other shares of the timing budget (80 ps of ready detection and about 190 ps of reset), eight such cycles at ss and -40 C would take about 5.8 ns of the 9.7 ns that 50 MS/s leaves, an estimate that no simulation of the logic has checked yet.

@@ -50,6 +50,8 @@ Each table holds one device at one corner (tt, ss, ff, sf, fs) and one temperatu
 
 The operating-point capacitances of the kit's PSP model leave out the gate overlaps. The tables add cgsol and cgdol, so cgg of a 2 um device at Vgs = Vds = 0.6 V reads 3.21 fF, which is what an AC analysis of the gate gives. Without them it would read 0.74 fF.
 
+The tables hold one finger of 2 um. The kit's model gives a device of several fingers less gate capacitance per width than a single finger of the same finger width, while its current per width follows the finger width alone. At Vgs = 0.575 V, four fingers of 2 um have 1.26 fF/um of gate against 1.56 fF/um for one finger. The tool takes the gate of a multi-finger device from the single-finger table, so it overstates that gate by up to a fifth. The comparator's input gate on the top plate is such a device, and the beta prediction test reads 21.5 fF of device capacitance from the tool against 17.6 fF from AC. The drain junctions are scaled to the finger count by the kit's own area formula.
+
 Each sweep is one ngspice run with one thread in its own folder under build/tables/run, and the runs go in parallel up to the number of cores. A run that fails, an output that is short or holds a value that is not a finite number, and a missing kit or ngspice each fail the command, and no partial table is left under a table's name. A lookup interpolates linearly in Vsb, Vds and Vgs and takes the length only from the grid. A lookup outside the grid is an error that names the quantity and the axis.
 
 ## Derivations
@@ -72,7 +74,7 @@ vn^2 = 4 k T gamma / ((gm/ID) Q), Q = Cx dVx + Clat dVlat,
 
 where Q is the charge that each input device removes before the latch takes over. gm/ID, the current and gamma (sid / 4kT gm) come from the tables at the integration point (Vgs = vcm - 25 mV, xp at the middle of its fall). Cx sums the drain of the pair, with its junction scaled to four fingers by the kit's own area formula, the source of the latch NMOS, the drain of the xp reset device and the wiring. Clat sums the gates and drains on latp and its wiring. dVx runs from the clock feedthrough peak 0.1 V above vdd to one latch threshold and 0.1 V of overdrive below the latch common mode at the end of the window, and dVlat is a tenth of vdd. The integration time is Q over the current of the pair.
 
-The input pair is the least width on a 1 um step (four fingers) that meets the noise target at every corner and the integration share at ss and 125 C, both with the extracted wiring of comparator_wiring_x_ff and comparator_wiring_latch_ff. The latch, reset and output devices keep the widths that the regeneration and the reset need (see the comparator note), and the tail is as wide as the pair. For sar8 the noise target is met at every width, and the integration share sets the pair at 13 um (78.2 ps at ss and 125 C). The prediction that the tests hold to the schematic is the noise at tt and 27 C without wiring, 340 uV rms.
+The input pair is the least width on a 1 um step (four fingers) that meets the noise target at every corner and the integration share at ss and 125 C, both with the extracted wiring of comparator_wiring_x_ff and comparator_wiring_latch_ff. The latch, reset and output devices keep the widths that the regeneration and the reset need (see the comparator note), and the tail is as wide as the pair. For sar8 the noise target is met at every width, and the integration share sets the pair at 13 um (78.2 ps at ss and 125 C). The prediction that the tests hold to the schematic is the noise at tt and 27 C without wiring, 340 uV rms. The tool also reports the integration time at the slowest of its 15 corner and temperature points. For sar8 that is ss at -40 C (281 ps), because the threshold of the pair rises when the die is cold, and the comparator note gives the decision times that follow.
 
 ### Catt and the trim
 
