@@ -181,15 +181,15 @@ proc aursar::tables::lookup {table quantity l vsb vds vgs} {
     return $sum
 }
 
-# the entry of greatest value among {name value} pairs; the first of equals wins
-proc aursar::tables::greatest {pairs} {
+# the entry that wins a comparison among {name value} pairs; the first of equals wins
+proc aursar::tables::pick {pairs operator what} {
     if {[llength $pairs] == 0} {
-        error "nothing to choose the greatest of"
+        error "nothing to choose the $what of"
     }
     lassign [lindex $pairs 0] best value
     foreach pair [lrange $pairs 1 end] {
         lassign $pair name candidate
-        if {$candidate > $value} {
+        if {[::tcl::mathop::$operator $candidate $value]} {
             set best $name
             set value $candidate
         }
@@ -197,19 +197,12 @@ proc aursar::tables::greatest {pairs} {
     return [list $best $value]
 }
 
+proc aursar::tables::greatest {pairs} {
+    return [pick $pairs > greatest]
+}
+
 proc aursar::tables::least {pairs} {
-    if {[llength $pairs] == 0} {
-        error "nothing to choose the least of"
-    }
-    lassign [lindex $pairs 0] best value
-    foreach pair [lrange $pairs 1 end] {
-        lassign $pair name candidate
-        if {$candidate < $value} {
-            set best $name
-            set value $candidate
-        }
-    }
-    return [list $best $value]
+    return [pick $pairs < least]
 }
 
 package provide aursar::tables 0.1
