@@ -468,7 +468,7 @@ proc aursar::size::derive {spec folder} {
         device_gate_f $gate device_switch_f $junction attenuation $attenuation]
 }
 
-proc aursar::size::f {value scale digits} {
+proc aursar::size::scaled {value scale digits} {
     return [format %.${digits}f [expr {$value * $scale}]]
 }
 
@@ -477,57 +477,54 @@ proc aursar::size::format_sizes {spec derived} {
     dict with derived {}
     set out "# written by aursar size (lib/aursar/size.tcl) from the specification and the tables; edit neither this file nor its copies\n"
 
-    append out "\n# unit capacitor: matching bound [f [dict get $unit side_matching_um] 1 3] um, thermal bound [f [dict get $unit side_thermal_um] 1 3] um, kit bound [f [dict get $unit side_kit_um] 1 3] um; the [dict get $unit binding] bound holds\n"
-    append out "# sigma of one unit [f [dict get $unit unit_sigma] 100 3] %, of the mid-scale code width [f [dict get $unit midscale_sigma_lsb] 1 3] LSB\n"
+    append out "\n# unit capacitor: matching bound [scaled [dict get $unit side_matching_um] 1 3] um, thermal bound [scaled [dict get $unit side_thermal_um] 1 3] um, kit bound [scaled [dict get $unit side_kit_um] 1 3] um; the [dict get $unit binding] bound holds\n"
+    append out "# sigma of one unit [scaled [dict get $unit unit_sigma] 100 3] %, of the mid-scale code width [scaled [dict get $unit midscale_sigma_lsb] 1 3] LSB\n"
     append out "unit_side_um [dict get $unit unit_side_um]\n"
-    append out "unit_ff [f [dict get $unit unit_f] 1e15 4]\n"
+    append out "unit_ff [scaled [dict get $unit unit_f] 1e15 4]\n"
     append out "units_per_side [dict get $basics units]\n"
-    append out "cdac_ff [f [dict get $unit cdac_f] 1e15 2]\n"
+    append out "cdac_ff [scaled [dict get $unit cdac_f] 1e15 2]\n"
 
-    append out "\n# full scale [dict get $spec full_scale_vppd] V peak to peak differential, LSB [f [dict get $basics lsb_v] 1e3 3] mV\n"
+    append out "\n# full scale [dict get $spec full_scale_vppd] V peak to peak differential, LSB [scaled [dict get $basics lsb_v] 1e3 3] mV\n"
     append out "beta [format %.4f [dict get $basics beta]]\n"
-    append out "cs_ff [f [dict get $attenuation cs_f] 1e15 2]\n"
+    append out "cs_ff [scaled [dict get $attenuation cs_f] 1e15 2]\n"
 
-    set s $switch
-    append out "\n# sampling switch: tau [f [dict get $s tau_settle_s] 1e9 4] ns for settling at [dict get $spec fs_target_msps] MS/s, [f [dict get $s tau_distortion_s] 1e9 4] ns for a phase error of [dict get $spec switch_distortion_lsb] LSB; the [dict get $s binding] bound holds\n"
-    append out "# worst Ron W [f [dict get $s ron_w_ohm_um] 1 1] ohm um at [dict get $s worst_corner] C over sources [f [dict get $basics source_low_v] 1 2] to [f [dict get $basics source_high_v] 1 2] V; dRon/Ron [f [dict get $s slope] 1 4] at [dict get $s slope_corner] C\n"
-    append out "# bootstrap Vgs from [dict get $spec boot_cap_ff] fF against [f [dict get $s switch_gate_f] 1e15 2] fF of gate and [dict get $spec boot_parasitic_ff] fF of parasitics\n"
-    append out "switch_w_um [dict get $s switch_w_um]\n"
-    append out "switch_ng [dict get $s switch_ng]\n"
-    append out "switch_l_um [dict get $s switch_l_um]\n"
-    append out "switch_vgs_v [format %.4f [dict get $s switch_vgs_v]]\n"
-    append out "switch_ron_ohm [f [dict get $s ron_ohm] 1 1]\n"
-    append out "switch_tau_ns [f [dict get $s tau_s] 1e9 4]\n"
-    append out "switch_phase_mrad [f [dict get $s phase_rad] 1e3 3]\n"
+    append out "\n# sampling switch: tau [scaled [dict get $switch tau_settle_s] 1e9 4] ns for settling at [dict get $spec fs_target_msps] MS/s, [scaled [dict get $switch tau_distortion_s] 1e9 4] ns for a phase error of [dict get $spec switch_distortion_lsb] LSB; the [dict get $switch binding] bound holds\n"
+    append out "# worst Ron W [scaled [dict get $switch ron_w_ohm_um] 1 1] ohm um at [dict get $switch worst_corner] C over sources [scaled [dict get $basics source_low_v] 1 2] to [scaled [dict get $basics source_high_v] 1 2] V; dRon/Ron [scaled [dict get $switch slope] 1 4] at [dict get $switch slope_corner] C\n"
+    append out "# bootstrap Vgs from [dict get $spec boot_cap_ff] fF against [scaled [dict get $switch switch_gate_f] 1e15 2] fF of gate and [dict get $spec boot_parasitic_ff] fF of parasitics\n"
+    append out "switch_w_um [dict get $switch switch_w_um]\n"
+    append out "switch_ng [dict get $switch switch_ng]\n"
+    append out "switch_l_um [dict get $switch switch_l_um]\n"
+    append out "switch_vgs_v [format %.4f [dict get $switch switch_vgs_v]]\n"
+    append out "switch_ron_ohm [scaled [dict get $switch ron_ohm] 1 1]\n"
+    append out "switch_tau_ns [scaled [dict get $switch tau_s] 1e9 4]\n"
+    append out "switch_phase_mrad [scaled [dict get $switch phase_rad] 1e3 3]\n"
     append out "boot_cap_ff [dict get $spec boot_cap_ff]\n"
 
-    set c $comparator
-    set t [dict get $c typical]
-    lassign [dict get $c noise_at] noise_corner noise_value
-    lassign [dict get $c speed_at] speed_corner speed_value
-    append out "\n# comparator input pair: noise target [dict get $spec comparator_noise_lsb] LSB met from [dict get $c noise_width_um] um ([f $noise_value 1e6 1] uV at $noise_corner C),\n"
-    append out "# integration within [dict get $spec comparator_integration_ps] ps from [dict get $c speed_width_um] um ([f $speed_value 1e12 1] ps at $speed_corner C); the [dict get $c binding] bound holds\n"
+    set typical [dict get $comparator typical]
+    lassign [dict get $comparator noise_at] noise_corner noise_value
+    lassign [dict get $comparator speed_at] speed_corner speed_value
+    append out "\n# comparator input pair: noise target [dict get $spec comparator_noise_lsb] LSB met from [dict get $comparator noise_width_um] um ([scaled $noise_value 1e6 1] uV at $noise_corner C),\n"
+    append out "# integration within [dict get $spec comparator_integration_ps] ps from [dict get $comparator speed_width_um] um ([scaled $speed_value 1e12 1] ps at $speed_corner C); the [dict get $comparator binding] bound holds\n"
     append out "# with wiring of [dict get $spec comparator_wiring_x_ff] fF on xp and [dict get $spec comparator_wiring_latch_ff] fF on latp\n"
-    lassign [dict get $c slowest] slowest_corner slowest_time
-    append out "# integration at the slowest corner: [f $slowest_time 1e12 1] ps at $slowest_corner C, which the integration share does not hold\n"
-    append out "# at tt and 27 C: gm/ID [f [dict get $t gm_id] 1 2], gamma [f [dict get $t gamma] 1 3], Cx [f [dict get $t cx_f] 1e15 2] fF, Clat [f [dict get $t clat_f] 1e15 2] fF, Q [f [dict get $t charge_c] 1e15 2] fC\n"
+    lassign [dict get $comparator slowest] slowest_corner slowest_time
+    append out "# integration at the slowest corner: [scaled $slowest_time 1e12 1] ps at $slowest_corner C, which the integration share does not hold\n"
+    append out "# at tt and 27 C: gm/ID [scaled [dict get $typical gm_id] 1 2], gamma [scaled [dict get $typical gamma] 1 3], Cx [scaled [dict get $typical cx_f] 1e15 2] fF, Clat [scaled [dict get $typical clat_f] 1e15 2] fF, Q [scaled [dict get $typical charge_c] 1e15 2] fC\n"
     foreach key {l_um tail_w_um tail_ng input_w_um input_ng dummy_w_um dummy_ng latchn_w_um latchn_ng
             latchp_w_um latchp_ng resetl_w_um resetl_ng resetx_w_um resetx_ng invn_w_um invn_ng invp_w_um invp_ng} {
-        append out "$key [dict get $c sizes $key]\n"
+        append out "$key [dict get $comparator sizes $key]\n"
     }
     append out "# schematic figures at tt and 27 C, without wiring\n"
-    append out "comparator_noise_uv [f [dict get $t noise_v] 1e6 1]\n"
-    append out "comparator_integration_ps [f [dict get $t integration_s] 1e12 1]\n"
+    append out "comparator_noise_uv [scaled [dict get $typical noise_v] 1e6 1]\n"
+    append out "comparator_integration_ps [scaled [dict get $typical integration_s] 1e12 1]\n"
 
-    set a $attenuation
-    append out "\n# Catt: Cpar + Catt = [f [dict get $a total_f] 1e15 2] fF; devices [f $device_gate_f 1e15 2] fF of comparator gate and [f $device_switch_f 1e15 2] fF of switch at tt and 27 C\n"
-    append out "# the trim covers Cpar from [f [dict get $a cpar_low_f] 1e15 1] to [f [dict get $a cpar_high_f] 1e15 1] fF, one step moves the full scale by [f [dict get $a step_fraction] 100 2] %\n"
-    append out "cpar_device_ff [f [expr {$device_gate_f + $device_switch_f}] 1e15 2]\n"
-    append out "cpar_estimate_ff [f [dict get $a cpar_estimate_f] 1e15 2]\n"
-    append out "catt_fixed_ff [f [dict get $a fixed_f] 1e15 2]\n"
-    append out "catt_step_ff [f [dict get $a step_f] 1e15 2]\n"
+    append out "\n# Catt: Cpar + Catt = [scaled [dict get $attenuation total_f] 1e15 2] fF; devices [scaled $device_gate_f 1e15 2] fF of comparator gate and [scaled $device_switch_f 1e15 2] fF of switch at tt and 27 C\n"
+    append out "# the trim covers Cpar from [scaled [dict get $attenuation cpar_low_f] 1e15 1] to [scaled [dict get $attenuation cpar_high_f] 1e15 1] fF, one step moves the full scale by [scaled [dict get $attenuation step_fraction] 100 2] %\n"
+    append out "cpar_device_ff [scaled [expr {$device_gate_f + $device_switch_f}] 1e15 2]\n"
+    append out "cpar_estimate_ff [scaled [dict get $attenuation cpar_estimate_f] 1e15 2]\n"
+    append out "catt_fixed_ff [scaled [dict get $attenuation fixed_f] 1e15 2]\n"
+    append out "catt_step_ff [scaled [dict get $attenuation step_f] 1e15 2]\n"
     append out "trim_bits [dict get $spec trim_bits]\n"
-    append out "trim_code [dict get $a code]\n"
+    append out "trim_code [dict get $attenuation code]\n"
     return $out
 }
 
