@@ -26,7 +26,7 @@ CACE is not used yet, because no cell has a datasheet. The benches are plain ngs
 
 | Cell | Schematic | Layout | Signed off |
 |---|---|---|---|
-| sar8_comparator | xschem/sar8_comparator, from the tool's sizes | layout/sar8_comparator.py, from the tool's sizes | drc, lvs, pex, the comparator noise row and the project's decision-time row, at tt, ss_hot and ff_cold |
+| sar8_comparator | xschem/sar8_comparator, from the tool's sizes | layout/sar8_comparator.py, from the tool's sizes | drc, lvs, pex, the comparator noise row and the project's decision-time row, at tt, ss_hot and ff_cold; the decision row at -40 and 27 C misses at ss and stands in signoff/pending |
 | sar8_dac, sar8_switch, sar8_logic, sar8 | not yet | not yet | no |
 
 The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, and the comparator in doc/comparator.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.
