@@ -105,14 +105,8 @@ namespace eval ::predictions_test {
 
     # side of a square MIM capacitor of the given capacitance, on the kit grid
     proc mim_side_um {kit capacitance_f} {
-        if {$capacitance_f <= 0} {
-            error "no MIM capacitor of [format %.3g $capacitance_f] F"
-        }
-        set area [aursar::kit::get $kit mim_area_f_um2]
-        set b [expr {4.0 * [aursar::kit::get $kit mim_perimeter_f_um]}]
-        set side [expr {(-$b + sqrt($b * $b + 4.0 * $area * $capacitance_f)) / (2.0 * $area)}]
         set grid [aursar::kit::get $kit grid_um]
-        return [format %.3f [expr {round($side / $grid) * $grid}]]
+        return [format %.3f [expr {round([aursar::size::mim_side_um $kit $capacitance_f] / $grid) * $grid}]]
     }
 
     test agree-bounds {a ratio just past 25 % on either side fails, one just inside passes} -body {

@@ -33,7 +33,7 @@ namespace eval ::sizes_test {
         aursar::schematic::comparator_sch [aursar::sizes::read [file join $cases good.tcl]]
     } -returnCodes error -match glob -result {*lack the key tail_w_um*}
 
-    test schematic-committed {the committed schematic is the one the sizes give} -body {
+    test schematic-written {the schematic on disk is the one the sizes give; .ci/run compares it with the committed one} -body {
         set sizes [aursar::sizes::read [file join $root build size sar8.tcl]]
         set channel [open [file join $root xschem sar8_comparator sar8_comparator.sch]]
         set committed [read $channel]

@@ -73,6 +73,16 @@ proc aursar::size::drain_area_ratio {kit ng} {
     return [expr {$area / $end}]
 }
 
+# side of a square MIM of the given capacitance, off the grid
+proc aursar::size::mim_side_um {kit capacitance_f} {
+    if {$capacitance_f <= 0} {
+        error "no MIM capacitor of [format %.3g $capacitance_f] F"
+    }
+    set area [aursar::kit::get $kit mim_area_f_um2]
+    set b [expr {4.0 * [aursar::kit::get $kit mim_perimeter_f_um]}]
+    return [expr {(-$b + sqrt($b * $b + 4.0 * $area * $capacitance_f)) / (2.0 * $area)}]
+}
+
 proc aursar::size::tables_at {folder corner temperature} {
     return [list \
         nmos [aursar::tables::load $folder nmos $corner $temperature] \
@@ -113,8 +123,6 @@ proc aursar::size::unit_capacitor {spec} {
     set kit [dict get $spec kit]
     set grid [aursar::kit::get $kit grid_um]
     set mismatch [aursar::kit::get $kit mim_mismatch_um]
-    set area_f [aursar::kit::get $kit mim_area_f_um2]
-    set perimeter_f [aursar::kit::get $kit mim_perimeter_f_um]
     set midscale [dict get $basics midscale_units]
     set units [dict get $basics units]
     set beta [dict get $basics beta]
@@ -128,8 +136,7 @@ proc aursar::size::unit_capacitor {spec} {
     set noise [expr {[dict get $spec sampled_noise_lsb] * $lsb}]
     set cs_least [expr {2.0 * $boltzmann * [dict get $basics hottest_k] / ($noise * $noise)}]
     set cu_least [expr {$cs_least * $beta / $units}]
-    set b [expr {4.0 * $perimeter_f}]
-    set thermal_side [expr {(-$b + sqrt($b * $b + 4.0 * $area_f * $cu_least)) / (2.0 * $area_f)}]
+    set thermal_side [mim_side_um $kit $cu_least]
 
     set kit_side [aursar::kit::get $kit mim_min_side_um]
     lassign [aursar::tables::greatest [list \
