@@ -23,24 +23,36 @@ size: $(SIZES)
 $(SIZES): $(SPEC) build/tables/built $(TOOL)
 	tclsh bin/aursar size $(SPEC) -out $@
 
-schematics: xschem/sar8_comparator/sar8_comparator.sch
+CELLS := sar8_comparator sar8_switch sar8_dac
+SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell)/$(cell).sch)
 
-xschem/sar8_comparator/sar8_comparator.sch xschem/sar8_comparator/sar8_comparator.sym: $(SIZES) lib/aursar/schematic.tcl lib/aursar/sizes.tcl
-	tclsh bin/aursar schematics $(SIZES) xschem/sar8_comparator
+schematics: build/schematics.stamp
 
-netlists: build/netlist/sar8_comparator.spice build/netlist/sar8_comparator.cdl
+# one run of the tool writes every schematic and symbol
+build/schematics.stamp: $(SPEC) $(SIZES) lib/aursar/schematic.tcl lib/aursar/sizes.tcl
+	tclsh bin/aursar schematics $(SPEC) -sizes $(SIZES) -out xschem
+	mkdir -p build
+	touch $@
 
-build/netlist/sar8_comparator.spice: xschem/sar8_comparator/sar8_comparator.sch xschem/xschemrc
-	mkdir -p $(HOME)/.xschem build/netlist
-	rm -f $@
-	cd xschem && $(XSCHEM) --tcl 'set undo_type memory' -o ../build/netlist -N sar8_comparator.spice sar8_comparator/sar8_comparator.sch
-	test -s $@
+$(SCHEMATICS): build/schematics.stamp
 
-build/netlist/sar8_comparator.cdl: xschem/sar8_comparator/sar8_comparator.sch xschem/xschemrc
-	mkdir -p $(HOME)/.xschem build/netlist
-	rm -f $@
-	cd xschem && $(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' -o ../build/netlist -N sar8_comparator.cdl sar8_comparator/sar8_comparator.sch
-	test -s $@
+netlists: $(foreach cell,$(CELLS),build/netlist/$(cell).spice build/netlist/$(cell).cdl)
+
+# the simulation netlist (X lines) and the CDL of each cell, through xschem
+define netlist_rules
+build/netlist/$(1).spice: xschem/$(1)/$(1).sch xschem/xschemrc
+	mkdir -p $$(HOME)/.xschem build/netlist
+	rm -f $$@
+	cd xschem && $$(XSCHEM) --tcl 'set undo_type memory' -o ../build/netlist -N $(1).spice $(1)/$(1).sch
+	test -s $$@
+
+build/netlist/$(1).cdl: xschem/$(1)/$(1).sch xschem/xschemrc
+	mkdir -p $$(HOME)/.xschem build/netlist
+	rm -f $$@
+	cd xschem && $$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' -o ../build/netlist -N $(1).cdl $(1)/$(1).sch
+	test -s $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call netlist_rules,$(cell))))
 
 gds: build/gds/sar8_comparator.gds
 

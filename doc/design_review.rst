@@ -19,12 +19,12 @@ First review
      - With top-plate sampling each track starts from the previous sample, so incomplete tracking acts as a linear filter. A switch of a quarter of its width loses only 1.3 dB of a single tone at tt and 2.9 dB at ss and 125 C, so a design at 47 dB still reads above 44 dB while every sample carries about 10 LSB of settling error.
      - high
      - A tracking bench with alternating samples of plus and minus 0.9 of full scale at 50 MS/s, and a project row of 0.5 LSB. The quarter-width fault has two entries, one for the tracking row and one for the SNDR row, which stays as a listed miss if it holds.
-     - Not built yet. The tracking row stands in signoff/sar8.toml with its pending item, and both fault entries are pending.
+     - The tracking bench (benches/tracking.sp) on both sampling switches with the array and the comparator as their load, which signoff holds to the tracking row of 0.5 LSB at tt, ss_hot and ff_cold on the schematic until the cells have layouts (doc/frontend.md). The fault switch_quarter_tracking, with the main device and the CMOS switch at a quarter of their widths, is caught by that row. The fault switch_main_quarter_tracking, with the main device alone at a quarter, is not, because the CMOS switch still tracks in the 10 ns of 50 MS/s, and it stands in signoff/pending as a miss. The SNDR entry comes with the fft bench.
    * - R2
      - A 1.14 um square MIM has 1.2996 um2, below the 1.30 um2 of rule MIM.f, and the matching bound counted 64 units where the mid-scale code depends on 127.
      - high
      - The matching bound counts 127 units and the unit is a 1.41 um square, with sides rounded up on the grid until the area reaches 1.30 um2.
-     - The unit capacitor of the sizing tool (doc/sizing.md). tests/size.test derives the 1.41 um unit of 3.21 fF with a mid-scale sigma of 0.080 LSB from 127 units, and holds the case just past rule MIM.f, in which a 1.14 um side would be 1.2996 um2 and the tool gives 1.145 um. The DRC of the array and the linearity bench come with the array.
+     - The unit capacitor of the sizing tool (doc/sizing.md). tests/size.test derives the 1.41 um unit of 3.21 fF with a mid-scale sigma of 0.080 LSB from 127 units, and holds the case just past rule MIM.f, in which a 1.14 um side would be 1.2996 um2 and the tool gives 1.145 um. The linearity bench (benches/linearity.sp and the SAR loop of lib/aursar/sarloop.tcl) holds the dnl and inl rows over 40 mismatch samples on the schematic of the array, and the fault msb_unit_short, which draws the MSB one unit short, is caught by the dnl row. The DRC of the array comes with its layout.
    * - R3
      - The fft bench has no device noise, no clock jitter and an ideal supply. With the comparator at its 0.3 LSB limit and -47 dBc of distortion the true SNDR is 43.3 dB while the bench reports 44.8 dB.
      - high
@@ -49,7 +49,7 @@ First review
      - Cpar was fed back after signoff run, which empties its folder, so a fresh run saw no trim code. The sum also counted Catt's own MIMs and missed the device capacitance inside the MOS models.
      - medium
      - make and CI call signoff extract first, then aursar feedback on that netlist, which excludes every designed MIM and adds the device capacitance from the tables, and write the trim code before signoff run.
-     - In part. aursar size takes the device part of Cpar (the gate of the comparator's input device and the off sampling switch) from the tables, and sets Catt and its trim from it. tests/predictions.test holds beta to an AC analysis of a 16-unit array that carries those devices. aursar feedback on the extracted netlist, which excludes every designed MIM, comes with the array.
+     - In part. aursar size takes the device part of Cpar (the gate of the comparator's input device and the off sampling switch) from the tables, and sets Catt and its trim from it. tests/predictions.test holds beta to an AC analysis of a 16-unit array that carries those devices. The beta bench (benches/beta.sp) holds beta of the drawn array and its load at every trim code to the tool's prediction within 25 % (row beta_prediction). aursar feedback on the extracted netlist, which excludes every designed MIM, comes with the layout of the array.
    * - R8
      - The tables stopped at Vsb = 0.6 V while the switch's source reaches 1.0 V, so the worst Ron was extrapolated.
      - medium
@@ -77,7 +77,7 @@ Second review
      - On the tracking bench's own input the last sample can leave a top plate at 0.24 V while the input is now 0.96 V. A bootstrapped gate at about 1.96 V then sees 1.72 V to the top plate for about 1 ns, every such step, and no row measures terminal voltages.
      - high
      - The sampling switch is to bring the top plate near the input through a small CMOS switch before the boosted gate rises, and the tracking bench is to hold every switch terminal difference to vdd in a row of its own.
-     - Not built yet. The rule is part of the description of the sampling switch in signoff/pending (plan:spec:switch_stress and plan:cell:sar8_switch).
+     - The sampling switch has the CMOS switch and holds the boosted gate back by five delay stages (2.1 to 3.6 ns), and the tracking bench reports stress_v against the row switch_stress of 1.2 V. The boosted gate now stays within 1.2 V of the top plate, but the row is missed by about 50 mV on other nodes of the switch, and stands in signoff/pending with three recorded attempts (doc/frontend.md). The run on the whole top comes with sar8.
    * - S2
      - The port table updates d[7:0] on the rising edge of clk, while the conversion text updates it when done rises. At 100 MS/s done can rise 0.2 ns before the capturing edge, so a receiver can take mixed bits, and no bench notices.
      - medium

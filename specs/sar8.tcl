@@ -32,3 +32,10 @@ boot_parasitic_ff         20
 top_plate_wiring_ff       30
 top_plate_wiring_max_ff   80
 trim_bits                 3
+
+# the settling share of a bit cycle at ss and 125 C, in which bit 6 settles through
+# its driver beside the comparator's reset of about 190 ps, and the error that the
+# drivers are sized for, below the 0.25 LSB of the settling row to leave room for
+# the driver's own delay
+dac_settling_ps           200
+dac_settling_lsb          0.1

@@ -9,6 +9,7 @@ namespace eval aursar::kit {
             corners {tt ss ff sf fs}
             temperatures {-40 27 125}
             l_min_um 0.13
+            w_min_um 0.15
             grid_um 0.005
             mim_area_f_um2 1.5e-15
             mim_perimeter_f_um 40e-18

@@ -26,6 +26,9 @@ namespace eval aursar::schematic {
     variable comparator_ports {
         inp in inn in clk in outp out outn out vdd inout vss inout
     }
+    variable switch_ports {
+        vin in clk in vout inout vdd inout vss inout
+    }
 }
 
 proc aursar::schematic::um {value} {
@@ -100,20 +103,259 @@ proc aursar::schematic::comparator_sym {} {
     }
     foreach {port direction} $comparator_ports {
         lassign [dict get $places $port] x y
-        set x0 [expr {$x - 2.5}]; set y0 [expr {$y - 2.5}]
-        set x1 [expr {$x + 2.5}]; set y1 [expr {$y + 2.5}]
-        append text "B 5 $x0 $y0 $x1 $y1 {name=$port dir=$direction}\n"
-        if {$x < 0} {
-            append text "L 4 $x $y -60 $y {}\nT {$port} -55 [expr {$y - 6}] 0 0 0.15 0.15 {}\n"
-        } elseif {$x > 0} {
-            append text "L 4 60 $y $x $y {}\nT {$port} 55 [expr {$y - 6}] 0 1 0.15 0.15 {}\n"
-        } elseif {$y < 0} {
-            append text "L 4 0 -80 0 $y {}\nT {$port} 5 -78 0 0 0.15 0.15 {}\n"
-        } else {
-            append text "L 4 0 80 0 $y {}\nT {$port} 5 62 0 0 0.15 0.15 {}\n"
-        }
+        append text [pin $port $direction $x $y 60 -80 80 0.15]
     }
     return $text
+}
+
+# one symbol pin with its line to the body, whose sides lie at plus and minus
+# edge, top and bottom
+proc aursar::schematic::pin {port direction x y edge top bottom size} {
+    set text "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=$direction}\n"
+    if {$x < 0} {
+        append text "L 4 $x $y -$edge $y {}\nT {$port} [expr {5 - $edge}] [expr {$y - 6}] 0 0 $size $size {}\n"
+    } elseif {$x > 0} {
+        append text "L 4 $edge $y $x $y {}\nT {$port} [expr {$edge - 5}] [expr {$y - 6}] 0 1 $size $size {}\n"
+    } elseif {$y < 0} {
+        append text "L 4 0 $top 0 $y {}\nT {$port} 5 [expr {$top + 2}] 0 0 $size $size {}\n"
+    } else {
+        append text "L 4 0 $bottom 0 $y {}\nT {$port} 5 [expr {$bottom - 18}] 0 0 $size $size {}\n"
+    }
+    return $text
+}
+
+# one cap_cmim with a labelled stub on each plate; c0 is the top plate (PLUS)
+proc aursar::schematic::mim {name top bottom side x y} {
+    set text "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name\nmodel=cap_cmim\nw=[um $side]\nl=[um $side]\nm=1\nspiceprefix=X\n}\n"
+    foreach {net dy} [list $top -30 $bottom 30] {
+        set py [expr {$y + $dy}]
+        set ey [expr {$dy < 0 ? $py - 20 : $py + 20}]
+        append text "N $x $py $x $ey {lab=$net}\n"
+        set rotation [expr {$dy < 0 ? 3 : 1}]
+        append text "C {lab_pin.sym} $x $ey $rotation 0 {name=l_${name}_[incr ::aursar::schematic::label] lab=$net}\n"
+    }
+    return $text
+}
+
+proc aursar::schematic::header {what} {
+    set text "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    append text "T {written by lib/aursar/schematic.tcl from $what; edit the generator, not this file} 0 -120 0 0 0.3 0.3 {}\n"
+    return $text
+}
+
+proc aursar::schematic::port_pins {ports y} {
+    set text ""
+    foreach {port direction} $ports {
+        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} $direction]
+        append text "C {$symbol} -300 $y 0 0 {name=p_$port lab=$port}\n"
+        incr y 30
+    }
+    return $text
+}
+
+# devices as rows of name type drain gate source bulk w l ng, placed six to a row
+proc aursar::schematic::device_rows {devices x0 y0} {
+    set text ""
+    set column 0
+    foreach {name type drain gate source bulk w l ng} $devices {
+        set x [expr {$x0 + ($column % 6) * 200}]
+        set y [expr {$y0 + ($column / 6) * 160}]
+        append text [device $name $type [list $drain $gate $source $bulk] [list $w $l $ng] $x $y]
+        incr column
+    }
+    return $text
+}
+
+# a symbol with inputs on the left, outputs on the right, vdd on top and vss below
+proc aursar::schematic::block_sym {ports} {
+    set left {}
+    set right {}
+    foreach {port direction} $ports {
+        if {$port in {vdd vss}} continue
+        if {$direction eq "in"} { lappend left $port } else { lappend right $port }
+    }
+    set rows [expr {max([llength $left], [llength $right])}]
+    set half [expr {($rows + 1) * 10}]
+    set text "v {xschem version=3.4.7 file_version=1.2}\nG {}\n"
+    append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
+    append text "T {written by lib/aursar/schematic.tcl} -80 [expr {-$half - 60}] 0 0 0.2 0.2 {}\n"
+    append text "P 4 5 -80 -$half 80 -$half 80 $half -80 $half -80 -$half {}\n"
+    append text "T {@symname} -70 -10 0 0 0.25 0.25 {}\nT {@name} -70 [expr {-$half - 20}] 0 0 0.2 0.2 {}\n"
+    foreach {port direction} $ports {
+        if {$port eq "vdd"} {
+            set x 0; set y [expr {-$half - 20}]
+        } elseif {$port eq "vss"} {
+            set x 0; set y [expr {$half + 20}]
+        } elseif {[set i [lsearch -exact $left $port]] >= 0} {
+            set x -100; set y [expr {-$half + 20 * ($i + 1)}]
+        } else {
+            set x 100; set y [expr {-$half + 20 * ([lsearch -exact $right $port] + 1)}]
+        }
+        append text [pin $port $direction $x $y 80 -$half $half 0.12]
+    }
+    return $text
+}
+
+# the bootstrapped switch: a CMOS switch on the plain clock, and the boosted main
+# device released a few delay stages after it
+proc aursar::schematic::switch_devices {sizes} {
+    set need {switch_w_um switch_ng switch_l_um cmos_nmos_w_um cmos_pmos_w_um boot_charge_w_um
+        boot_pass_w_um boot_pullup_w_um boot_follow_w_um boot_start_w_um boot_input_w_um
+        boot_bottom_w_um boot_discharge_w_um boot_cascode_w_um boot_hold_w_um clock_nmos_w_um
+        clock_pmos_w_um release_nmos_w_um release_pmos_w_um delay_nmos_w_um delay_pmos_w_um delay_l_um delay_stages l_um}
+    aursar::sizes::need $sizes {*}$need
+    dict with sizes {}
+    set l $l_um
+    set stages $delay_stages
+    if {![string is entier -strict $stages] || $stages < 1 || $stages % 2 == 0} {
+        error "delay_stages must be an odd count, not '$stages'"
+    }
+
+    # clock, delay stages and the release of the boosted gate
+    set devices [list \
+        MCKP pmos clkb clk vdd vdd $clock_pmos_w_um $l 1 \
+        MCKN nmos clkb clk vss vss $clock_nmos_w_um $l 1 \
+        MCDP pmos clkd clkb vdd vdd $clock_pmos_w_um $l 1 \
+        MCDN nmos clkd clkb vss vss $clock_nmos_w_um $l 1]
+    set previous clkb
+    for {set i 1} {$i <= $stages} {incr i} {
+        lappend devices MDP$i pmos delay$i $previous vdd vdd $delay_pmos_w_um $delay_l_um 1
+        lappend devices MDN$i nmos delay$i $previous vss vss $delay_nmos_w_um $delay_l_um 1
+        set previous delay$i
+    }
+    # clkd, which falls first at the sampling edge, drives the lower nmos of the nand,
+    # so its edge does not kick the release node below vss
+    set nand_nmos [expr {2 * $release_nmos_w_um}]
+    lappend devices \
+        MNAP1 pmos boostb clkd vdd vdd $release_pmos_w_um $l 1 \
+        MNAP2 pmos boostb $previous vdd vdd $release_pmos_w_um $l 1 \
+        MNAN1 nmos boostb $previous nand vss $nand_nmos $l 1 \
+        MNAN2 nmos nand clkd vss vss $nand_nmos $l 1 \
+        MBP pmos boost boostb vdd vdd $release_pmos_w_um $l 1 \
+        MBN nmos boost boostb vss vss $release_nmos_w_um $l 1
+
+    # main device and the CMOS switch in parallel
+    lappend devices \
+        MSW nmos vout gate vin vss $switch_w_um $switch_l_um $switch_ng \
+        MCN nmos vout clkd vin vss $cmos_nmos_w_um $l 1 \
+        MCP pmos vout clkb vin vdd $cmos_pmos_w_um $l 1
+
+    # bootstrap loop; the pmos devices on ctop sit in a well tied to ctop, which
+    # never falls below vdd
+    lappend devices \
+        MCHG pmos vdd gate ctop ctop $boot_charge_w_um $l 1 \
+        MPASS pmos gate pgate ctop ctop $boot_pass_w_um $l 1 \
+        MPULL pmos pgate gate ctop ctop $boot_pullup_w_um $l 1 \
+        MFOL nmos pgate gate cbot vss $boot_follow_w_um $l 1 \
+        MSTA nmos pgate boost cbot vss $boot_start_w_um $l 1 \
+        MIN nmos cbot gate vin vss $boot_input_w_um $l 1 \
+        MBOT nmos cbot boostb vss vss $boot_bottom_w_um $l 1
+
+    # gate discharge; the cascode's source is held at vdd while tracking so that
+    # no device sees more than vdd across it
+    lappend devices \
+        MCAS nmos gate vdd cascode vss $boot_cascode_w_um $l 1 \
+        MDIS nmos cascode boostb vss vss $boot_discharge_w_um $l 1 \
+        MHLD pmos cascode boostb vdd vdd $boot_hold_w_um $l 1
+    return $devices
+}
+
+proc aursar::schematic::switch_sch {sizes} {
+    variable switch_ports
+    aursar::sizes::need $sizes boot_cap_side_um
+    set text [header "the sampling switch sizes"]
+    append text [device_rows [switch_devices $sizes] 0 0]
+    append text [mim CBOOT ctop cbot [dict get $sizes boot_cap_side_um] -150 0]
+    append text [port_pins $switch_ports 0]
+    return $text
+}
+
+# array side: net names of each bit half and its driver input
+proc aursar::schematic::dac_halves {sizes} {
+    set halves {}
+    foreach key [lsort -decreasing -dictionary [dict keys $sizes bit_*_units]] {
+        regexp {^bit_([0-9]+)_units$} $key -> k
+        set units [dict get $sizes $key]
+        if {![string is entier -strict $units] || $units < 1} {
+            error "$key is not a count of units: '$units'"
+        }
+        if {$k == 0} {
+            lappend halves $k h $units
+        } else {
+            lappend halves $k h [expr {($units + 1) / 2}] $k l [expr {$units / 2}]
+        }
+    }
+    if {[llength $halves] == 0} {
+        error "the sizes hold no bit_K_units"
+    }
+    return $halves
+}
+
+proc aursar::schematic::dac_ports {sizes} {
+    set ports {topp inout topn inout}
+    foreach side {p n} {
+        foreach {k half units} [dac_halves $sizes] {
+            lappend ports [expr {$k == 0 ? "$side$k" : "$side$half$k"}] in
+        }
+    }
+    for {set k 0} {[dict exists $sizes trim_${k}_side_um]} {incr k} {
+        lappend ports trim$k in
+    }
+    lappend ports vdd inout vss inout
+    return $ports
+}
+
+proc aursar::schematic::dac_sch {sizes} {
+    aursar::sizes::need $sizes unit_side_um termination_units catt_side_um l_um
+    set unit [dict get $sizes unit_side_um]
+    set l [dict get $sizes l_um]
+    set text [header "the array sizes"]
+    set y 0
+    foreach side {p n} {
+        set x 0
+        set devices {}
+        foreach {k half units} [dac_halves $sizes] {
+            set input [expr {$k == 0 ? "$side$k" : "$side$half$k"}]
+            set bottom b$input
+            aursar::sizes::need $sizes driver_${k}_nmos_w_um driver_${k}_nmos_ng driver_${k}_pmos_w_um driver_${k}_pmos_ng
+            lappend devices \
+                MP[string toupper $input] pmos $bottom $input vdd vdd [dict get $sizes driver_${k}_pmos_w_um] $l [dict get $sizes driver_${k}_pmos_ng] \
+                MN[string toupper $input] nmos $bottom $input vss vss [dict get $sizes driver_${k}_nmos_w_um] $l [dict get $sizes driver_${k}_nmos_ng]
+            for {set u 1} {$u <= $units} {incr u} {
+                append text [mim C[string toupper $input]_$u top$side $bottom $unit [expr {$x * 60}] $y]
+                incr x
+            }
+        }
+        for {set u 1} {$u <= [dict get $sizes termination_units]} {incr u} {
+            append text [mim C[string toupper $side]T_$u top$side vss $unit [expr {$x * 60}] $y]
+            incr x
+        }
+        append text [mim C[string toupper $side]ATT top$side vss [dict get $sizes catt_side_um] [expr {$x * 60}] $y]
+        incr x
+        for {set k 0} {[dict exists $sizes trim_${k}_side_um]} {incr k} {
+            aursar::sizes::need $sizes trim_${k}_w_um trim_${k}_ng
+            append text [mim C[string toupper $side]TRIM$k top$side t$side$k [dict get $sizes trim_${k}_side_um] [expr {$x * 60}] $y]
+            incr x
+            lappend devices MT[string toupper $side]$k nmos t$side$k trim$k vss vss [dict get $sizes trim_${k}_w_um] $l [dict get $sizes trim_${k}_ng]
+        }
+        append text [device_rows $devices 0 [expr {$y + 200}]]
+        incr y 1200
+    }
+    append text [port_pins [dac_ports $sizes] 0]
+    return $text
+}
+
+proc aursar::schematic::write_switch {sizes folder} {
+    variable switch_ports
+    set ::aursar::schematic::label 0
+    write_file [file join $folder sar8_switch.sch] [switch_sch $sizes]
+    write_file [file join $folder sar8_switch.sym] [block_sym $switch_ports]
+}
+
+proc aursar::schematic::write_dac {sizes folder} {
+    set ::aursar::schematic::label 0
+    write_file [file join $folder sar8_dac.sch] [dac_sch $sizes]
+    write_file [file join $folder sar8_dac.sym] [block_sym [dac_ports $sizes]]
 }
 
 proc aursar::schematic::write_comparator {sizes folder} {

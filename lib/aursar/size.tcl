@@ -31,6 +31,39 @@ namespace eval aursar::size {
 
     variable switch_finger_um 4.0
     variable source_step_v 0.05
+
+    # devices of the bootstrapped switch beside the main device, set on the tracking
+    # bench rather than by a bound: the CMOS switch pulls the top plate towards the
+    # input while the long delay stages hold the boosted gate back, and the weak
+    # discharge device lets the boosted gate fall with its cascode source, so that
+    # no device sees much more than vdd
+    variable switch_fixed {
+        cmos_nmos_w_um 1.0
+        cmos_pmos_w_um 2.0
+        boot_charge_w_um 1.0
+        boot_pass_w_um 2.0
+        boot_pullup_w_um 0.5
+        boot_follow_w_um 0.5
+        boot_start_w_um 1.0
+        boot_input_w_um 1.0
+        boot_bottom_w_um 4.0
+        boot_discharge_w_um 0.5
+        boot_cascode_w_um 1.0
+        boot_hold_w_um 1.0
+        clock_nmos_w_um 0.6
+        clock_pmos_w_um 1.2
+        release_nmos_w_um 1.2
+        release_pmos_w_um 2.4
+        delay_nmos_w_um 0.3
+        delay_pmos_w_um 0.6
+        delay_l_um 1.0
+        delay_stages 5
+    }
+
+    # drivers and trim switches are sized at the slowest corner for the settling
+    # share; fingers no wider than this
+    variable driver_corner {ss 125}
+    variable driver_finger_um 2.0
 }
 
 proc aursar::size::kelvin {celsius} {
@@ -425,17 +458,142 @@ proc aursar::size::comparator_noise_v {spec folder corner temperature sizes} {
 }
 
 # capacitance that devices add to one top plate: the comparator's input gate while it
-# integrates and the off sampling switch at the common mode
-proc aursar::size::top_plate_device_f {spec folder input_w_um switch_w_um} {
+# integrates, and the off sampling switch with its CMOS switch at the common mode
+proc aursar::size::top_plate_device_f {spec folder input_w_um switch_w_um {cmos_nmos_w_um 0.0} {cmos_pmos_w_um 0.0}} {
     set tables [tables_at $folder tt 27]
-    set l [aursar::kit::get [dict get $spec kit] l_min_um]
+    set kit [dict get $spec kit]
+    set l [aursar::kit::get $kit l_min_um]
     set vcm [dict get $spec vcm_v]
+    set vdd [dict get $spec vdd_v]
     variable tail_v
     set nmos [dict get $tables nmos]
+    set pmos [dict get $tables pmos]
     set gate [expr {$input_w_um * [aursar::tables::lookup $nmos cgg_f_um $l $tail_v 0.6 [expr {$vcm - $tail_v}]]}]
-    set switch [expr {$switch_w_um * ([aursar::tables::lookup $nmos cjs_f_um $l $vcm 0.1 0]
-        + [aursar::tables::lookup $nmos cgs_f_um $l $vcm 0.1 0])}]
+    set off_nmos [expr {[aursar::tables::lookup $nmos cjs_f_um $l $vcm 0.1 0]
+        + [aursar::tables::lookup $nmos cgs_f_um $l $vcm 0.1 0]}]
+    set off_pmos [expr {[aursar::tables::lookup $pmos cjs_f_um $l [expr {$vdd - $vcm}] 0.1 0]
+        + [aursar::tables::lookup $pmos cgs_f_um $l [expr {$vdd - $vcm}] 0.1 0]}]
+    set switch [expr {($switch_w_um + $cmos_nmos_w_um) * $off_nmos + $cmos_pmos_w_um * $off_pmos}]
     return [list $gate $switch]
+}
+
+# the binary array of one side: bits 6 to 1 as two equal halves, bit 0 and the
+# termination unit as one unit each
+proc aursar::size::dac_array {spec} {
+    set bits [dict get $spec bits]
+    set units {}
+    for {set k [expr {$bits - 2}]} {$k >= 0} {incr k -1} {
+        dict set units $k [expr {2 ** $k}]
+    }
+    return [dict create bit_units $units termination_units 1 \
+        total [expr {[tcl::mathop::+ {*}[dict values $units]] + 1}]]
+}
+
+# a device of the given width split into fingers of at most the given width, on the
+# 10 nm finger grid that the kit's PCells need
+proc aursar::size::fingers {kit width_um finger_limit_um} {
+    set width_um [expr {max($width_um, [aursar::kit::get $kit w_min_um])}]
+    set ng [expr {max(1, int(ceil($width_um / $finger_limit_um - 1e-9)))}]
+    set finger [snap_up [expr {$width_um / $ng}] 0.01]
+    return [list [format %.2f [expr {$finger * $ng}]] $ng]
+}
+
+# large-signal and triode resistance per width of a device fully on, ohm um
+proc aursar::size::on_resistance_w {tables type kit vdd} {
+    set l [aursar::kit::get $kit l_min_um]
+    set table [dict get $tables $type]
+    set saturated [expr {0.75 * $vdd / [aursar::tables::lookup $table id_a_um $l 0 $vdd $vdd]}]
+    set triode [aursar::tables::lookup $table ron_ohm_um $l 0 0.1 $vdd]
+    return [list $saturated $triode]
+}
+
+# bottom-plate drivers: the half of bit k swings by vdd into its own capacitance in
+# series with the rest of the top plate; it slews to half way at the large-signal
+# resistance and settles from there at the triode resistance, to dac_settling_lsb of
+# its differential step of 2^k LSB within dac_settling_ps
+proc aursar::size::driver_load_f {cu_f cs_f units} {
+    set c_half [expr {$units * $cu_f}]
+    return [expr {$c_half * ($cs_f - $c_half) / $cs_f}]
+}
+
+# time for the half of bit k to settle to the given error, for a device of the
+# given width at one corner
+proc aursar::size::driver_settle_s {tables type kit vdd k load_f width_um error_lsb} {
+    lassign [on_resistance_w $tables $type $kit $vdd] saturated triode
+    set settle [expr {max(0.0, log(2.0 ** $k / (2.0 * $error_lsb)))}]
+    return [expr {$load_f * ($saturated * log(2.0) + $triode * $settle) / $width_um}]
+}
+
+proc aursar::size::drivers {spec folder array cu_f cs_f} {
+    variable driver_corner
+    variable driver_finger_um
+    set kit [dict get $spec kit]
+    set vdd [dict get $spec vdd_v]
+    set window [expr {[dict get $spec dac_settling_ps] * 1e-12}]
+    set target [dict get $spec dac_settling_lsb]
+    set tables [tables_at $folder {*}$driver_corner]
+    set result {}
+    dict for {k units} [dict get $array bit_units] {
+        set half [expr {$k > 0 ? $units / 2 : $units}]
+        set load [driver_load_f $cu_f $cs_f $half]
+        foreach type {nmos pmos} {
+            set width [expr {[driver_settle_s $tables $type $kit $vdd $k $load 1.0 $target] / $window}]
+            lassign [fingers $kit $width $driver_finger_um] drawn ng
+            lassign [on_resistance_w $tables $type $kit $vdd] saturated triode
+            dict set result $k ${type}_w_um $drawn
+            dict set result $k ${type}_ng $ng
+            dict set result $k ${type}_ohm [expr {$triode / $drawn}]
+        }
+        dict set result $k units $half
+        dict set result $k load_f $load
+        dict set result $k tau_s [expr {max([dict get $result $k nmos_ohm], [dict get $result $k pmos_ohm]) * $load}]
+    }
+    return $result
+}
+
+# Catt as drawn: a square MIM for the fixed part and one for each trim bit, and an
+# NMOS switch to vss under each trim bit whose time constant with its capacitor is
+# that of the bit 6 driver, so the trim adds no slower tail to the top-plate steps
+proc aursar::size::trim_bank {spec folder attenuation drivers} {
+    variable driver_corner
+    variable driver_finger_um
+    set kit [dict get $spec kit]
+    set vdd [dict get $spec vdd_v]
+    set grid [aursar::kit::get $kit grid_um]
+    set tables [tables_at $folder {*}$driver_corner]
+    lassign [on_resistance_w $tables nmos $kit $vdd] saturated triode
+    set tau [dict get $drivers [expr {[dict get $spec bits] - 2}] tau_s]
+
+    set side [snap_up [mim_side_um $kit [dict get $attenuation fixed_f]] $grid]
+    set result [dict create catt_side_um $side catt_f [mim_capacitance $kit $side]]
+    for {set k 0} {$k < [dict get $spec trim_bits]} {incr k} {
+        set capacitance [expr {(2 ** $k) * [dict get $attenuation step_f]}]
+        set side [snap_up [mim_side_um $kit $capacitance] $grid]
+        set side [expr {max($side, [aursar::kit::get $kit mim_min_side_um])}]
+        set drawn_f [mim_capacitance $kit $side]
+        lassign [fingers $kit [expr {$triode * $drawn_f / $tau}] $driver_finger_um] width ng
+        dict set result trim $k [dict create side_um $side capacitance_f $drawn_f w_um $width ng $ng]
+    }
+    return $result
+}
+
+# beta of the drawn array at one trim code, with the device part of Cpar and the given wiring
+proc aursar::size::trim_beta {cdac_f device_f wiring_f trim code} {
+    set catt [dict get $trim catt_f]
+    dict for {k bit} [dict get $trim trim] {
+        if {($code >> $k) & 1} {
+            set catt [expr {$catt + [dict get $bit capacitance_f]}]
+        }
+    }
+    return [beta $cdac_f [expr {$device_f + $wiring_f}] $catt]
+}
+
+# the bootstrapped switch: the main device, the fixed devices and a square boot capacitor
+proc aursar::size::switch_cell {spec} {
+    variable switch_fixed
+    set kit [dict get $spec kit]
+    set side [snap_up [mim_side_um $kit [expr {[dict get $spec boot_cap_ff] * 1e-15}]] [aursar::kit::get $kit grid_um]]
+    return [dict merge $switch_fixed [dict create boot_cap_side_um $side boot_cap_f [mim_capacitance $kit $side]]]
 }
 
 # Catt: a fixed part and a binary trim that cover Cpar from the devices alone to the
@@ -467,12 +625,21 @@ proc aursar::size::derive {spec folder} {
     set cdac [dict get $unit cdac_f]
     set cs [expr {$cdac / [dict get $basics beta]}]
     set switch [sampling_switch $spec $folder $cs]
+    set cell [switch_cell $spec]
     set comparator [comparator $spec $folder]
     lassign [top_plate_device_f $spec $folder \
-        [dict get $comparator sizes input_w_um] [dict get $switch switch_w_um]] gate junction
+        [dict get $comparator sizes input_w_um] [dict get $switch switch_w_um] \
+        [dict get $cell cmos_nmos_w_um] [dict get $cell cmos_pmos_w_um]] gate junction
     set attenuation [attenuation $spec $cdac [expr {$gate + $junction}]]
-    return [dict create basics $basics unit $unit switch $switch comparator $comparator \
-        device_gate_f $gate device_switch_f $junction attenuation $attenuation]
+    set array [dac_array $spec]
+    if {[dict get $array total] != [dict get $basics units]} {
+        error "the array holds [dict get $array total] units, not [dict get $basics units]"
+    }
+    set drivers [drivers $spec $folder $array [dict get $unit unit_f] $cs]
+    set trim [trim_bank $spec $folder $attenuation $drivers]
+    return [dict create basics $basics unit $unit switch $switch switch_cell $cell comparator $comparator \
+        device_gate_f $gate device_switch_f $junction attenuation $attenuation \
+        array $array drivers $drivers trim $trim]
 }
 
 proc aursar::size::scaled {value scale digits} {
@@ -506,6 +673,13 @@ proc aursar::size::format_sizes {spec derived} {
     append out "switch_tau_ns [scaled [dict get $switch tau_s] 1e9 4]\n"
     append out "switch_phase_mrad [scaled [dict get $switch phase_rad] 1e3 3]\n"
     append out "boot_cap_ff [dict get $spec boot_cap_ff]\n"
+    append out "# boot capacitor drawn as a square MIM of [scaled [dict get $switch_cell boot_cap_f] 1e15 1] fF; the other devices are fixed in the tool\n"
+    append out "boot_cap_side_um [format %.3f [dict get $switch_cell boot_cap_side_um]]\n"
+    foreach {key value} [dict get $switch_cell] {
+        if {$key ni {boot_cap_side_um boot_cap_f}} {
+            append out "$key $value\n"
+        }
+    }
 
     set typical [dict get $comparator typical]
     lassign [dict get $comparator noise_at] noise_corner noise_value
@@ -532,6 +706,42 @@ proc aursar::size::format_sizes {spec derived} {
     append out "catt_step_ff [scaled [dict get $attenuation step_f] 1e15 2]\n"
     append out "trim_bits [dict get $spec trim_bits]\n"
     append out "trim_code [dict get $attenuation code]\n"
+    append out "# drawn: Catt [scaled [dict get $trim catt_f] 1e15 2] fF, each trim NMOS as fast as the bit 6 driver\n"
+    append out "catt_side_um [format %.3f [dict get $trim catt_side_um]]\n"
+    dict for {k bit} [dict get $trim trim] {
+        append out "trim_${k}_side_um [format %.3f [dict get $bit side_um]]\n"
+        append out "trim_${k}_ff [scaled [dict get $bit capacitance_f] 1e15 2]\n"
+        append out "trim_${k}_w_um [dict get $bit w_um]\n"
+        append out "trim_${k}_ng [dict get $bit ng]\n"
+    }
+    set device_f [expr {$device_gate_f + $device_switch_f}]
+    append out "# beta of the drawn array at each trim code, with the device part of Cpar and no wiring\n"
+    for {set code 0} {$code < 2 ** [dict get $spec trim_bits]} {incr code} {
+        append out "beta_trim_$code [format %.4f [trim_beta [dict get $unit cdac_f] $device_f 0.0 $trim $code]]\n"
+    }
+
+    append out "\n# array of each side: bits [expr {[dict get $spec bits] - 2}] to 1 as two halves, bit 0 and the termination as one unit\n"
+    dict for {k units} [dict get $array bit_units] {
+        append out "bit_${k}_units $units\n"
+    }
+    append out "termination_units [dict get $array termination_units]\n"
+
+    append out "\n# bottom-plate drivers at [join $aursar::size::driver_corner { }] C: bit k settles 2^k LSB to [dict get $spec dac_settling_lsb] LSB in [dict get $spec dac_settling_ps] ps\n"
+    dict for {k driver} $drivers {
+        append out "# bit $k: each driver moves [dict get $driver units] unit[expr {[dict get $driver units] == 1 ? {} : {s}}], load [scaled [dict get $driver load_f] 1e15 1] fF, tau [scaled [dict get $driver tau_s] 1e12 1] ps\n"
+        foreach key {nmos_w_um nmos_ng pmos_w_um pmos_ng} {
+            append out "driver_${k}_$key [dict get $driver $key]\n"
+        }
+    }
+    return $out
+}
+
+# the figures that the benches include, as ngspice parameters
+proc aursar::size::format_params {spec derived} {
+    set out "* written by aursar size (lib/aursar/size.tcl) from the specification and the tables\n"
+    append out ".param trim_code=[dict get $derived attenuation code]\n"
+    append out ".param lsb_v=[format %.6g [dict get $derived basics lsb_v]]\n"
+    append out ".param dac_settling_s=[format %.6g [expr {[dict get $spec dac_settling_ps] * 1e-12}]]\n"
     return $out
 }
 

@@ -25,6 +25,8 @@ namespace eval aursar::spec {
         top_plate_wiring_ff       {number 0 1000}
         top_plate_wiring_max_ff   {number 0 1000}
         trim_bits                 {integer 1 6}
+        dac_settling_ps           {number 10 10000}
+        dac_settling_lsb          {number 0.01 1}
     }
 }
 

@@ -1,0 +1,117 @@
+package require tcltest
+
+namespace eval ::schematic_test {
+    namespace import ::tcltest::*
+
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    lappend ::auto_path [file join $root lib aursar]
+    package require aursar::sizes
+    package require aursar::schematic
+
+    variable sizes [aursar::sizes::read [file join $root build size sar8.tcl]]
+
+    proc read_file {path} {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    # cap_cmim instances of a netlist by the net on their bottom plate
+    proc bottoms {text} {
+        set counts [dict create]
+        foreach line [split $text \n] {
+            if {[regexp {^[XC]\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s} $line -> top bottom]} {
+                dict incr counts "$top $bottom"
+            }
+        }
+        return $counts
+    }
+
+    proc units_of {text top bottom} {
+        set counts [bottoms $text]
+        return [expr {[dict exists $counts "$top $bottom"] ? [dict get $counts "$top $bottom"] : 0}]
+    }
+
+    # both arrays of the netlist that xschem wrote, half by half
+    test dac-netlist-units {the array netlist holds each bit half with its units on each side} -body {
+        set text [read_file [file join $root build netlist sar8_dac.spice]]
+        set found {}
+        foreach side {p n} {
+            foreach k {6 5 4 3 2 1} {
+                lappend found [units_of $text top$side b${side}h$k] [units_of $text top$side b${side}l$k]
+            }
+            lappend found [units_of $text top$side b${side}0]
+        }
+        set found
+    } -result {32 32 16 16 8 8 4 4 2 2 1 1 1 32 32 16 16 8 8 4 4 2 2 1 1 1}
+
+    test dac-netlist-total {every side holds 128 units, Catt and three trim capacitors} -body {
+        set text [read_file [file join $root build netlist sar8_dac.spice]]
+        set result {}
+        foreach side {p n} {
+            set units 0
+            set others 0
+            foreach line [split $text \n] {
+                if {![regexp "^X(\\S+)\\s+top$side\\s+(\\S+)\\s+cap_cmim\\s+w=(\\S+)" $line -> name bottom w]} continue
+                if {$w eq "[dict get $sizes unit_side_um]u" || $w eq "[format %g [dict get $sizes unit_side_um]]u"} {
+                    incr units
+                } else {
+                    incr others
+                }
+            }
+            lappend result $units $others
+        }
+        set result
+    } -result {128 4 128 4}
+
+    test dac-netlist-cdl {the CDL of the array names the MIM units as C lines} -body {
+        set text [read_file [file join $root build netlist sar8_dac.cdl]]
+        list [units_of $text topp bph6] [units_of $text topn bnl6]
+    } -result {32 32}
+
+    test dac-msb-short {bit 6 one unit short leaves 31 units in its l half} -body {
+        set text [aursar::schematic::dac_sch [dict replace $sizes bit_6_units 63]]
+        set counts {}
+        foreach prefix {CPH6 CPL6 CNH6 CNL6} {
+            lappend counts [regexp -all "name=${prefix}_\[0-9\]+\n" $text]
+        }
+        set counts
+    } -result {32 31 32 31}
+
+    test dac-no-units {a bit of no units fails, naming the key} -body {
+        aursar::schematic::dac_sch [dict replace $sizes bit_3_units 0]
+    } -returnCodes error -match glob -result {*bit_3_units is not a count of units*}
+
+    test dac-missing-driver {a missing driver size fails, naming the key} -body {
+        aursar::schematic::dac_sch [dict remove $sizes driver_4_pmos_w_um]
+    } -returnCodes error -match glob -result {*lack the key driver_4_pmos_w_um*}
+
+    test dac-ports {the array has the top plates, 26 driver inputs, the trim bits and the supplies} -body {
+        set ports [aursar::schematic::dac_ports $sizes]
+        list [llength $ports] [lrange $ports 0 3] [lrange $ports end-9 end]
+    } -result {66 {topp inout topn inout} {trim0 in trim1 in trim2 in vdd inout vss inout}}
+
+    test switch-even-stages {an even count of delay stages would release the boosted gate on the wrong edge} -body {
+        aursar::schematic::switch_devices [dict replace $sizes delay_stages 4]
+    } -returnCodes error -match glob -result {*delay_stages must be an odd count*}
+
+    test switch-netlist {the switch netlist holds the main device at the tool's width and the boot capacitor} -body {
+        set text [read_file [file join $root build netlist sar8_switch.spice]]
+        set main [regexp -inline -line {^XMSW vout gate vin vss sg13_lv_nmos w=(\S+) } $text]
+        set boot [regexp -inline -line {^XCBOOT ctop cbot cap_cmim w=(\S+) } $text]
+        list [lindex $main 1] [lindex $boot 1]
+    } -result [list [format %gu [dict get $sizes switch_w_um]] [format %gu [dict get $sizes boot_cap_side_um]]]
+
+    test switch-wells {every pmos of the bootstrap loop sits in a well tied to ctop} -body {
+        set text [read_file [file join $root build netlist sar8_switch.spice]]
+        set wells {}
+        foreach name {XMCHG XMPASS XMPULL} {
+            regexp -line "^$name (\\S+) (\\S+) (\\S+) (\\S+) sg13_lv_pmos" $text -> drain gate source bulk
+            lappend wells $source $bulk
+        }
+        set wells
+    } -result {ctop ctop ctop ctop ctop ctop}
+
+    cleanupTests
+}

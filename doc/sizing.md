@@ -5,10 +5,10 @@ aursar derives the critical sizes of sar8 from its specification and from gm/ID 
 | Command | Reads | Writes |
 |---|---|---|
 | `tclsh bin/aursar tables ?FOLDER? ?-jobs N?` | the kit's cornerMOSlv.lib | build/tables/DEVICE_CORNER_TEMP.tsv, 30 tables |
-| `tclsh bin/aursar size SPEC ?-tables FOLDER? ?-out FILE?` | the specification and the tables | build/size/NAME.tcl |
-| `tclsh bin/aursar schematics SIZES ?FOLDER?` | the sizes | the comparator's schematic and symbol |
+| `tclsh bin/aursar size SPEC ?-tables FOLDER? ?-out FILE?` | the specification and the tables | build/size/NAME.tcl and build/size/NAME.param |
+| `tclsh bin/aursar schematics SPEC ?-sizes FILE? ?-out FOLDER?` | the specification and the sizes | the schematics and symbols of NAME_comparator, NAME_switch and NAME_dac under xschem/ |
 
-`make tables` and `make size` run the first two for sar8, and the schematic and the layout of the comparator are built from build/size/sar8.tcl.
+`make tables`, `make size` and `make schematics` run them for sar8, and `make netlists` writes each schematic's simulation netlist and CDL through xschem. The layout of the comparator is built from build/size/sar8.tcl too.
 
 ## Specification
 
@@ -33,6 +33,8 @@ A specification is a Tcl dict whose key names carry their units. Lines that star
 | boot_cap_ff, boot_parasitic_ff | 200, 20 | bootstrap capacitor and its parasitics |
 | top_plate_wiring_ff, top_plate_wiring_max_ff | 30, 80 | top-plate wiring expected before layout, and the most that the Catt trim must absorb |
 | trim_bits | 3 | Catt trim bank |
+| dac_settling_ps | 200 | settling share of a bit cycle at ss and 125 C, in which bit 6 settles through its driver beside the comparator's reset |
+| dac_settling_lsb | 0.1 | error that the drivers are sized for within dac_settling_ps, below the 0.25 LSB of the settling row |
 
 ## Tables
 
@@ -78,13 +80,29 @@ The input pair is the least width on a 1 um step (four fingers) that meets the n
 
 ### Catt and the trim
 
-beta = full_scale / (2 vdd) = 0.667, so Cpar + Catt = Cdac (1/beta - 1) = 205.3 fF. Cpar holds the devices on the top plate and the wiring. The device part comes from the tables at tt and 27 C, because the extracted netlist keeps device capacitance inside the MOS models: the gate of the comparator's input device while it integrates (20.6 fF) and the off sampling switch (0.9 fF). The trim covers Cpar from the devices alone to the devices and top_plate_wiring_max_ff, so Catt is a fixed 103.8 fF and 7 steps of 11.4 fF. One step moves the full scale by 1.9 %. With the expected wiring the code is 4.
+beta = full_scale / (2 vdd) = 0.667, so Cpar + Catt = Cdac (1/beta - 1) = 205.3 fF. Cpar holds the devices on the top plate and the wiring. The device part comes from the tables at tt and 27 C, because the extracted netlist keeps device capacitance inside the MOS models: the gate of the comparator's input device while it integrates (20.6 fF), and the off sampling switch with the CMOS switch beside it (3.5 fF). The trim covers Cpar from the devices alone to the devices and top_plate_wiring_max_ff, so Catt is a fixed 101.3 fF and 7 steps of 11.4 fF. One step moves the full scale by 1.9 %. With the expected wiring the code is 4.
 
-The off switch has its gate at vss and so a negative Vgs, which the tables do not hold. The tool takes its junction and overlap at Vgs = 0. The beta prediction test biases the switch as the circuit does.
+The off switches have their gates at vss or vdd and so a Vgs beyond the tables' range. The tool takes their junctions and overlaps at Vgs = 0. The beta prediction test biases the switch as the circuit does.
+
+Catt is drawn as one square MIM for the fixed part and one for each trim bit, on the 5 nm grid, and each trim capacitor is switched to vss by an NMOS whose triode resistance at ss and 125 C gives it the time constant of the bit 6 driver, so the trim adds no slower tail to the top-plate steps. The tool writes the beta of the drawn array at every trim code with the device part of Cpar and no wiring (beta_trim_K), which the beta bench holds to an AC analysis of the schematic.
+
+### Array and drivers
+
+Each side holds bits 6 to 1 of 2^k units as two halves, bit 0 and the termination unit, 128 units in all. A half of bit k moves its bottom plate by vdd into its own capacitance in series with the rest of the top plate, and the differential step of bit k is 2^k LSB. Its driver is an inverter sized at ss and 125 C so that the step settles to dac_settling_lsb within dac_settling_ps. The tool takes the slew to half way at the large-signal resistance 0.75 vdd / Idsat and the rest at the triode resistance,
+
+t = Cload (Rsat ln 2 + Rtriode ln(2^k / (2 dac_settling_lsb))),
+
+and solves it for the width of the NMOS and of the PMOS, with a least width of 0.15 um and fingers of at most 2 um. For sar8 the bit 6 driver is 2.98 um and 7.92 um, with a time constant of 27 ps on its 85.5 fF load.
+
+The model leaves out the delay of the inverter itself and the crowbar current during its input edge. A transient of the bit 6 inverter into an ideal 102.6 fF in series with 513 fF at ss and 125 C, with a 40 ps input edge, settles to 0.25 LSB in 243 ps for the falling step and 225 ps for the rising one, where the model gives 175 ps. Its tail follows the 27 ps time constant of the model, and the difference lies in the slew to half way. The array bench settles the same step in 179 ps at ss_hot, and the difference between that bench and the isolated inverter was not looked into. The drivers are therefore held by the settling row of the array, not by a prediction test.
+
+### Sampling switch cell
+
+Beside the main device, the switch cell has a CMOS switch, the bootstrap loop, its clock gates and five delay stages that hold the boosted gate back. These widths are constants of the tool (switch_fixed in lib/aursar/size.tcl), set on the tracking bench and described in doc/frontend.md. The boot capacitor is a square MIM of boot_cap_ff on the grid.
 
 ## Sizes file
 
-build/size/NAME.tcl holds `key value` lines. Each group is preceded by comment lines that give the figures it was derived from and the bound that holds. The comparator's schematic generator and its KLayout generator read the comparator keys from this file, so a change of the specification or of a table reaches the layout through `make`.
+build/size/NAME.tcl holds `key value` lines. Each group is preceded by comment lines that give the figures it was derived from and the bound that holds. The schematic generators and the comparator's KLayout generator read this file, so a change of the specification or of a table reaches the schematics and the layout through `make`. build/size/NAME.param holds the figures that the benches include as ngspice parameters: the trim code, the LSB of the design full scale and the settling share.
 
 ## Prediction tests
 
