@@ -32,18 +32,19 @@ Xcmp topp topn 0 outp outn vdd 0 sar8_comparator
 
 .control
 set num_threads=1
+* the 5 ps step holds the peaks of the stress figure within 1 mV of a 2 ps run
 tran 5p 160n
 let supply = v(vdd)[0]
 let lsb = v(lsb_node)[0]
 
-* sampled difference against the input, half a nanosecond after each sampling edge
-* from the third sample on, and just before each edge
 * delay from the rising clock to the release of the boosted gate, third period
 meas tran clock_rise when v(clk)=0.6 rise=2
 meas tran boost_rise when v(xswp.boost)=0.6 rise=2
 let boost_delay_ps = (boost_rise - clock_rise)*1e12
 echo "boost_delay_ps = $&boost_delay_ps"
 
+* sampled difference against the input, half a nanosecond after each sampling edge
+* from the third sample on, and just before each edge
 let top_diff = v(topp) - v(topn)
 let input_diff = v(vinp) - v(vinn)
 let error_lsb = 0

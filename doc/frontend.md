@@ -4,7 +4,7 @@ The front end of sar8 is the pair of bootstrapped sampling switches (sar8_switch
 
 ## Sampling switch
 
-While clk is high the switch tracks. A CMOS switch (MCN, MCP), driven by the plain clock through one inverter each, closes first and pulls the top plate towards the new input. Five delay stages of L = 1 um then hold the release of the boosted gate back by 2.1 to 3.6 ns, so that the boosted gate rises when the top plate is already near the input. When clk falls, the nand of clkd and the last delay stage releases at once, the boosted gate is discharged and both paths open together.
+While clk is high the switch tracks. A CMOS switch (MCN, MCP), whose gates follow the plain clock through two inverters (clkd) and one (clkb), closes first and pulls the top plate towards the new input. Five delay stages of L = 1 um then hold the release of the boosted gate back by 2.1 to 3.6 ns, so that the boosted gate rises when the top plate is already near the input. When clk falls, the nand of clkd and the last delay stage releases at once, the boosted gate is discharged and both paths open together.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -60,7 +60,7 @@ Catt is a fixed MIM of 8.165 um square (101.3 fF) on each top plate and a binary
 
 ## Benches
 
-Every bench is a plain ngspice deck under benches/ that signoff runs at tt, ss_hot and ff_cold. Until the cells have layouts, signoff holds their schematics to the rows (the items ROW/schematic), and `signoff sim signoff/sar8.toml BENCH --schematic` runs one bench while designing. The figures below come from such runs on the schematics of the sizes described here.
+Every bench is a plain ngspice deck under benches/ that signoff runs at tt, ss_hot and ff_cold. Until the cells have layouts, signoff holds their schematics to the rows (the items ROW/schematic), and `signoff sim signoff/sar8.toml BENCH --schematic` runs one bench while designing. The figures below come from the signoff stage of `.ci/run` on a clean clone of commit 1003260 (its spec/values.csv and the run logs of each bench).
 
 | Bench | Method | Figures | Row |
 |---|---|---|---|
@@ -76,28 +76,29 @@ The behavioural SAR loop (lib/aursar/sarloop.tcl) switches the halves as the log
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | tracking error (LSB) | 0.007 | 0.013 | 0.025 |
-| largest switch terminal difference (V) | 1.254 | 1.248 | 1.252 |
-| boosted gate to top plate at its largest (V) | 1.184 | 1.197 | 1.152 |
+| largest switch terminal difference (V) | 1.253 | 1.248 | 1.252 |
+| boosted gate to top plate at its largest (V) | 1.186 | 1.198 | 1.152 |
 | delay of the boosted gate (ns) | 2.66 | 3.62 | 2.06 |
-| beta at trim code 0 and 7 | 0.778, 0.678 | 0.780, 0.679 | 0.777, 0.678 |
-| largest difference of beta from the tool (%) | 1.79 | 1.89 | 1.71 |
-| bit 6 step (LSB) | 68.6 | 68.7 | 68.5 |
-| error 200 ps after the driver input (LSB) | 0.021 | 0.005 | 0.005 |
+| beta at trim code 0 and 7 | 0.775, 0.676 | 0.776, 0.676 | 0.773, 0.675 |
+| largest difference of beta from the tool (%) | 1.38 | 1.49 | 1.27 |
+| bit 6 step (LSB) | 68.1 | 68.3 | 68.0 |
+| error 200 ps after the driver input (LSB) | 0.022 | 0.003 | 0.005 |
 | settling to 0.25 LSB (ps) | 128 | 179 | 99 |
 
 Over 40 mismatch samples at tt, the largest |DNL| is 0.210 LSB and the largest |INL| 0.205 LSB, against the design targets of 0.25 and 0.5 LSB.
 
-The schematic has no wiring, so at the trim code of 4 its full scale is 1.72 V rather than the 1.6 V of the specification. The beta of the schematic is 1.7 to 1.9 % above the tool's, which takes the comparator's four-finger input gate from the single-finger tables (doc/sizing.md).
+The schematic has no wiring, so at the trim code of 4 its full scale is 1.72 V rather than the 1.6 V of the specification. The beta of the schematic is 1.3 to 1.5 % above the tool's, which takes the comparator's four-finger input gate from the single-finger tables (doc/sizing.md).
 
 ## Known misses
 
-The switch_stress row is missed by about 50 mV. When clk falls, the rising release node boostb kicks the cascode node of the gate discharge up to 1.25 V through the gate capacitances of MHLD and MDIS, while MHLD turns off and MDIS is not yet on. The other logic nodes of the switch over- and undershoot the rails by 20 to 40 mV. Three switches were tried on the tracking bench at tt.
+The switch_stress row is missed by about 50 mV. When clk falls, the rising release node boostb kicks the cascode node of the gate discharge up to 1.25 V through the gate capacitances of MHLD and MDIS, while MHLD turns off and MDIS is not yet on. The other nodes of the switch over- and undershoot by 20 to 40 mV: boostb by the Miller kick of the nand's input edges, ctop because the falling boostb kicks cbot below vss while MCHG still charges the boot capacitor, and the held gate when the bench's input steps by 0.72 V in 100 ps. The switches below were tried on the tracking bench at tt. The capacitor of attempt 4 holds the cascode node down at the start of tracking, when MHLD releases it only as the boosted gate rises, so it was not kept.
 
 | Attempt | Change | Largest difference (V) |
 |---|---|---|
 | 1 | three delay stages of L = 0.13 um (0.6 ns) | 1.58, boosted gate to top plate |
 | 2 | five delay stages of L = 1 um, discharge device 0.3 um, a stronger bottom-plate return | 1.259, cascode node to vss |
 | 3 | the nand's early input on its lower device, discharge device 0.5 um | 1.253, cascode node to vss |
+| 4 | attempt 3 with an NMOS capacitor of 2 um by 0.5 um on the cascode node | 1.421, boosted gate to cascode node |
 
 A hold-back of a few FO4 stages, as first planned, does not let a CMOS switch of this size bring the top plate near the input. A larger CMOS switch makes the held error grow with its signal-dependent charge injection. In a trial with the NMOS gate of the CMOS switch on the first delay stage, a CMOS switch of 4 um and 8 um held 0.97 LSB of error. The hold-back of 2.1 to 3.6 ns costs tracking time, which the 10 ns of 50 MS/s can give but the 5 ns of the 100 MS/s target cannot.
 
