@@ -94,7 +94,7 @@ t = Cload (Rsat ln 2 + Rtriode ln(2^k / (2 dac_settling_lsb))),
 
 and solves it for the width of the NMOS and of the PMOS, with a least width of 0.15 um and fingers of at most 2 um. For sar8 the bit 6 driver is 2.98 um and 7.92 um, with a time constant of 27 ps on its 85.5 fF load.
 
-The model leaves out the delay of the inverter itself and the crowbar current during its input edge. A transient of the bit 6 inverter into an ideal 102.6 fF in series with 513 fF at ss and 125 C, with a 40 ps input edge, settles to 0.25 LSB in 243 ps for the falling step and 225 ps for the rising one, where the model gives 175 ps. Its tail follows the 27 ps time constant of the model, and the difference lies in the slew to half way. The array bench settles the same step in 179 ps at ss_hot, and the difference between that bench and the isolated inverter was not looked into. The drivers are therefore held by the settling row of the array, not by a prediction test.
+The model leaves out the delay of the inverter itself and the crowbar current during its input edge. A transient of the bit 6 inverter into an ideal 102.6 fF in series with 513 fF at ss and 125 C, with a 40 ps input edge, settles to 0.25 LSB in 243 ps for the falling step and 225 ps for the rising one, where the model gives 175 ps. Its tail follows the 27 ps time constant of the model, and the difference lies in the slew to half way. The array bench settles the same step in 179 ps at ss_hot. In the array the step kicks every other bottom plate beyond its rail through its own capacitor, about 48 mV for the l half of bit 6, and the top plate, which follows the sum of all bottom plates, settles while the bit 6 plate still lags and the other drivers pull their plates back. 180 ps after the input edge at ss_hot the bit 6 bottom plate is still 6 % of its swing from its end, while the top plate of that side is within 0.5 % of its step. Neither simple model holds the array, so the drivers are held by the settling row of the array, not by a prediction test.
 
 ### Sampling switch cell
 
