@@ -158,6 +158,71 @@ namespace eval ::size_test {
         list [expr {[dict get $switch switch_w_um] > 0}] [dict get $switch binding]
     } -match regexp -result {^1 (settling|distortion)$}
 
+    test dac-array {bits 6 to 0 of 64 down to 1 unit and the termination make 128} -body {
+        set array [aursar::size::dac_array $spec]
+        list [dict values [dict get $array bit_units]] [dict get $array termination_units] [dict get $array total]
+    } -result {{64 32 16 8 4 2 1} 1 128}
+
+    test fingers {the least width, an exact split and a split rounded up on the 10 nm step} -body {
+        list [aursar::size::fingers ihp-sg13g2 0.1 2.0] [aursar::size::fingers ihp-sg13g2 4.0 2.0] \
+            [aursar::size::fingers ihp-sg13g2 5.0 2.0] [aursar::size::fingers ihp-sg13g2 2.001 2.0]
+    } -result {{0.15 1} {4.00 2} {5.01 3} {2.02 2}}
+
+    # 32 units of 3.2077 fF are 102.646 fF; in series with the other 513.244 fF of 615.89 fF
+    # they load the driver with 102.646 x 513.244 / 615.89 = 85.539 fF
+    test driver-load {the half of bit 6 in series with the rest of the top plate, by hand} -body {
+        near [expr {[aursar::size::driver_load_f 3.2077e-15 615.89e-15 32] * 1e15}] 85.539 0.001
+    } -result ok
+
+    test driver-window {the drawn bit 6 driver settles within the window, one a tenth narrower does not} -body {
+        variable tables
+        set drivers [dict get [derived] drivers]
+        set ss_hot [aursar::size::tables_at $tables ss 125]
+        set load [dict get $drivers 6 load_f]
+        set window [expr {[dict get $spec dac_settling_ps] * 1e-12}]
+        set target [dict get $spec dac_settling_lsb]
+        set result {}
+        foreach type {nmos pmos} {
+            set width [dict get $drivers 6 ${type}_w_um]
+            lappend result [expr {[aursar::size::driver_settle_s $ss_hot $type ihp-sg13g2 1.2 6 $load $width $target] <= $window}]
+            lappend result [expr {[aursar::size::driver_settle_s $ss_hot $type ihp-sg13g2 1.2 6 $load [expr {0.9 * $width}] $target] <= $window}]
+        }
+        set result
+    } -result {1 0 1 0}
+
+    test driver-order {the drivers narrow from bit 6 down and each pmos is wider than its nmos} -body {
+        set drivers [dict get [derived] drivers]
+        set result {}
+        foreach k {6 5 4 3} {
+            lappend result [expr {[dict get $drivers $k pmos_w_um] > [dict get $drivers $k nmos_w_um]}]
+        }
+        foreach {upper lower} {6 5 5 4 4 3} {
+            lappend result [expr {[dict get $drivers $upper nmos_w_um] > [dict get $drivers $lower nmos_w_um]}]
+        }
+        set result
+    } -result {1 1 1 1 1 1 1}
+
+    test trim-beta {beta falls with each trim code and equals the plain formula at code 0 and 7} -body {
+        set derived [derived]
+        set trim [dict get $derived trim]
+        set cdac [dict get $derived unit cdac_f]
+        set device [expr {[dict get $derived device_gate_f] + [dict get $derived device_switch_f]}]
+        set falling 1
+        set previous 1.0
+        for {set code 0} {$code < 8} {incr code} {
+            set value [aursar::size::trim_beta $cdac $device 0.0 $trim $code]
+            if {$value >= $previous} {
+                set falling 0
+            }
+            set previous $value
+        }
+        set all [expr {[dict get $trim catt_f] + [dict get $trim trim 0 capacitance_f]
+            + [dict get $trim trim 1 capacitance_f] + [dict get $trim trim 2 capacitance_f]}]
+        list $falling \
+            [near [aursar::size::trim_beta $cdac $device 0.0 $trim 0] [aursar::size::beta $cdac $device [dict get $trim catt_f]] 1e-12] \
+            [near [aursar::size::trim_beta $cdac $device 0.0 $trim 7] [aursar::size::beta $cdac $device $all] 1e-12]
+    } -result {1 ok ok}
+
     cleanupTests
 }
 namespace delete ::size_test

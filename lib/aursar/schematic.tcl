@@ -197,7 +197,7 @@ proc aursar::schematic::block_sym {ports} {
 }
 
 # the bootstrapped switch: a CMOS switch on the plain clock, and the boosted main
-# device released a few delay stages after it
+# device released after the delay stages
 proc aursar::schematic::switch_devices {sizes} {
     set need {switch_w_um switch_ng switch_l_um cmos_nmos_w_um cmos_pmos_w_um boot_charge_w_um
         boot_pass_w_um boot_pullup_w_um boot_follow_w_um boot_start_w_um boot_input_w_um

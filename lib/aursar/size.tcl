@@ -507,10 +507,7 @@ proc aursar::size::on_resistance_w {tables type kit vdd} {
     return [list $saturated $triode]
 }
 
-# bottom-plate drivers: the half of bit k swings by vdd into its own capacitance in
-# series with the rest of the top plate; it slews to half way at the large-signal
-# resistance and settles from there at the triode resistance, to dac_settling_lsb of
-# its differential step of 2^k LSB within dac_settling_ps
+# load of a driver: its half of the array in series with the rest of the top plate
 proc aursar::size::driver_load_f {cu_f cs_f units} {
     set c_half [expr {$units * $cu_f}]
     return [expr {$c_half * ($cs_f - $c_half) / $cs_f}]
@@ -524,6 +521,9 @@ proc aursar::size::driver_settle_s {tables type kit vdd k load_f width_um error_
     return [expr {$load_f * ($saturated * log(2.0) + $triode * $settle) / $width_um}]
 }
 
+# bottom-plate drivers: the half of bit k swings by vdd into its load; it slews to half
+# way at the large-signal resistance and settles from there at the triode resistance,
+# to dac_settling_lsb of its differential step of 2^k LSB within dac_settling_ps
 proc aursar::size::drivers {spec folder array cu_f cs_f} {
     variable driver_corner
     variable driver_finger_um
