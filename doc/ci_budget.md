@@ -26,7 +26,7 @@ The whole run was measured on a clean clone of commit 1003260, held to two cores
 | faults, five entries with their clean runs | 1 | 418 s of wall time on two cores | at most 13.9 |
 | total | | | at most 38.3 |
 
-The total of the items lies within 8 % of the measured 35.6 core-minutes. The faults item is counted at two cores for its whole wall time, which is its upper bound. The comparator noise bench took 217 to 237 s for each corner in this run, against the 432 s that the previous budget measured for it alone on one core of a loaded machine. The tracking bench steps by at most 5 ps, because a 20 ps step reads the largest switch terminal difference 3 mV low and a 50 ps step 14 mV low, which decides the switch-stress row.
+The total of the items lies within 8 % of the measured 35.6 core-minutes. The faults item is counted at two cores for its whole wall time, which is its upper bound. The faults check was also run alone under `taskset` to one core of the development checkout, while a whole CI run loaded the other seven cores, and took 2015 s there (33.5 core-minutes). The run above bounds the same check at 13.9 core-minutes, and the cause of the difference was not looked into. Even at the larger figure the total stays below 60 core-minutes. The comparator noise bench took 217 to 237 s for each corner in this run, against the 432 s that the previous budget measured for it alone on one core of a loaded machine. The tracking bench steps by at most 5 ps, because a 20 ps step reads the largest switch terminal difference 3 mV low and a 50 ps step 14 mV low, which decides the switch-stress row.
 
 The faults check copies the project for each fault and for each clean run, and the copies have new file times, so `make` builds the tables again in each copy. The tables_swapped entry then sizes again with the patched tool and runs `make predictions`, and the guard_ring_removed entry draws the comparator again and runs the guard-ring check. The three entries on the sizes (msb_unit_short and the two quarter-width switch entries) write the schematics again from the patched sizes and simulate their row on the schematics, the linearity bench with its 40 samples and the tracking bench at three corners.
 
