@@ -23,7 +23,7 @@ size: $(SIZES)
 $(SIZES): $(SPEC) build/tables/built $(TOOL)
 	tclsh bin/aursar size $(SPEC) -out $@
 
-CELLS := sar8_comparator sar8_switch sar8_dac
+CELLS := sar8_comparator sar8_switch sar8_dac sar8_logic
 SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell)/$(cell).sch)
 
 schematics: build/schematics.stamp

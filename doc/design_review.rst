@@ -1,7 +1,7 @@
 Design review of the sar8 plan
 ==============================
 
-The plan of the converter was reviewed twice before any block was built. The first review found the nine cases R1 to R9, and the plan was changed for each. The second review found the cases S1 and S2 by reading the plan and the specification, with no simulation. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending until it is.
+The plan of the converter was reviewed twice before any block was built. The first review found the nine cases R1 to R9, and the plan was changed for each. The second review found the cases S1 and S2 by reading the plan and the specification, with no simulation. The sections on the logic, the drivers, the timing budget and the fft bench were reviewed once more after the comparator had been measured, which gave the cases L1 to L5. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending until it is.
 
 First review
 ------------
@@ -82,4 +82,42 @@ Second review
      - The port table updates d[7:0] on the rising edge of clk, while the conversion text updates it when done rises. At 100 MS/s done can rise 0.2 ns before the capturing edge, so a receiver can take mixed bits, and no bench notices.
      - medium
      - The code is transferred only on the rising edge of clk, whether or not the conversion has finished, and the bit registers are cleared only after that transfer has closed.
-     - Not built yet. The rule is part of the description of the logic in signoff/pending (plan:cell:sar8_logic).
+     - The output register of sar8_logic takes the code on the rising edge of clk, and the clear level rises four stages later (doc/logic.md). The logic bench (benches/logic.sp) reads d[7:0] only at the falling edges of clk and counts a code that is late or mixed as a wrong code, and tests/logic.test holds a late transfer as one wrong code. The row logic holds the count to 0 at tt, ss_hot and ff_cold on the schematic.
+
+Review of the logic and the top level
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - One latch per decision cannot tell held clear from decided 0, yet a decided 0 must move both arrays. At vinp - vinn = -100 mV the first decision leaves bit 6 where it is, every later decision sees -100 mV, and the code reads 0 instead of 112.
+     - high
+     - A pair of latches per decision (outp, outn), both low while clear or open. The outp latch moves the p array's vdd half down and the n array's vss half up, the outn latch the mirror pair.
+     - sar8_logic has a latch pair per decision (doc/logic.md). The logic bench reads the driver inputs of both arrays at every rising clkc and counts a bit that moves the wrong half, or does not move, as a wrong code, in the row logic at tt, ss_hot and ff_cold on the schematic. tests/logic.test holds a decided 0 that leaves the n array in place as one wrong code, and tests/schematic.test traces the latches of decision 7 to the four halves of bit 6. The first conversions of sar8 come with the top level.
+   * - L2
+     - The registers were cleared after the output transfer, which could land after the boosted gate had risen. The bottom plates then move a top plate by up to 0.36 V under a closed switch, and 1.36 to 1.6 V appears across the oxide, the stress of S1 again.
+     - high
+     - The order at the rising edge is transfer, clear, CMOS switch, boosted gate, at a cost of about 0.3 ns of tracking.
+     - In part. sar8_logic drives the sampling switches from its own switch clock, which rises only a delay after the clear that the tool sizes from the return of bit 6 (doc/logic.md). The tracking bench with the switch_stress row on the whole top comes with sar8 and is not built yet.
+   * - L3
+     - The clear was a pulse from a rising edge of clk, so the first conversion after power-up starts from the operating point, with the pointer latches at mid-supply. done may never rise, fs_msps reads 0 and the rate row fails on a correct design.
+     - medium
+     - The clear is a level held from the end of the transfer until clk falls, and every sar8 deck starts with a tracking phase.
+     - The clear of sar8_logic is a level from clk and clk delayed, so it holds at the operating point while clk is high. The logic bench starts with a tracking phase, and its first conversion reads right at every corner. The fft bench comes with sar8.
+   * - L4
+     - Undecided bits read 0. A metastable second decision then reads 63 or 64 LSB low, and one such code in 64 brings SNDR to about 20 dB.
+     - medium
+     - The bit being decided reads 1 and the later bits 0, which is within 1 LSB of the true code.
+     - The output register takes the enable of the open decision beside its outp latch. One conversion of the logic bench lies on the threshold between 175 and 176, so its decision 4 is never answered, and it must read 176 at tt, ss_hot and ff_cold. tests/logic.test holds that decision read as 0 as one wrong code.
+   * - L5
+     - The 150 ps share for ready detection and the register leaves out the buffers that the bit 6 drivers need (about 2.3 FO4, 140 ps at tt). Eight decisions then take 5.1 to 5.7 ns at tt, over the 5 ns of 100 MS/s.
+     - medium
+     - Tapered buffers, a settling delay per bit, and the 100 MS/s budget recomputed from the simulated logic. The binding 50 MS/s rate keeps about twice its need.
+     - sar8_logic has tapered buffers and a settling delay per bit, sized by the tool (doc/logic.md). The budget recomputed from the logic bench is in doc/logic.md: the longest conversion takes 7.7 ns at tt, 9.5 ns at ss_hot and 6.1 ns at ff_cold with the extracted comparator's decision time, so 50 MS/s fits at every corner (0.46 ns left at ss_hot) and 100 MS/s, which leaves 4.7 ns, is missed by 3.0 ns at tt. The binding rate keeps much less than twice its need at ss_hot. The fft_fast bench comes with sar8.

@@ -39,3 +39,6 @@ trim_bits                 3
 # the driver's own delay
 dac_settling_ps           200
 dac_settling_lsb          0.1
+
+# the receiver's load on each of d[7:0] and done
+output_load_ff            10

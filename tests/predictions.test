@@ -163,6 +163,23 @@ namespace eval ::predictions_test {
         format ok
     } -result ok
 
+    # the effective-current model that times every gate, buffer and delay of the logic
+    test logic-fo4 {the unit inverter of the logic into four of its kind at ss and 125 C} -body {
+        variable tables
+        set spec [spec]
+        set sizes [aursar::sizes::read $::predictions_test::sizes_path]
+        aursar::sizes::need $sizes gate_nmos_w_um gate_pmos_w_um
+        set parameters [dict create gate_nmos_w [dict get $sizes gate_nmos_w_um]u gate_pmos_w [dict get $sizes gate_pmos_w_um]u]
+        set text [simulate logic_fo4 logic_fo4.sp $parameters]
+        set simulated [expr {[figure logic-fo4 $text fo4_ps] * 1e-12}]
+        set corner [aursar::size::tables_at $tables ss 125]
+        set model [aursar::size::gate_model $corner [dict get $spec kit] [dict get $spec vdd_v] \
+            [dict get $sizes gate_nmos_w_um] [dict get $sizes gate_pmos_w_um]]
+        set predicted [aursar::size::stage_s $model 1 [expr {4 * [dict get $model cin_f]}]]
+        puts [agree logic-fo4 $predicted $simulated ps 1e12]
+        format ok
+    } -result ok
+
     # Catt takes what the target leaves of the array and the devices that the tool sees
     test beta {the attenuation of a 16-unit array with its top-plate devices at tt and 27 C} -body {
         variable tables

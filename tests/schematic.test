@@ -113,5 +113,62 @@ namespace eval ::schematic_test {
         set wells
     } -result {ctop ctop ctop ctop ctop ctop}
 
+    # devices of the logic netlist by name: drain gate source bulk model
+    proc logic_devices {} {
+        variable root
+        set devices [dict create]
+        foreach line [split [read_file [file join $root build netlist sar8_logic.spice]] \n] {
+            if {[regexp {^X(M\S+) (\S+) (\S+) (\S+) (\S+) (\S+) } $line -> name drain gate source bulk model]} {
+                dict set devices $name [list $drain $gate $source $bulk $model]
+            }
+        }
+        return $devices
+    }
+
+    test logic-devices-kit {the logic holds only the kit's low-voltage devices, nmos in vss and pmos in vdd} -body {
+        set kinds [dict create]
+        dict for {name device} [logic_devices] {
+            lassign $device drain gate source bulk model
+            dict incr kinds "$model $bulk"
+        }
+        lsort [dict keys $kinds]
+    } -result {{sg13_lv_nmos vss} {sg13_lv_pmos vdd}}
+
+    test logic-parts {eight flip-flops, sixteen decision latches and seven pointer latches} -body {
+        set devices [logic_devices]
+        list [llength [dict keys $devices MNreg*ma]] [llength [dict keys $devices MPq*s_1]] \
+            [llength [dict keys $devices MParm*s_1]]
+    } -result {8 16 7}
+
+    # a decided 0 must move both arrays: the outn latch of decision 7 drives the n
+    # array's h half of bit 6 and, through its complement, the p array's l half
+    test logic-latch-pairs {each latch of decision 7 reaches one half of each array} -body {
+        set devices [logic_devices]
+        set result {}
+        foreach {first last} {MPbph6_1 MPbph6_2 MPbnl6_1 MPbnl6_2 MPbnh6_1 MPbnh6_2 MPbpl6_1 MPbpl6_2} {
+            lappend result [lindex [dict get $devices $first] 1] [lindex [dict get $devices $last] 0]
+        }
+        set result
+    } -result {qp7 ph6 qpb7 nl6 qn7 nh6 qnb7 pl6}
+
+    test logic-open-decision {the register takes the outp latch or the enable of the open decision} -body {
+        set devices [logic_devices]
+        list [lindex [dict get $devices MPdin4_1] 1] [lindex [dict get $devices MPdin4_2] 1] \
+            [lrange [dict get $devices MNreg4ma] 0 2]
+    } -result {qpb4 enn4 {reg4_m1 ckn din4}}
+
+    test logic-ports {the logic has the comparator, clock and driver ports, the code and done} -body {
+        set ports [aursar::schematic::logic_ports $sizes]
+        list [llength $ports] [lrange $ports 0 9] [lrange $ports end-7 end]
+    } -result {84 {clk in outp in outn in clkc out clks out} {d0 out done out vdd inout vss inout}}
+
+    test logic-missing-size {a missing settling delay fails, naming the key} -body {
+        aursar::schematic::logic_devices [dict remove $sizes settle_3_stages]
+    } -returnCodes error -match glob -result {*lack the key settle_3_stages*}
+
+    test logic-duplicate {a device drawn twice is refused} -body {
+        aursar::schematic::unique {MA nmos d g s b 1 0.13 1 MA pmos d g s b 1 0.13 1}
+    } -returnCodes error -result {device MA is drawn twice}
+
     cleanupTests
 }

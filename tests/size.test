@@ -223,6 +223,79 @@ namespace eval ::size_test {
             [near [aursar::size::trim_beta $cdac $device 0.0 $trim 7] [aursar::size::beta $cdac $device $all] 1e-12]
     } -result {1 ok ok}
 
+    # scale 2 into 4 fF with 0.5 fF of own drain per unit: (4 + 1) fF x 0.6 V = 3 fC,
+    # at 100 uA and 50 uA per unit the edges take 3 fC x (1/200 uA + 1/100 uA) / 2 = 22.5 ps
+    test stage-hand {the delay of one stage, by hand} -body {
+        set model [dict create vdd 1.2 cin_f 1e-15 cself_f 0.5e-15 ieff_nmos 100e-6 ieff_pmos 50e-6]
+        near [expr {[aursar::size::stage_s $model 2 4e-15] * 1e12}] 22.5 1e-9
+    } -result ok
+
+    test taper-even {16 units of load take two stages of ratio 4 from a unit, or of ratio 2.83 from a first stage of 2} -body {
+        set model [dict create vdd 1.2 cin_f 1e-15 cself_f 1e-15 ieff_nmos 100e-6 ieff_pmos 100e-6]
+        set plain [aursar::size::taper $model 16e-15 0]
+        set doubled [aursar::size::taper $model 16e-15 0 2.0]
+        list [dict get $plain stages] [lmap x [dict get $plain scales] {format %.3f $x}] \
+            [dict get $doubled stages] [lmap x [dict get $doubled scales] {format %.3f $x}]
+    } -result {2 {1.000 4.000} 2 {2.000 5.657}}
+
+    # at 16 units one stage takes (16 + 1) units of charge and three of ratio 2.52
+    # take 3 x (2.52 + 1) = 10.56, so three stages are picked; at 2 units one stage wins
+    test taper-odd {an odd buffer picks three stages for 16 units and one for 2} -body {
+        set model [dict create vdd 1.2 cin_f 1e-15 cself_f 1e-15 ieff_nmos 100e-6 ieff_pmos 100e-6]
+        list [dict get [aursar::size::taper $model 16e-15 1] stages] [dict get [aursar::size::taper $model 2e-15 1] stages]
+    } -result {3 1}
+
+    test taper-floor {a load below one unit keeps every stage at the unit} -body {
+        set model [dict create vdd 1.2 cin_f 1e-15 cself_f 1e-15 ieff_nmos 100e-6 ieff_pmos 100e-6]
+        dict get [aursar::size::taper $model 0.3e-15 0] scales
+    } -result {1.0 1.0}
+
+    test stages-for {a delay just past a count takes the next count of the parity, never fewer than the least} -body {
+        list [aursar::size::stages_for 40.1e-12 10e-12 0 2] [aursar::size::stages_for 39.9e-12 10e-12 0 2] \
+            [aursar::size::stages_for 20.1e-12 10e-12 1 1] [aursar::size::stages_for -5e-12 10e-12 0 2] \
+            [aursar::size::stages_for 0.0 10e-12 1 1]
+    } -result {6 4 3 2 1}
+
+    test logic-settling-order {the settling delay is longest for bit 6 and never grows towards bit 0} -body {
+        set bits [dict get [derived] logic bits]
+        set result {}
+        foreach {upper lower} {6 5 5 4 4 3 3 2 2 1 1 0} {
+            lappend result [expr {[dict get $bits $upper stages] >= [dict get $bits $lower stages]}]
+        }
+        lappend result [expr {[dict get $bits 6 stages] > [dict get $bits 0 stages]}]
+        foreach k {6 5 4 3 2 1 0} {
+            lappend result [expr {[dict get $bits $k stages] % 2 == 0 && [dict get $bits $k buffer stages] % 2 == 0}]
+        }
+        set result
+    } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+    test logic-buffer-order {the buffer of bit 6 is the widest and drives the largest driver input} -body {
+        set bits [dict get [derived] logic bits]
+        set last [dict get $bits 6 buffer scales]
+        list [expr {[dict get $bits 6 input_f] > [dict get $bits 5 input_f]}] \
+            [expr {[lindex $last end] >= [lindex [dict get $bits 5 buffer scales] end]}] \
+            [expr {[lindex $last end] >= [lindex [dict get $bits 0 buffer scales] end]}]
+    } -result {1 1 1}
+
+    # Cx of 18 fF, 1 um of reset pmos: the saturated charge to 0.6 V and 2.3 triode time constants
+    test comparator-reset-hand {the reset of xp, by hand from the same table points} -body {
+        variable tables
+        set ss_hot [aursar::size::tables_at $tables ss 125]
+        set pmos [dict get $ss_hot pmos]
+        set current [aursar::tables::lookup $pmos id_a_um 0.13 0 1.2 1.2]
+        set triode [aursar::tables::lookup $pmos ron_ohm_um 0.13 0 0.1 1.2]
+        set hand [expr {18e-15 * 0.6 / $current + 18e-15 * $triode * log(10.0)}]
+        near [aursar::size::comparator_reset_s $ss_hot ihp-sg13g2 1.2 {resetx_w_um 1.0} 18e-15] $hand 1e-15
+    } -result ok
+
+    test logic-reset-cover {a reset pmos too weak for the shortest clkc low time is refused} -body {
+        variable tables
+        set derived [derived]
+        set comparator [dict get $derived comparator]
+        dict set comparator sizes resetx_w_um 0.15
+        aursar::size::logic $spec $tables $comparator [dict get $derived drivers] [dict get $derived switch_cell]
+    } -returnCodes error -match glob -result {clkc stays low for * ps, less than the * ps reset of xp}
+
     cleanupTests
 }
 namespace delete ::size_test

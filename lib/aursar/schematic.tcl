@@ -345,6 +345,240 @@ proc aursar::schematic::dac_sch {sizes} {
     return $text
 }
 
+# logic gates as device rows; every width is a multiple of the unit inverter's
+proc aursar::schematic::gate_width {unit scale} {
+    set width [expr {max(0.15, $unit * $scale)}]
+    set ng [expr {max(1, int(ceil($width / 2.0 - 1e-9)))}]
+    set finger [expr {ceil($width / $ng / 0.005 - 1e-6) * 0.005}]
+    return [list [format %.3f [expr {$finger * $ng}]] $ng]
+}
+
+proc aursar::schematic::mos {name type drain gate source scale} {
+    variable logic_units
+    variable logic_l
+    lassign [gate_width [dict get $logic_units $type] $scale] w ng
+    set bulk [expr {$type eq "nmos" ? "vss" : "vdd"}]
+    set rail [expr {$type eq "nmos" ? "vss" : "vdd"}]
+    if {$source eq "rail"} {
+        set source $rail
+    }
+    return [list $name $type $drain $gate $source $bulk $w $logic_l $ng]
+}
+
+proc aursar::schematic::inv {name in out {scale 1.0}} {
+    return [concat [mos MP$name pmos $out $in rail $scale] [mos MN$name nmos $out $in rail $scale]]
+}
+
+# static gate of one parallel and one series network; the first input of the
+# series stack sits next to the output
+proc aursar::schematic::gate {name inputs out scale parallel series} {
+    set count [llength $inputs]
+    set prefix [dict get {nmos MN pmos MP} $series]
+    set node ${name}_[string index $series 0]
+    set devices {}
+    set drain $out
+    set j 0
+    foreach in $inputs {
+        incr j
+        lappend devices {*}[mos [dict get {nmos MN pmos MP} $parallel]${name}_$j $parallel $out $in rail $scale]
+        set source [expr {$j == $count ? "rail" : "$node$j"}]
+        lappend devices {*}[mos $prefix${name}_$j $series $drain $in $source [expr {$scale * $count}]]
+        set drain $node$j
+    }
+    return $devices
+}
+
+proc aursar::schematic::nand {name inputs out {scale 1.0}} {
+    return [gate $name $inputs $out $scale pmos nmos]
+}
+
+proc aursar::schematic::nor {name inputs out {scale 1.0}} {
+    return [gate $name $inputs $out $scale nmos pmos]
+}
+
+# out = not ((a or b) and c and d)
+proc aursar::schematic::oai211 {name a b c d out {scale 1.0}} {
+    set stack [expr {3 * $scale}]
+    set pair [expr {2 * $scale}]
+    return [concat \
+        [mos MN${name}_a nmos $out $a ${name}_n1 $stack] [mos MN${name}_b nmos $out $b ${name}_n1 $stack] \
+        [mos MN${name}_c nmos ${name}_n1 $c ${name}_n2 $stack] [mos MN${name}_d nmos ${name}_n2 $d rail $stack] \
+        [mos MP${name}_a pmos ${name}_p1 $a rail $pair] [mos MP${name}_b pmos $out $b ${name}_p1 $pair] \
+        [mos MP${name}_c pmos $out $c rail $scale] [mos MP${name}_d pmos $out $d rail $scale]]
+}
+
+# transmission gate, on while gn is high and gp low
+proc aursar::schematic::tgate {name a b gn gp} {
+    return [concat [mos MN$name nmos $b $gn $a 1] [mos MP$name pmos $b $gp $a 1]]
+}
+
+# set-reset latch of two nands: a low set_n sets q, a low reset_n clears it
+proc aursar::schematic::latch {name set_n reset_n q qb} {
+    return [concat [nand ${name}s [list $set_n $qb] $q] [nand ${name}r [list $reset_n $q] $qb]]
+}
+
+# chain of unit inverters; the first stage reads in
+proc aursar::schematic::chain {name in out stages} {
+    set devices {}
+    set previous $in
+    for {set j 1} {$j <= $stages} {incr j} {
+        set next [expr {$j == $stages ? $out : "${name}_$j"}]
+        lappend devices {*}[inv ${name}_$j $previous $next]
+        set previous $next
+    }
+    return $devices
+}
+
+# tapered buffer from the sizes' KEY_stages and KEY_scale_J
+proc aursar::schematic::taper {sizes key name in out} {
+    aursar::sizes::need $sizes ${key}_stages
+    set stages [dict get $sizes ${key}_stages]
+    set devices {}
+    set previous $in
+    for {set j 1} {$j <= $stages} {incr j} {
+        aursar::sizes::need $sizes ${key}_scale_$j
+        set next [expr {$j == $stages ? $out : "${name}_$j"}]
+        lappend devices {*}[inv ${name}_$j $previous $next [dict get $sizes ${key}_scale_$j]]
+        set previous $next
+    }
+    return $devices
+}
+
+# positive-edge flip-flop: master open while clk is low, slave while it is high
+proc aursar::schematic::flipflop {name d q ckn ckp} {
+    return [concat \
+        [tgate ${name}ma $d ${name}_m1 $ckn $ckp] [inv ${name}m2 ${name}_m1 ${name}_m2] \
+        [inv ${name}m3 ${name}_m2 ${name}_m3] [tgate ${name}mb ${name}_m3 ${name}_m1 $ckp $ckn] \
+        [tgate ${name}sa ${name}_m2 ${name}_s1 $ckp $ckn] [inv ${name}s2 ${name}_s1 $q] \
+        [inv ${name}s3 $q ${name}_s3] [tgate ${name}sb ${name}_s3 ${name}_s1 $ckn $ckp]]
+}
+
+proc aursar::schematic::logic_ports {sizes} {
+    set ports {clk in outp in outn in clkc out clks out}
+    foreach {port direction} [dac_ports $sizes] {
+        if {[regexp {^[pn](h|l)?[0-9]+$} $port]} {
+            lappend ports $port out
+        }
+    }
+    for {set i 7} {$i >= 0} {incr i -1} {
+        lappend ports d$i out
+    }
+    lappend ports done out vdd inout vss inout
+    return $ports
+}
+
+# the self-timed logic: decisions are numbered by the output bit, 7 first; decision
+# i sets the latch pair qp/qn of its bit and moves array bit i-1
+proc aursar::schematic::logic_devices {sizes} {
+    variable logic_units
+    variable logic_l
+    aursar::sizes::need $sizes gate_nmos_w_um gate_pmos_w_um l_um ready_scale request_scale clkc_gate_scale decision_scale \
+        transfer_stages start_stages clks_delay_stages register_scale
+    set logic_units [dict create nmos [dict get $sizes gate_nmos_w_um] pmos [dict get $sizes gate_pmos_w_um]]
+    set logic_l [dict get $sizes l_um]
+    set bits [llength [dict keys $sizes bit_*_units]]
+    set top [expr {$bits}]
+    if {$bits < 2} {
+        error "the sizes hold [llength [dict keys $sizes bit_*_units]] array bits"
+    }
+    dict with sizes {}
+
+    # comparator outputs
+    set devices [nor ready {outp outn} readyn $ready_scale]
+    foreach side {p n} {
+        lappend devices {*}[inv out${side}1 out$side out${side}i] {*}[inv out${side}2 out${side}i out${side}b $decision_scale]
+    }
+
+    # clear after the transfer, the switch clock after the clear, the first clkc
+    lappend devices {*}[chain transfer clk clkt $transfer_stages] {*}[nand clr {clk clkt} clearn0]
+    lappend devices {*}[taper $sizes clear clear clearn0 clearn]
+    lappend devices {*}[chain clksdelay clearn clkr $clks_delay_stages] {*}[nand swclk {clk clkr} clksn]
+    lappend devices {*}[taper $sizes clks clks clksn clks]
+    lappend devices {*}[chain start clk start $start_stages]
+
+    # decisions: latch pair, decided flag, pointer latch, enable and settling delay.
+    # The pointer latch of a decision is set once ready has fallen after the decision
+    # above, so the outputs of that decision cannot set its latches. Its request waits
+    # for the settling delay of the bit above, and ready gates it at clkc. ready
+    # withdraws the request of the enabled decision at once (taken), and the decided
+    # flag holds it off, because the comparator may reset before the latch has set.
+    lappend devices {*}[inv readyx readyn readyx $ready_scale] {*}[inv readyd readyx readyd $ready_scale]
+    for {set i $top} {$i >= 0} {incr i -1} {
+        lappend devices {*}[nand sp$i [list outpb en$i] sp$i] {*}[nand sn$i [list outnb en$i] sn$i]
+        lappend devices {*}[latch qp$i sp$i clearn qp$i qpb$i] {*}[latch qn$i sn$i clearn qn$i qnb$i]
+        lappend devices {*}[nor und$i [list qp$i qn$i] und$i] {*}[inv dec$i und$i dec$i]
+        if {$i == $top} {
+            lappend devices {*}[nand enn$i [list start und$i] enn$i]
+            set wait start
+        } else {
+            set above [expr {$i + 1}]
+            lappend devices {*}[nand sa$i [list dec$above readyd clearn] sa$i]
+            lappend devices {*}[latch arm$i sa$i clearn arm$i armb$i]
+            lappend devices {*}[nand enn$i [list arm$i und$i] enn$i]
+            set wait settled$above
+        }
+        lappend devices {*}[inv en$i enn$i en$i]
+        lappend devices {*}[nand taken$i [list readyx en$i] taken$i]
+        lappend devices {*}[nand go$i [list $wait und$i taken$i] go$i]
+        lappend requests($i) go$i
+        if {$i > 0} {
+            set k [expr {$i - 1}]
+            aursar::sizes::need $sizes settle_${k}_stages
+            lappend devices {*}[chain settle$i dec$i settled$i [dict get $sizes settle_${k}_stages]]
+        }
+    }
+
+    # request and clkc
+    set requests_all {}
+    for {set first $top} {$first >= 0} {incr first -4} {
+        set group {}
+        for {set i $first} {$i > $first - 4 && $i >= 0} {incr i -1} {
+            lappend group {*}$requests($i)
+        }
+        set name req[llength $requests_all]
+        lappend devices {*}[nand $name $group $name $request_scale]
+        lappend requests_all $name
+    }
+    if {[llength $requests_all] != 2} {
+        error "the request gate takes two groups of four decisions, not [llength $requests_all] groups"
+    }
+    lappend devices {*}[oai211 clkcgate {*}$requests_all readyn clearn clkcn $clkc_gate_scale]
+    lappend devices {*}[taper $sizes clkc clkc clkcn clkc]
+
+    # buffers to the drivers: the outp latch moves the p array's h half down and the
+    # n array's l half up, the outn latch the mirror pair
+    for {set i $top} {$i >= 1} {incr i -1} {
+        set k [expr {$i - 1}]
+        if {$k > 0} {
+            lappend devices {*}[taper $sizes buffer_$k bph$k qp$i ph$k] {*}[taper $sizes buffer_$k bnl$k qpb$i nl$k]
+            lappend devices {*}[taper $sizes buffer_$k bnh$k qn$i nh$k] {*}[taper $sizes buffer_$k bpl$k qnb$i pl$k]
+        } else {
+            lappend devices {*}[taper $sizes buffer_$k bp$k qp$i p$k] {*}[taper $sizes buffer_$k bn$k qn$i n$k]
+        }
+    }
+
+    # output register: a 1 in the place of the open decision, then done
+    lappend devices {*}[inv ckn clk ckn $register_scale] {*}[inv ckp ckn ckp $register_scale]
+    for {set i $top} {$i >= 0} {incr i -1} {
+        lappend devices {*}[nand din$i [list qpb$i enn$i] din$i]
+        lappend devices {*}[flipflop reg$i din$i q$i ckn ckp]
+        lappend devices {*}[taper $sizes output bd$i q$i d$i]
+    }
+    lappend devices {*}[taper $sizes output bdone dec0 done]
+    return [unique $devices]
+}
+
+proc aursar::schematic::unique {devices} {
+    set seen [dict create]
+    foreach {name type drain gate source bulk w l ng} $devices {
+        if {[dict exists $seen $name]} {
+            error "device $name is drawn twice"
+        }
+        dict set seen $name 1
+    }
+    return $devices
+}
+
 proc aursar::schematic::write_switch {sizes folder} {
     variable switch_ports
     set ::aursar::schematic::label 0
@@ -356,6 +590,19 @@ proc aursar::schematic::write_dac {sizes folder} {
     set ::aursar::schematic::label 0
     write_file [file join $folder sar8_dac.sch] [dac_sch $sizes]
     write_file [file join $folder sar8_dac.sym] [block_sym [dac_ports $sizes]]
+}
+
+proc aursar::schematic::logic_sch {sizes} {
+    set text [header "the logic sizes"]
+    append text [device_rows [logic_devices $sizes] 0 0]
+    append text [port_pins [logic_ports $sizes] 0]
+    return $text
+}
+
+proc aursar::schematic::write_logic {sizes folder} {
+    set ::aursar::schematic::label 0
+    write_file [file join $folder sar8_logic.sch] [logic_sch $sizes]
+    write_file [file join $folder sar8_logic.sym] [block_sym [logic_ports $sizes]]
 }
 
 proc aursar::schematic::write_comparator {sizes folder} {

@@ -64,6 +64,26 @@ namespace eval aursar::size {
     # share; fingers no wider than this
     variable driver_corner {ss 125}
     variable driver_finger_um 2.0
+
+    # logic: every gate is drawn in multiples of one unit inverter; the timing of the
+    # logic is set at the slowest corner
+    variable gate_nmos_w_um 0.3
+    variable logic_corner {ss 125}
+
+    # clear waits this many stages after clk rises, past the closing of the output
+    # register's master latch two stages after clk
+    variable transfer_stages 4
+
+    # the sampling switch turns off through its clock inverter, clkd, the release
+    # nand, boost and the discharge device; the first clkc waits for these and for
+    # the two gates of the switch clock
+    variable switch_off_stages 7
+
+    # the comparator outputs see the ready nor and one inverter at this scale,
+    # about the 5 fF that the comparator was characterised with
+    variable ready_scale 2
+    variable request_scale 2
+    variable clkc_gate_scale 3
 }
 
 proc aursar::size::kelvin {celsius} {
@@ -637,9 +657,10 @@ proc aursar::size::derive {spec folder} {
     }
     set drivers [drivers $spec $folder $array [dict get $unit unit_f] $cs]
     set trim [trim_bank $spec $folder $attenuation $drivers]
+    set logic [logic $spec $folder $comparator $drivers $cell]
     return [dict create basics $basics unit $unit switch $switch switch_cell $cell comparator $comparator \
         device_gate_f $gate device_switch_f $junction attenuation $attenuation \
-        array $array drivers $drivers trim $trim]
+        array $array drivers $drivers trim $trim logic $logic]
 }
 
 proc aursar::size::scaled {value scale digits} {
@@ -733,6 +754,60 @@ proc aursar::size::format_sizes {spec derived} {
             append out "driver_${k}_$key [dict get $driver $key]\n"
         }
     }
+    append out [format_logic $spec $logic $drivers]
+    return $out
+}
+
+# the logic's part of the sizes file
+proc aursar::size::format_logic {spec logic drivers} {
+    variable logic_corner
+    variable switch_off_stages
+    set corner [join $logic_corner { }]
+    dict with logic {}
+    set out "\n# logic: unit inverter of [format %.2f $nmos_w_um] um nmos and [format %.2f $pmos_w_um] um pmos, as strong as each other at tt and 27 C; every gate\n"
+    append out "# is drawn in multiples of it. At $corner C by the effective-current model the unit takes [scaled $cin_f 1e15 2] fF,\n"
+    append out "# a delay stage into one unit [scaled $stage_s 1e12 1] ps and FO4 [scaled $fo4_s 1e12 1] ps ([scaled $fo4_tt_s 1e12 1] ps at tt and 27 C)\n"
+    append out "gate_nmos_w_um [format %.2f $nmos_w_um]\n"
+    append out "gate_pmos_w_um [format %.2f $pmos_w_um]\n"
+    append out "logic_stage_ps [scaled $stage_s 1e12 1]\n"
+    append out "logic_fo4_ps [scaled $fo4_s 1e12 1]\n"
+    append out "# comparator reset at $corner C: xp ([scaled $cx_f 1e15 1] fF) to 95 % of vdd through its reset pmos in [scaled $reset_s 1e12 1] ps;\n"
+    append out "# clkc stays low for at least [scaled $clkc_low_s 1e12 1] ps: latp to mid-supply, then the ready nor, the oai211 and the clkc buffer\n"
+    append out "comparator_reset_ps [scaled $reset_s 1e12 1]\n"
+    append out "# comparator outputs: the ready nor, the request gates and the clkc gate, and the decision buffer into the set gates of every decision\n"
+    append out "ready_scale [format %.2f $ready_scale]\n"
+    append out "request_scale [format %.2f $request_scale]\n"
+    append out "clkc_gate_scale [format %.2f $clkc_gate_scale]\n"
+    append out "decision_scale [format %.2f $decision_scale]\n"
+    append out [format_taper clkc $clkc "clkc: [scaled $clkc_load_f 1e15 1] fF of comparator clock gates after the request gate"]
+    append out "# settling delay of each bit: its buffer and its driver's settling to [dict get $spec dac_settling_lsb] LSB, less the [scaled $head_s 1e12 1] ps by which the\n"
+    append out "# delay line starts later and the [scaled $tail_s 1e12 1] ps of the gates after it\n"
+    dict for {k bit} $bits {
+        append out "# bit $k: the driver input takes [scaled [dict get $bit input_f] 1e15 2] fF, the driver settles in [scaled [dict get $bit settle_s] 1e12 1] ps, the delay line covers [scaled [dict get $bit need_s] 1e12 1] ps\n"
+        append out [format_taper buffer_$k [dict get $bit buffer] "bit $k buffer"]
+        append out "settle_${k}_stages [dict get $bit stages]\n"
+    }
+    append out "# clear: [dict get $spec bits] decisions of three latches, after $transfer_stages stages that let the output register close\n"
+    append out "transfer_stages $transfer_stages\n"
+    append out [format_taper clear $clear "clear: [scaled $clear_load_f 1e15 1] fF of latch inputs"]
+    append out "# switch clock: bit 6 leaves its decided state [scaled $return_s 1e12 1] ps after the clear, covered by the delay stages\n"
+    append out "clks_delay_stages $clks_delay_stages\n"
+    append out [format_taper clks $clks "switch clock: [scaled $clks_load_f 1e15 1] fF of clock gates of both switches after a nand"]
+    append out "# first clkc after clk falls: the switch clock and the switch's turn-off, $switch_off_stages stages, less the request gates and the clkc buffer\n"
+    append out "start_stages $start_stages\n"
+    append out "# output register: its clock buffer for [dict get $spec bits] flip-flops, and d\[7:0\] and done into [dict get $spec output_load_ff] fF\n"
+    append out "register_scale [format %.2f $register_scale]\n"
+    append out [format_taper output $output "outputs"]
+    return $out
+}
+
+proc aursar::size::format_taper {name taper about} {
+    set out "# $about, [dict get $taper stages] stage[expr {[dict get $taper stages] == 1 ? {} : {s}}], [scaled [dict get $taper delay_s] 1e12 1] ps\n"
+    append out "${name}_stages [dict get $taper stages]\n"
+    set j 0
+    foreach scale [dict get $taper scales] {
+        append out "${name}_scale_[incr j] [format %.2f $scale]\n"
+    }
     return $out
 }
 
@@ -742,7 +817,204 @@ proc aursar::size::format_params {spec derived} {
     append out ".param trim_code=[dict get $derived attenuation code]\n"
     append out ".param lsb_v=[format %.6g [dict get $derived basics lsb_v]]\n"
     append out ".param dac_settling_s=[format %.6g [expr {[dict get $spec dac_settling_ps] * 1e-12}]]\n"
+    dict for {k driver} [dict get $derived drivers] {
+        append out ".param driver_${k}_nmos_w=[dict get $driver nmos_w_um]u driver_${k}_nmos_ng=[dict get $driver nmos_ng]"
+        append out " driver_${k}_pmos_w=[dict get $driver pmos_w_um]u driver_${k}_pmos_ng=[dict get $driver pmos_ng]"
+        append out " driver_${k}_load=[format %.4g [dict get $driver load_f]]\n"
+    }
+    set logic [dict get $derived logic]
+    append out ".param clkc_load=[format %.4g [dict get $logic clkc_load_f]] clks_load=[format %.4g [dict get $logic clks_load_f]]"
+    append out " output_load=[format %.4g [expr {[dict get $spec output_load_ff] * 1e-15}]]\n"
     return $out
+}
+
+# unit inverter at one corner: gate and drain capacitance, and the effective
+# current of each device, the mean of the currents at (vgs vdd, vds vdd/2) and
+# (vgs vdd/2, vds vdd), which carries the input slope of a chain
+proc aursar::size::gate_model {tables kit vdd nmos_w_um pmos_w_um} {
+    set l [aursar::kit::get $kit l_min_um]
+    set half [expr {$vdd / 2.0}]
+    set model [dict create vdd $vdd cin_f 0.0 cself_f 0.0]
+    foreach type {nmos pmos} width [list $nmos_w_um $pmos_w_um] {
+        set table [dict get $tables $type]
+        set high [aursar::tables::lookup $table id_a_um $l 0 $half $vdd]
+        set low [aursar::tables::lookup $table id_a_um $l 0 $vdd $half]
+        dict set model ieff_$type [expr {($high + $low) / 2.0 * $width}]
+        dict set model cin_f [expr {[dict get $model cin_f] + $width * [aursar::tables::lookup $table cgg_f_um $l 0 $half $half]}]
+        dict set model cself_f [expr {[dict get $model cself_f] + $width * ([aursar::tables::lookup $table cdd_f_um $l 0 $half $half]
+            + [aursar::tables::lookup $table cjd_f_um $l 0 $half $half])}]
+    }
+    return $model
+}
+
+# delay of an inverter of `scale` units into a load, the mean of its two edges
+proc aursar::size::stage_s {model scale load_f} {
+    dict with model {}
+    set charge [expr {($load_f + $scale * $cself_f) * $vdd / 2.0}]
+    return [expr {$charge * (1.0 / $ieff_nmos + 1.0 / $ieff_pmos) / (2.0 * $scale)}]
+}
+
+# tapered buffer from a first stage of the given scale into a load: the stage count
+# of the given parity (1 odd, 0 even) with the least delay, no stage below the first
+proc aursar::size::taper {model load_f parity {first 1.0}} {
+    set cin [dict get $model cin_f]
+    set best {}
+    foreach count [expr {$parity ? {1 3 5} : {2 4 6}}] {
+        set ratio [expr {max(1.0, pow($load_f / ($first * $cin), 1.0 / $count))}]
+        set scales {}
+        set delay 0.0
+        for {set j 0} {$j < $count} {incr j} {
+            lappend scales [expr {$first * pow($ratio, $j)}]
+        }
+        for {set j 0} {$j < $count} {incr j} {
+            set next [expr {$j + 1 < $count ? [lindex $scales $j+1] * $cin : $load_f}]
+            set delay [expr {$delay + [stage_s $model [lindex $scales $j] $next]}]
+        }
+        if {$best eq "" || $delay < [dict get $best delay_s]} {
+            set best [dict create stages $count scales $scales delay_s $delay]
+        }
+    }
+    return $best
+}
+
+# even or odd stage count of at least `least` that covers a delay
+proc aursar::size::stages_for {delay_s stage_s parity least} {
+    set count [expr {max($least, int(ceil($delay_s / $stage_s - 1e-9)))}]
+    if {$count % 2 != $parity} {
+        incr count
+    }
+    return $count
+}
+
+# reset of the comparator's xp through its reset pmos: the saturated charge to
+# vdd/2, then the triode tail to 95 % of vdd
+proc aursar::size::comparator_reset_s {tables kit vdd comparator_sizes cx_f} {
+    set l [aursar::kit::get $kit l_min_um]
+    set pmos [dict get $tables pmos]
+    set width [dict get $comparator_sizes resetx_w_um]
+    set current [expr {$width * [aursar::tables::lookup $pmos id_a_um $l 0 $vdd $vdd]}]
+    set triode [expr {[aursar::tables::lookup $pmos ron_ohm_um $l 0 0.1 $vdd] / $width}]
+    return [expr {$cx_f * $vdd / 2.0 / $current + $cx_f * $triode * log(10.0)}]
+}
+
+# gates, buffers and delays of the logic, all timed at the logic corner
+proc aursar::size::logic {spec folder comparator drivers cell} {
+    variable gate_nmos_w_um
+    variable logic_corner
+    variable transfer_stages
+    variable switch_off_stages
+    variable ready_scale
+    variable request_scale
+    variable clkc_gate_scale
+    set kit [dict get $spec kit]
+    set vdd [dict get $spec vdd_v]
+    set l [aursar::kit::get $kit l_min_um]
+
+    # unit inverter, the pmos as strong as the nmos at tt and 27 C
+    set typical [tables_at $folder tt 27]
+    set ratio [expr {[aursar::tables::lookup [dict get $typical nmos] id_a_um $l 0 $vdd $vdd]
+        / [aursar::tables::lookup [dict get $typical pmos] id_a_um $l 0 $vdd $vdd]}]
+    set nmos_w $gate_nmos_w_um
+    set pmos_w [snap_up [expr {$nmos_w * $ratio}] 0.01]
+    set tables [tables_at $folder {*}$logic_corner]
+    set model [gate_model $tables $kit $vdd $nmos_w $pmos_w]
+    set typical_model [gate_model $typical $kit $vdd $nmos_w $pmos_w]
+    set cin [dict get $model cin_f]
+    set fo1 [stage_s $model 1 $cin]
+    set result [dict create nmos_w_um $nmos_w pmos_w_um $pmos_w cin_f $cin stage_s $fo1 \
+        fo4_s [stage_s $model 1 [expr {4 * $cin}]] fo4_tt_s [stage_s $typical_model 1 [expr {4 * [dict get $typical_model cin_f]}]]]
+
+    # gate capacitance of a device per width at mid-supply
+    set half [expr {$vdd / 2.0}]
+    foreach type {nmos pmos} {
+        set gate($type) [aursar::tables::lookup [dict get $tables $type] cgg_f_um $l 0 $half $half]
+    }
+
+    # comparator reset, which bounds every bit cycle from below
+    set csizes [dict get $comparator sizes]
+    set point [comparator_point $tables $spec]
+    set cx [dict get [comparator_model $point $csizes [dict get $csizes input_w_um] [kelvin [lindex $logic_corner 1]] \
+        [expr {[dict get $spec comparator_wiring_x_ff] * 1e-15}]] cx_f]
+    set reset [comparator_reset_s $tables $kit $vdd $csizes $cx]
+    dict set result reset_s $reset
+    dict set result cx_f $cx
+
+    # clock of the comparator: its clock gates after the request gate, which is drawn
+    # at twice the unit and drives a first stage of twice its own scale
+    set clock_gates [expr {[dict get $csizes tail_w_um] * $gate(nmos)
+        + 2.0 * ([dict get $csizes resetl_w_um] + [dict get $csizes resetx_w_um]) * $gate(pmos)}]
+    dict set result clkc_gate_scale $clkc_gate_scale
+    dict set result clkc [taper $model $clock_gates 1 [expr {2.0 * $clkc_gate_scale}]]
+    dict set result clkc_load_f $clock_gates
+
+    # clkc rises again only once latp has passed mid-supply, which drops the output,
+    # and ready has passed the nor, the oai211 and the clkc buffer; this must cover
+    # the reset of xp as well
+    set model_point [comparator_model $point $csizes [dict get $csizes input_w_um] [kelvin [lindex $logic_corner 1]] \
+        0.0 [expr {[dict get $spec comparator_wiring_latch_ff] * 1e-15}]]
+    set latch_reset [expr {[dict get $model_point clat_f] * $vdd / 2.0
+        / ([dict get $csizes resetl_w_um] * [aursar::tables::lookup [dict get $tables pmos] id_a_um $l 0 $vdd $vdd])}]
+    set low [expr {$latch_reset + 3.0 * $fo1 + [dict get $result clkc delay_s]}]
+    if {$low < $reset} {
+        error "clkc stays low for [format %.1f [expr {$low * 1e12}]] ps, less than the [format %.1f [expr {$reset * 1e12}]] ps reset of xp"
+    }
+    dict set result clkc_low_s $low
+
+    # driver buffers from the latch outputs, and the settling delay of each bit. The
+    # buffer and the driver's settling to the target run from the latch output; the
+    # delay line starts two gates later, and the request gates and the clkc gate
+    # follow it, so these are taken off. Their eight unit stages are the logical
+    # effort of the nand3, the nand4 and the oai211 at their fanouts. The clkc buffer
+    # is left in as the margin for the settling model and the start of the integration.
+    set target [dict get $spec dac_settling_lsb]
+    set head [expr {2.0 * $fo1}]
+    set tail [expr {8.0 * $fo1}]
+    dict set result head_s $head
+    dict set result tail_s $tail
+    dict for {k driver} $drivers {
+        set input [expr {[dict get $driver nmos_w_um] * $gate(nmos) + [dict get $driver pmos_w_um] * $gate(pmos)}]
+        set buffer [taper $model $input 0]
+        set settle 0.0
+        foreach type {nmos pmos} {
+            set settle [expr {max($settle, [driver_settle_s $tables $type $kit $vdd $k [dict get $driver load_f] [dict get $driver ${type}_w_um] $target])}]
+        }
+        set need [expr {[dict get $buffer delay_s] + $settle - $head - $tail}]
+        dict set result bits $k [dict create input_f $input buffer $buffer settle_s $settle need_s $need \
+            stages [stages_for $need $fo1 0 2]]
+    }
+
+    # the decision buffer drives one set gate of every decision
+    set decisions [dict get $spec bits]
+    set set_gate [expr {2 * $nmos_w * $gate(nmos) + $pmos_w * $gate(pmos)}]
+    dict set result decision_scale [expr {max(1.0, $decisions * $set_gate / (4.0 * $cin))}]
+    dict set result ready_scale $ready_scale
+    dict set result request_scale $request_scale
+
+    # clear: every latch takes it on one nand input
+    set latches [expr {3 * $decisions}]
+    dict set result clear_load_f [expr {$latches * $set_gate}]
+    dict set result clear [taper $model [dict get $result clear_load_f] 0]
+    dict set result transfer_stages $transfer_stages
+
+    # the switches close once bit 6 has left its decided state after the clear: the
+    # latch, the bit 6 buffer and half the driver's swing
+    set top [lindex [lsort -integer -decreasing [dict keys $drivers]] 0]
+    set driver [dict get $drivers $top]
+    set return [expr {2.0 * $fo1 + [dict get $result bits $top buffer delay_s] + log(2.0) * [dict get $driver tau_s]}]
+    dict set result return_s $return
+    dict set result clks_delay_stages [stages_for $return $fo1 1 1]
+
+    # the switch clock and the first clkc, which waits for the switches to open
+    set switch_clock [expr {2.0 * ([dict get $cell clock_nmos_w_um] * $gate(nmos) + [dict get $cell clock_pmos_w_um] * $gate(pmos))}]
+    dict set result clks_load_f $switch_clock
+    dict set result clks [taper $model $switch_clock 1]
+    dict set result start_stages [stages_for [expr {$switch_off_stages * $fo1 - $tail - [dict get $result clkc delay_s]}] $fo1 1 1]
+
+    # the output register's clock, d[7:0] and done into the receiver
+    set register_gates [expr {$decisions * 2.0 * ($nmos_w * $gate(nmos) + $pmos_w * $gate(pmos))}]
+    dict set result register_scale [expr {max(1.0, $register_gates / (4.0 * $cin))}]
+    dict set result output [taper $model [expr {[dict get $spec output_load_ff] * 1e-15}] 0]
+    return $result
 }
 
 package provide aursar::size 0.1

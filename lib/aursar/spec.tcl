@@ -27,6 +27,7 @@ namespace eval aursar::spec {
         trim_bits                 {integer 1 6}
         dac_settling_ps           {number 10 10000}
         dac_settling_lsb          {number 0.01 1}
+        output_load_ff            {number 0 1000}
     }
 }
 

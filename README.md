@@ -10,9 +10,9 @@ aursar is a Tcl sizing tool for high-speed SAR ADCs on IHP SG13G2, built around 
 | `make test` | builds the netlists and layouts and runs the test suites under tests/ |
 | `make tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner in build/tables |
 | `make size` | derives the sizes of sar8 from specs/sar8.tcl and the tables into build/size/sar8.tcl and build/size/sar8.param |
-| `make schematics` | writes the schematics and symbols of the comparator, the sampling switch and the array into xschem/ |
+| `make schematics` | writes the schematics and symbols of the comparator, the sampling switch, the array and the logic into xschem/ |
 | `make netlists` | writes the simulation netlist and the CDL of each schematic through xschem into build/netlist |
-| `make predictions` | holds the tool's tracking time constant, kT/C noise and beta to ngspice |
+| `make predictions` | holds the tool's tracking time constant, kT/C noise, beta and gate delay to ngspice |
 | `make lvs-klayout` | compares the comparator with the kit's own KLayout LVS deck |
 | `make guard-ring-check` | checks the comparator's substrate guard ring |
 
@@ -28,9 +28,10 @@ CACE is not used yet, because no cell has a datasheet. The benches are plain ngs
 
 | Cell | Schematic | Layout | Signed off |
 |---|---|---|---|
-| sar8_comparator | xschem/sar8_comparator, from the tool's sizes | layout/sar8_comparator.py, from the tool's sizes | drc, lvs, pex, the comparator noise row and the project's decision-time row, at tt, ss_hot and ff_cold; the decision row at -40 and 27 C misses at ss and stands in signoff/pending |
+| sar8_comparator | xschem/sar8_comparator, from the tool's sizes | layout/sar8_comparator.py, from the tool's sizes | drc, lvs, pex with wiring resistance, the comparator noise row and the project's decision-time row, at tt, ss_hot and ff_cold; the decision row at -40 and 27 C misses at ss and stands in signoff/pending |
 | sar8_switch | xschem/sar8_switch, from the tool's sizes | not yet | no; its schematic meets the tracking row and misses the switch-stress row by about 50 mV |
 | sar8_dac | xschem/sar8_dac, from the tool's sizes | not yet | no; its schematic meets the dnl and inl rows over 40 samples, the settling row and the beta prediction row |
-| sar8_logic, sar8 | not yet | not yet | no |
+| sar8_logic | xschem/sar8_logic, from the tool's sizes | not yet | no; its schematic meets the logic row (no wrong code) at tt, ss_hot and ff_cold |
+| sar8 | not yet | not yet | no |
 
-The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, the comparator in doc/comparator.md, and the sampling switch and the array with their benches in doc/frontend.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.
+The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, the comparator in doc/comparator.md, the sampling switch and the array with their benches in doc/frontend.md, and the logic with its bench and the timing budget in doc/logic.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.

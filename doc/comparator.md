@@ -154,7 +154,7 @@ The figures below were made on the schematic netlist by `signoff sim signoff/sar
 
 The schematic meets the 300 ps limit at every corner, with about 100 ps to spare at ss and 125 C for the wiring of the layout.
 
-The energy per comparison is about 86 fJ on the schematic and over 100 fJ on the extracted netlist, which is above the energy budget of 60 fJ per comparison. At 100 MS/s, eight comparisons of 115 fJ draw 92 uW, so the power row of the converter (1.5 mW) is not at risk.
+The energy per comparison is about 86 fJ on the schematic and over 100 fJ on the extracted netlist at the three corners, which is above the energy budget of 60 fJ per comparison. At 100 MS/s, eight comparisons of 119 fJ (the most of any run on the extracted netlist, at ff and 27 C) draw 95 uW, so the power row of the converter (1.5 mW) is not at risk.
 
 ### Integration window and regeneration
 
@@ -187,31 +187,56 @@ The simulated regeneration time constant is longer than the hand value because t
 
 ## After extraction
 
-The figures below come from `signoff run signoff/sar8.toml` on the work tree of the change that gave the comparator the tool's sizes (13 um pair and tail). The benches comparator_delay and comparator_noise ran on the netlist that signoff extracted with Magic (capacitance only, 34.9 fF of wiring in all). The wiring capacitance is the sum of the extracted capacitors on each net.
+The sign-off configuration extracts the comparator with parasitics = "rc", so Magic extracts the resistance of the wiring as well as its capacitance. Magic's resistance extraction ran on this cell and wrote a resistor network for all 12 nets, so signoff/pending needs no 'tool:' row for it.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| decision_ps, +3.1 mV (ps) | 223.4 | 265.2 | 174.6 |
-| decision_ps, -3.1 mV (ps) | 219.8 | 260.5 | 172.0 |
-| energy_fj (fJ) | 113.0 | 117.6 | 113.6 |
-| noise_uv (uV rms) | 329.6 | 419.5 | 291.8 |
-| noise_lsb (LSB rms) | 0.053 | 0.067 | 0.047 |
-| offset_mv (mV) | 0.12 | 0.14 | 0.12 |
+The rc figures below were made on commit 2155261 with the rc entry added to signoff/sar8.toml. `signoff run signoff/sar8.toml --only drc,lvs,pex` passed drc, lvs and pex of sar8_comparator (405.02 um2), and `signoff sim signoff/sar8.toml comparator_delay comparator_noise -j 6` then ran both benches on the extracted netlist, which contains 194 resistors and 208 capacitors. The rc columns are the figures of the netlist that the sign-off simulates. The c columns come from `signoff run signoff/sar8.toml` on the work tree of the change that gave the comparator the tool's sizes (13 um pair and tail), with the capacitance-only extraction that was the default before. The decision times of both signs are echoed in each run's log.
+
+| Figure | tt, c | tt, rc | ss_hot, c | ss_hot, rc | ff_cold, c | ff_cold, rc |
+|---|---|---|---|---|---|---|
+| decision_ps, +3.1 mV (ps) | 223.4 | 236.4 | 265.2 | 276.4 | 174.6 | 187.6 |
+| decision_ps, -3.1 mV (ps) | 219.8 | 233.3 | 260.5 | 272.9 | 172.0 | 185.2 |
+| energy_fj (fJ) | 113.0 | 110.1 | 117.6 | 113.9 | 113.6 | 111.0 |
+| noise_uv (uV rms) | 329.6 | 342.3 | 419.5 | 418.7 | 291.8 | 273.7 |
+| noise_lsb (LSB rms) | 0.053 | 0.055 | 0.067 | 0.067 | 0.047 | 0.044 |
+| offset_mv (mV) | 0.12 | 0.11 | 0.14 | 0.10 | 0.12 | 0.12 |
+
+The rc netlist keeps the capacitors of the capacitance-only extraction and splits each of them into four equal parts on pieces of its two nets, so the wiring capacitance is the same in both netlists (34.9 fF in all). The wiring capacitance of a net is the sum of the capacitors with a terminal on any piece of that net, so a capacitor between two of the nets below counts on both. Summed in this way, the rc netlist and the capacitance-only extraction of the same run agree within 0.01 fF on every net.
 
 | Net | xp | xn | latp | latn | tail | outp | outn |
 |---|---|---|---|---|---|---|---|
 | wiring capacitance (fF) | 5.57 | 5.54 | 6.78 | 6.76 | 7.97 | 2.56 | 2.56 |
 
-The extracted comparator meets the decision row of 300 ps with 35 ps to spare at ss_hot and the noise row of 0.3 LSB at every corner. With the first sizes (12 um) the same benches gave 229.2, 271.6 and 179.1 ps and 109 to 114 fJ, so the wider pair takes about 6 ps off the decision at ss_hot for about 4 fJ more per comparison. The wiring on xp and latp is the one that the specification gives the tool (5.5 and 6.8 fF). The remaining difference of 5 ps between the two signs at ss_hot is left by the input row. Its outer fingers put the xp drains next to the dummies, so xp sees about 10 % more coupling to vss than xn, which the routing cannot mirror away.
+The extracted comparator meets the decision row of 300 ps with 24 ps to spare at ss_hot and the noise row of 0.3 LSB at every corner. With the first sizes (12 um) the capacitance-only netlist gave 229.2, 271.6 and 179.1 ps and 109 to 114 fJ, so the wider pair took about 6 ps off the decision at ss_hot for about 4 fJ more per comparison. The wiring on xp and latp is the one that the specification gives the tool (5.5 and 6.8 fF). The remaining difference of about 4 ps between the two signs at ss_hot is left by the input row. Its outer fingers put the xp drains next to the dummies, so xp sees about 10 % more coupling to vss than xn, which the routing cannot mirror away.
+
+### Wiring resistance
+
+Against the capacitance-only netlist, the rc netlist decides 11 to 13 ps later at the three corners and draws 2.5 to 3.7 fJ less per comparison. Its noise differs by -6 to +4 %, which is within the resolution of the noise bench (see Comparison with the hand figures). The table below gives the series resistance of the wiring on the nets of the decision path. Each value was computed from the resistors of the rc netlist, with the device terminals at each end joined.
+
+| Net | From | To | Resistance (ohm) |
+|---|---|---|---|
+| xp | drains of MINP | sources of MLNP | 34 |
+| xp | drains of MINP | drain of MRXP | 45 |
+| latp | drains of MLNP | gates of MOPP and MOPN | 45 |
+| latp | drains of MLNP | gates of MLNN and MLPN | 64 |
+| outp | port | drains of MOPP | 25 |
+| outp | port | drain of MOPN | 41 |
+| clk | port | gates of MTAIL | 15 |
+| clk | port | gates of MRXP, MRXN, MRLP and MRLN | 42 |
+| tail | drains of MTAIL | sources of MINP and MINN | 19 |
+| vss | port | sources of MTAIL | 12 |
+
+With the capacitance of their nets (15 to 17 fF on xp and latp, which is Cx or Clat of the hand calculation plus the wiring), these resistances give time constants of about 1 ps at most, so the netlist does not show the extra delay as wiring RC on xp, latp, outp or clk. The whole tail current passes the 31 ohm between the sources of the pair and the vss port (the last two rows), but no run has separated the share of the delay that this or any other resistance causes.
+
+Note that the two netlists also differ in one device. The capacitance-only extraction gives the source of one of the dummies (MDUM1, MDUM2) the area and perimeter of the whole tail diffusion (7.0 um2 and 90.1 um, as Magic records them for the net), on top of the junctions that the other devices on tail carry. The rc extraction gives that source no junction, so the rc netlist has less junction capacitance on tail, about 9 fF at zero bias by the kit's junction parameters. The difference between the c and rc columns is therefore not the resistance alone.
 
 ### Cold corners
 
-The decision row is held at ss and 125 C, but the input pair at a 0.6 V common mode works close to its threshold, which rises when the die is cold, so ss cold is the slower corner. The project row comparator_decision_cold holds the same 300 ps at -40 and 27 C for each process corner of the specification. `signoff sim signoff/sar8.toml comparator_delay --corner tt,ss_hot,ff_cold --at temp=-40,27` on the extracted 13 um comparator gives the figures below. The schematic gives 320 ps at ss and -40 C.
+The decision row is held at ss and 125 C, but the input pair at a 0.6 V common mode works close to its threshold, which rises when the die is cold, so ss cold is the slower corner. The project row comparator_decision_cold holds the same 300 ps at -40 and 27 C for each process corner of the specification. The `signoff sim` run above ran comparator_delay at both temperatures on the rc netlist. The c figures come from `signoff sim signoff/sar8.toml comparator_delay --corner tt,ss_hot,ff_cold --at temp=-40,27` on the capacitance-only netlist of the 13 um comparator. The schematic gives 320 ps at ss and -40 C.
 
-| Corner | -40 C | 27 C |
-|---|---|---|
-| tt | 273.3 ps | 223.4 ps |
-| ss (with the wcs parasitics of ss_hot) | 458.9 ps | 354.6 ps |
-| ff (with the bcs parasitics of ff_cold) | 174.6 ps | 150.1 ps |
+| Corner | -40 C, c | -40 C, rc | 27 C, c | 27 C, rc |
+|---|---|---|---|---|
+| tt | 273.3 ps | 289.2 ps | 223.4 ps | 236.4 ps |
+| ss (with the wcs parasitics of ss_hot) | 458.9 ps | 479.3 ps | 354.6 ps | 370.6 ps |
+| ff (with the bcs parasitics of ff_cold) | 174.6 ps | 187.6 ps | 150.1 ps | 161.1 ps |
 
-The row misses at ss and stands in signoff/pending. The tool's model finds the same trend. Its integration time with the extracted wiring is 281 ps at ss and -40 C against 78 ps at ss and 125 C, and no pair up to 64 um brings it below 160 ps, so the cure is a change of the comparator (its common mode, its input devices or a faster tail), not a wider pair. With the other shares of the timing budget (80 ps of ready detection and about 190 ps of reset), eight such cycles at ss and -40 C would take about 5.8 ns of the 9.7 ns that 50 MS/s leaves, an estimate that no simulation of the logic has checked yet.
+The rc netlist is 11 to 20 ps slower here, most at ss and -40 C. The row misses at ss at both temperatures and stands in signoff/pending, and tt at -40 C meets it with 11 ps to spare. The tool's model finds the same trend. Its integration time with the extracted wiring capacitance (the model has no wiring resistance) is 281 ps at ss and -40 C against 78 ps at ss and 125 C, and no pair up to 64 um brings it below 160 ps, so the cure is a change of the comparator (its common mode, its input devices or a faster tail), not a wider pair. The logic bench now gives the rest of each bit cycle (doc/logic.md). With the decision time at ss and -40 C in place of the one at ss_hot, its longest conversion would take about 11.2 ns, over the 10 ns that 50 MS/s leaves for the conversion, an estimate that no run of the logic at -40 C has checked.

@@ -35,6 +35,7 @@ A specification is a Tcl dict whose key names carry their units. Lines that star
 | trim_bits | 3 | Catt trim bank |
 | dac_settling_ps | 200 | settling share of a bit cycle at ss and 125 C, in which bit 6 settles through its driver beside the comparator's reset |
 | dac_settling_lsb | 0.1 | error that the drivers are sized for within dac_settling_ps, below the 0.25 LSB of the settling row |
+| output_load_ff | 10 | load of the receiver on each of d[7:0] and done |
 
 ## Tables
 
@@ -100,9 +101,17 @@ The model leaves out the delay of the inverter itself and the crowbar current du
 
 Beside the main device, the switch cell has a CMOS switch, the bootstrap loop, its clock gates and five delay stages that hold the boosted gate back. These widths are constants of the tool (switch_fixed in lib/aursar/size.tcl), set on the tracking bench and described in doc/frontend.md. The boot capacitor is a square MIM of boot_cap_ff on the grid.
 
+### Logic
+
+Every gate of the logic is drawn in multiples of a unit inverter of 0.30 um NMOS and a PMOS that is as strong at tt and 27 C (0.61 um). The tool times each stage at ss and 125 C from the effective current of each device, the mean of its currents at (vgs vdd, vds vdd/2) and (vgs vdd/2, vds vdd), and from the gate and drain capacitance of the tables,
+
+t = (Cload + s Cself) (vdd/2) (1/Ieff,n + 1/Ieff,p) / (2 s)
+
+for an inverter of s units. A tapered buffer takes the stage count of the required parity with the least delay. The driver buffers, the settling delay of each bit, the clkc buffer, the clear, the switch clock and the first clkc follow from these stage delays, the driver model above and the comparator's reset, and doc/logic.md gives each with its figures. The tool refuses a design in which clkc could rise again before the comparator's xp node has reset.
+
 ## Sizes file
 
-build/size/NAME.tcl holds `key value` lines. Each group is preceded by comment lines that give the figures it was derived from and the bound that holds. The schematic generators and the comparator's KLayout generator read this file, so a change of the specification or of a table reaches the schematics and the layout through `make`. build/size/NAME.param holds the figures that the benches include as ngspice parameters: the trim code, the LSB of the design full scale and the settling share.
+build/size/NAME.tcl holds `key value` lines. Each group is preceded by comment lines that give the figures it was derived from and the bound that holds. The schematic generators and the comparator's KLayout generator read this file, so a change of the specification or of a table reaches the schematics and the layout through `make`. build/size/NAME.param holds the figures that the benches include as ngspice parameters: the trim code, the LSB of the design full scale, the settling share, the driver sizes with their loads, and the loads of the logic's outputs.
 
 ## Prediction tests
 
@@ -114,5 +123,6 @@ Each prediction must lie within 25 % of ngspice, so a factor of 2 fails.
 | sampled kT/C noise | tests/predictions.test | .noise over the tracking network at tt and 27 C |
 | beta | tests/predictions.test | AC analysis of a 16-unit array with Catt, the comparator's input device and the off switch |
 | comparator input noise | tests/comparator_prediction.test | the comparator noise bench on the schematic at tt |
+| delay of the logic's unit inverter into four of its kind | tests/predictions.test | transient of a fanout-4 chain at ss and 125 C |
 
 The kT/C test also recomputes 203 uV rms for 100 fF at 300 K. `make predictions` runs tests/predictions.test alone. The fault tables_swapped of the sign-off configuration swaps the NMOS and PMOS tables in a copy of the tool, sizes again and runs `make predictions`, which must fail.
