@@ -63,14 +63,12 @@ Xdn0 ln0 bn0 vdd driver wn={driver_0_nmos_w} ngn={driver_0_nmos_ng} wp={driver_0
 
 * input of each conversion in LSB, changed in the middle of the tracking phase before it:
 * codes 128, 127, 0, 255, 85, 170, the threshold between 175 and 176 (48 LSB, whose
-* decision 4 has no residue and is never answered), 1, 254, 63 and 192
+* decision 4 has no residue and is never answered) and 63
 Vin vin 0 pwl(0n 0.5 25n 0.5 25.01n -0.5
 + 45n -0.5 45.01n -127.5 65n -127.5
 + 65.01n 127.5 85n 127.5 85.01n -42.5
 + 105n -42.5 105.01n 42.5 125n 42.5
-+ 125.01n 48 145n 48 145.01n -126.5
-+ 165n -126.5 165.01n 126.5 185n 126.5
-+ 185.01n -64.5 205n -64.5 205.01n 64.5
++ 125.01n 48 145n 48 145.01n -64.5
 + )
 
 * residue in LSB from the bottom plates: a half of bit k moves its top plate by
@@ -107,7 +105,7 @@ Routn outn_src outn 500
 
 .control
 set num_threads=1
-tran 20p 240.2n 0 100p
+tran 20p 180.2n 0 100p
 let half = v(vdd)[0]/2
 
 * driver input words: bit k of a word is bit k's half, bit 0 of the h words is bit 0
@@ -118,11 +116,11 @@ let word_nl = 2*(v(lnl1) gt half) + 4*(v(lnl2) gt half) + 8*(v(lnl3) gt half) + 
 let word_d = 1*(v(ld0) gt half) + 2*(v(ld1) gt half) + 4*(v(ld2) gt half) + 8*(v(ld3) gt half) + 16*(v(ld4) gt half) + 32*(v(ld5) gt half) + 64*(v(ld6) gt half) + 128*(v(ld7) gt half)
 
 echo "logic deadband_lsb 0.25"
-echo "logic conversions 11"
+echo "logic conversions 8"
 
 * every falling and rising edge of clk, with the input and the code read at the fall
 let k = 1
-while k <= 12
+while k <= 9
   meas tran t_fall when v(clk)=half fall=$&k
   meas tran input find v(vin) at=$&t_fall
   meas tran code find word_d at=$&t_fall

@@ -277,8 +277,8 @@ namespace eval ::size_test {
             [expr {[lindex $last end] >= [lindex [dict get $bits 0 buffer scales] end]}]
     } -result {1 1 1}
 
-    # Cx of 18 fF, 1 um of reset pmos: the saturated charge to 0.6 V and 2.3 triode time constants
-    test comparator-reset-hand {the reset of xp, by hand from the same table points} -body {
+    # Cx of 18 fF, 1 um of reset pmos: the saturated charge to 0.6 V and ln 10 = 2.3 triode time constants
+    test comparator-reset-formula {the reset of xp, recomputed in the test from the same table points} -body {
         variable tables
         set ss_hot [aursar::size::tables_at $tables ss 125]
         set pmos [dict get $ss_hot pmos]

@@ -783,7 +783,12 @@ proc aursar::size::format_logic {spec logic drivers} {
     append out "# settling delay of each bit: its buffer and its driver's settling to [dict get $spec dac_settling_lsb] LSB, less the [scaled $head_s 1e12 1] ps by which the\n"
     append out "# delay line starts later and the [scaled $tail_s 1e12 1] ps of the gates after it\n"
     dict for {k bit} $bits {
-        append out "# bit $k: the driver input takes [scaled [dict get $bit input_f] 1e15 2] fF, the driver settles in [scaled [dict get $bit settle_s] 1e12 1] ps, the delay line covers [scaled [dict get $bit need_s] 1e12 1] ps\n"
+        if {[dict get $bit need_s] > 0} {
+            set line "the delay line covers [scaled [dict get $bit need_s] 1e12 1] ps"
+        } else {
+            set line "the gates around the delay line cover it, so the line keeps its least count"
+        }
+        append out "# bit $k: the driver input takes [scaled [dict get $bit input_f] 1e15 2] fF, the driver settles in [scaled [dict get $bit settle_s] 1e12 1] ps, $line\n"
         append out [format_taper buffer_$k [dict get $bit buffer] "bit $k buffer"]
         append out "settle_${k}_stages [dict get $bit stages]\n"
     }

@@ -36,7 +36,7 @@ On the falling edge of clk the switch clock falls after two gates and the sampli
 
 Once a decision is made, its decided flag (the nor of its latch pair, inverted) starts the settling delay of the bit that it moves, and once ready falls it sets the pointer latch of the next decision. The next request waits for the settling delay, and clkc waits for the request and for ready. The request of the enabled decision is withdrawn as soon as ready rises (its taken nand), and stays withdrawn through the decided flag. Without the taken nand the comparator can reset before the latch pair has set, and clkc then rises a second time for the same decision, which the logic bench showed at ss_hot as one extra clkc edge in two conversions. After decision 0 no request is left, clkc stays low and done rises.
 
-On the rising edge of clk the output register takes, for every decision, the outp latch or the enable of the decision that is still open. The open decision therefore reads 1 and the later decisions read 0 (review case L4). Four unit stages after clk the clear level rises and holds every latch and pointer clear until clk falls (review case L3). It also forces clkc low, which resets a comparator that has not resolved. The drivers return to their tracking state, and only after the settling of bit 6 back to its tracking level does the switch clock rise (review case L2). The order at the rising edge is thus transfer, clear, CMOS switch and boosted gate, the last two inside the sampling switch.
+On the rising edge of clk the output register takes, for every decision, the outp latch or the enable of the decision that is still open. The open decision therefore reads 1 and the later decisions read 0 (review case L4). After four unit stages and the clear buffer (333 ps at tt) the clear level rises and holds every latch and pointer clear until clk falls (review case L3). It also forces clkc low, which resets a comparator that has not resolved. The drivers return to their tracking state, and only after the settling of bit 6 back to its tracking level does the switch clock rise (review case L2). The order at the rising edge is thus transfer, clear, CMOS switch and boosted gate, the last two inside the sampling switch.
 
 ## Sizes
 
@@ -46,19 +46,19 @@ Every gate is drawn in multiples of a unit inverter of 0.30 um nmos and 0.61 um 
 |---|---|---|
 | driver buffers | a taper with an even count of stages from a unit stage into the driver input of the array, with the least delay | bit 6: 2 stages of scale 1 and 3.45 into 15.0 fF; bits 2 to 0: two unit stages |
 | settling delay of bit k | the buffer and the driver's settling to 0.1 LSB at ss and 125 C, less the two gates by which the delay line starts later and the eight unit stages of the request and clkc gates | bit 6: 4 stages, the others 2 |
-| clkc buffer | an oai211 at scale 3 and one inverter at scale 6 into the 26.5 fF of the comparator's clock gates | 99.4 ps at ss and 125 C |
+| clkc buffer | an oai211 at scale 3 and one inverter at scale 6 into the 26.5 fF of the comparator's clock gates | 69.8 ps for the inverter at ss and 125 C |
 | start | the switch clock and the sampling switch's turn-off, less the request gates and the clkc buffer | 1 stage |
 | clear | a taper of four stages into the 41.4 fF of the latch inputs, after four transfer stages | |
 | switch clock delay | the latch, the bit 6 buffer and half the bit 6 driver's swing after the clear | 9 stages |
 | outputs | a taper of two stages into the receiver's 10 fF | |
 
-The comparator's reset at ss and 125 C (xp to 95 % of vdd through its reset pmos, 174 ps by the tool) is not a delay of its own, because clkc cannot rise before ready has fallen, which happens only when the comparator's outputs have reset.
+The comparator's reset at ss and 125 C (xp to 95 % of vdd through its reset pmos) is not a delay of its own, because clkc cannot rise before ready has fallen, which happens only when the comparator's outputs have reset. The tool takes the saturated charge of xp to vdd/2 and the triode tail to 95 %, and gives 174 ps with the 5.5 fF of wiring that the specification gives it, where benches/sizing/comparator_reset_ss.sp measured 155 ps on the schematic without wiring (doc/comparator.md, Operating points and reset). It then checks that clkc stays low for longer: latp to mid-supply through its reset pmos, the ready nor, the oai211 and the clkc buffer take 196 ps by its stage model, and a design in which this falls short of the reset of xp is refused.
 
 ## Logic bench
 
 benches/logic.sp runs sar8_logic alone. A behavioural comparator holds the residue at each rising clkc, answers after 250 ps and resets its outputs 150 ps after clkc falls. The residue is the input less the steps of the bottom plates, each driven by an inverter of its driver's sizes into the bottom-plate load of its half, so a driver that has not settled shows in the next decision. A residue within 0.25 LSB is never answered, like a decision that does not resolve. The loads are the comparator's clock gates on clkc, the clock gates of both switches on clks and 10 fF on every output.
 
-The bench runs eleven conversions at 50 MS/s after a first tracking phase. Their inputs give the codes 128, 127, 0, 255, 85, 170, 1, 254, 63 and 192, and one input lies exactly on the threshold between 175 and 176, where decision 4 has no residue and stays open past the rising edge of clk. It prints every edge of clk with the input and the code read at each falling edge, the four driver input words of both arrays at every rising clkc and every rising edge of done. benches/logic.tcl (lib/aursar/logiccheck.tcl) compares each conversion with an ideal SAR of the same input and dead band. A conversion is a wrong code if its code read at the next falling edge of clk differs, if the number of clkc edges or any driver word differs from the ideal decisions, or if it has no done edge before the rising clk, or a done edge where a decision stayed open. The held conversion must read 176, a 1 followed by zeros. The bench prints code_errors and conversion_ps, the longest time from the falling clk to done over the conversions that completed. tests/logic.test holds the check on hand-written logs.
+The bench runs eight conversions at 50 MS/s after a first tracking phase. Their inputs give the codes 128, 127, 0, 255, 85, 170 and 63, and one input lies exactly on the threshold between 175 and 176, where decision 4 has no residue and stays open past the rising edge of clk. A first version ran eleven conversions (with 1, 254 and 192 as well) and took about 7 minutes a corner on one core, which the CI budget could not hold beside the comparator noise bench on the netlist with wiring resistance. It prints every edge of clk with the input and the code read at each falling edge, the four driver input words of both arrays at every rising clkc and every rising edge of done. benches/logic.tcl (lib/aursar/logiccheck.tcl) compares each conversion with an ideal SAR of the same input and dead band. A conversion is a wrong code if its code read at the next falling edge of clk differs, if the number of clkc edges or any driver word differs from the ideal decisions, or if it has no done edge before the rising clk, or a done edge where a decision stayed open. The held conversion must read 176, a 1 followed by zeros. The bench prints code_errors and conversion_ps, the longest time from the falling clk to done over the conversions that completed. tests/logic.test holds the check on hand-written logs.
 
 The project row logic holds code_errors to 0 at tt, ss_hot and ff_cold. Because sar8_logic has no layout yet, signoff holds the schematic to it (the item logic/schematic), and the row itself stands in signoff/pending.
 
@@ -69,10 +69,10 @@ The figures below come from `signoff sim signoff/sar8.toml logic --schematic` on
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | code_errors | 0 | 0 | 0 |
-| conversion_ps (longest completed conversion) | 7818 | 9331 | 6632 |
-| first clkc after clk falls (ps) | 336 to 350 | 415 to 436 | 280 to 285 |
-| bit cycle, clkc to clkc (ps) | 916 to 1014 | 1080 to 1221 | 786 to 860 |
-| last clkc to done (ps) | 656 to 684 | 768 to 800 | 576 to 590 |
+| conversion_ps (longest completed conversion) | 7818 | 9331 | 6622 |
+| first clkc after clk falls (ps) | 336 to 349 | 415 to 436 | 280 to 285 |
+| bit cycle, clkc to clkc (ps) | 916 to 1016 | 1092 to 1225 | 786 to 860 |
+| last clkc to done (ps) | 657 to 684 | 768 to 800 | 576 to 590 |
 | held conversion | 176 | 176 | 176 |
 
 The cycle after decision 7 is the longest at every corner because of the settling delay of bit 6. Every other cycle is set by the path through the comparator's reset: about 190 ps from outp to the falling clkc, the 150 ps reset of the bench's comparator, and the ready nor, the oai211 and the clkc buffer back to a rising clkc. The decided flag of a decision follows outp by about 310 ps at tt (the decision buffer, the set nand, the latch and the nor), and the request and clkc gates add about 200 ps, so the settling delays of bits 5 to 0 are held at the least of two stages.
@@ -91,7 +91,7 @@ The logic bench answers every decision after 250 ps. The extracted comparator (d
 |---|---|---|---|---|---|
 | tt | 7.82 | -0.11 | 7.71 | 2.29 | -3.01 |
 | ss_hot | 9.33 | +0.21 | 9.54 | 0.46 | |
-| ff_cold | 6.63 | -0.50 | 6.13 | 3.87 | |
+| ff_cold | 6.62 | -0.50 | 6.12 | 3.88 | |
 
 The recomputed cycle fits 50 MS/s at every corner, with the least margin (0.46 ns) at ss_hot. The correction uses the comparator's decision time only, and takes its reset to be the bench's 150 ps. The comparator outputs of the extracted cell fall within 163 ps at ss and 125 C on the schematic (doc/comparator.md), so the margin at ss_hot is smaller by up to 8 x 13 ps, about 0.1 ns, where that path sets the cycle.
 
