@@ -357,12 +357,11 @@ proc aursar::schematic::mos {name type drain gate source scale} {
     variable logic_units
     variable logic_l
     lassign [gate_width [dict get $logic_units $type] $scale] w ng
-    set bulk [expr {$type eq "nmos" ? "vss" : "vdd"}]
     set rail [expr {$type eq "nmos" ? "vss" : "vdd"}]
     if {$source eq "rail"} {
         set source $rail
     }
-    return [list $name $type $drain $gate $source $bulk $w $logic_l $ng]
+    return [list $name $type $drain $gate $source $rail $w $logic_l $ng]
 }
 
 proc aursar::schematic::inv {name in out {scale 1.0}} {
@@ -476,10 +475,10 @@ proc aursar::schematic::logic_devices {sizes} {
         transfer_stages start_stages clks_delay_stages register_scale
     set logic_units [dict create nmos [dict get $sizes gate_nmos_w_um] pmos [dict get $sizes gate_pmos_w_um]]
     set logic_l [dict get $sizes l_um]
-    set bits [llength [dict keys $sizes bit_*_units]]
-    set top [expr {$bits}]
-    if {$bits < 2} {
-        error "the sizes hold [llength [dict keys $sizes bit_*_units]] array bits"
+    # one decision for each array bit and the last one, which moves nothing
+    set top [llength [dict keys $sizes bit_*_units]]
+    if {$top < 2} {
+        error "the sizes hold $top array bits"
     }
     dict with sizes {}
 

@@ -82,6 +82,8 @@ namespace eval aursar::size {
     # the comparator outputs see the ready nor and one inverter at this scale,
     # about the 5 fF that the comparator was characterised with
     variable ready_scale 2
+
+    # the request nand4 gates and the oai211 that makes clkc
     variable request_scale 2
     variable clkc_gate_scale 3
 }
@@ -754,12 +756,12 @@ proc aursar::size::format_sizes {spec derived} {
             append out "driver_${k}_$key [dict get $driver $key]\n"
         }
     }
-    append out [format_logic $spec $logic $drivers]
+    append out [format_logic $spec $logic]
     return $out
 }
 
 # the logic's part of the sizes file
-proc aursar::size::format_logic {spec logic drivers} {
+proc aursar::size::format_logic {spec logic} {
     variable logic_corner
     variable switch_off_stages
     set corner [join $logic_corner { }]
@@ -937,15 +939,16 @@ proc aursar::size::logic {spec folder comparator drivers cell} {
 
     # comparator reset, which bounds every bit cycle from below
     set csizes [dict get $comparator sizes]
-    set point [comparator_point $tables $spec]
-    set cx [dict get [comparator_model $point $csizes [dict get $csizes input_w_um] [kelvin [lindex $logic_corner 1]] \
-        [expr {[dict get $spec comparator_wiring_x_ff] * 1e-15}]] cx_f]
+    set point [comparator_model [comparator_point $tables $spec] $csizes [dict get $csizes input_w_um] \
+        [kelvin [lindex $logic_corner 1]] [expr {[dict get $spec comparator_wiring_x_ff] * 1e-15}] \
+        [expr {[dict get $spec comparator_wiring_latch_ff] * 1e-15}]]
+    set cx [dict get $point cx_f]
     set reset [comparator_reset_s $tables $kit $vdd $csizes $cx]
     dict set result reset_s $reset
     dict set result cx_f $cx
 
-    # clock of the comparator: its clock gates after the request gate, which is drawn
-    # at twice the unit and drives a first stage of twice its own scale
+    # clock of the comparator: its clock gates after the oai211, which drives a first
+    # stage of twice its own scale
     set clock_gates [expr {[dict get $csizes tail_w_um] * $gate(nmos)
         + 2.0 * ([dict get $csizes resetl_w_um] + [dict get $csizes resetx_w_um]) * $gate(pmos)}]
     dict set result clkc_gate_scale $clkc_gate_scale
@@ -955,9 +958,7 @@ proc aursar::size::logic {spec folder comparator drivers cell} {
     # clkc rises again only once latp has passed mid-supply, which drops the output,
     # and ready has passed the nor, the oai211 and the clkc buffer; this must cover
     # the reset of xp as well
-    set model_point [comparator_model $point $csizes [dict get $csizes input_w_um] [kelvin [lindex $logic_corner 1]] \
-        0.0 [expr {[dict get $spec comparator_wiring_latch_ff] * 1e-15}]]
-    set latch_reset [expr {[dict get $model_point clat_f] * $vdd / 2.0
+    set latch_reset [expr {[dict get $point clat_f] * $vdd / 2.0
         / ([dict get $csizes resetl_w_um] * [aursar::tables::lookup [dict get $tables pmos] id_a_um $l 0 $vdd $vdd])}]
     set low [expr {$latch_reset + 3.0 * $fo1 + [dict get $result clkc delay_s]}]
     if {$low < $reset} {
