@@ -42,3 +42,6 @@ dac_settling_lsb          0.1
 
 # the receiver's load on each of d[7:0] and done
 output_load_ff            10
+
+# wiring on every internal net of the logic until it has a layout
+logic_wiring_ff           1.5

@@ -598,10 +598,35 @@ proc aursar::schematic::logic_sch {sizes} {
     return $text
 }
 
+# nets between gates: every net that reaches a gate terminal and is not a port;
+# the nodes inside a series stack have no wiring of their own
+proc aursar::schematic::wired_nets {devices ports} {
+    set nets [dict create]
+    foreach {name type drain gate source bulk w l ng} $devices {
+        if {$gate ni $ports} {
+            dict set nets $gate 1
+        }
+    }
+    return [lsort [dict keys $nets]]
+}
+
+# the wiring estimate that the benches add to the logic until it has a layout, as
+# capacitors on the inner nets of the instance xlogic
+proc aursar::schematic::logic_wiring {sizes} {
+    set ports [dict keys [logic_ports $sizes]]
+    set out "* written by aursar schematics (lib/aursar/schematic.tcl): the wiring estimate logic_wiring on every net between gates of sar8_logic, for an instance named xlogic\n"
+    set j 0
+    foreach net [wired_nets [logic_devices $sizes] $ports] {
+        append out "Cwire[incr j] xlogic.$net 0 {logic_wiring}\n"
+    }
+    return $out
+}
+
 proc aursar::schematic::write_logic {sizes folder} {
     set ::aursar::schematic::label 0
     write_file [file join $folder sar8_logic.sch] [logic_sch $sizes]
     write_file [file join $folder sar8_logic.sym] [block_sym [logic_ports $sizes]]
+    write_file [file join $folder sar8_logic_wiring.spice] [logic_wiring $sizes]
 }
 
 proc aursar::schematic::write_comparator {sizes folder} {

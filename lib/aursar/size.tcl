@@ -832,6 +832,7 @@ proc aursar::size::format_params {spec derived} {
     set logic [dict get $derived logic]
     append out ".param clkc_load=[format %.4g [dict get $logic clkc_load_f]] clks_load=[format %.4g [dict get $logic clks_load_f]]"
     append out " output_load=[format %.4g [expr {[dict get $spec output_load_ff] * 1e-15}]]\n"
+    append out ".param logic_wiring=[format %.4g [expr {[dict get $spec logic_wiring_ff] * 1e-15}]]\n"
     return $out
 }
 

@@ -28,6 +28,7 @@ namespace eval aursar::spec {
         dac_settling_ps           {number 10 10000}
         dac_settling_lsb          {number 0.01 1}
         output_load_ff            {number 0 1000}
+        logic_wiring_ff           {number 0 100}
     }
 }
 
