@@ -19,6 +19,10 @@ matching_lsb              0.08
 # regeneration, 20 ps for the output inverter and 25 ps of margin for the model
 comparator_integration_ps 80
 
+# decision of a 0.5 LSB input at ss and 125 C by the comparator extracted with
+# wiring resistance, which the logic is timed with
+comparator_decision_ps    276
+
 # wiring of the extracted comparator on xp and on latp, each side
 comparator_wiring_x_ff    5.5
 comparator_wiring_latch_ff 6.8
@@ -33,11 +37,11 @@ top_plate_wiring_ff       30
 top_plate_wiring_max_ff   80
 trim_bits                 3
 
-# the settling share of a bit cycle at ss and 125 C, in which bit 6 settles through
-# its driver beside the comparator's reset of about 190 ps, and the error that the
-# drivers are sized for, below the 0.25 LSB of the settling row to leave room for
-# the driver's own delay
-dac_settling_ps           200
+# the settling share of a bit cycle at ss and 125 C, in which a bit settles through
+# its driver between its latch and the next rising clkc (about 300 ps, less the
+# buffer), and the error that the drivers are sized for, below the 0.25 LSB of the
+# settling row to leave room for the driver's own delay
+dac_settling_ps           120
 dac_settling_lsb          0.1
 
 # the receiver's load on each of d[7:0] and done

@@ -134,28 +134,59 @@ namespace eval ::schematic_test {
         lsort [dict keys $kinds]
     } -result {{sg13_lv_nmos vss} {sg13_lv_pmos vdd}}
 
-    test logic-parts {eight flip-flops, sixteen decision latches and seven pointer latches} -body {
+    test logic-parts {eight flip-flops, sixteen decision latches, seven pointers and the two halves of the mutex} -body {
         set devices [logic_devices]
-        list [llength [dict keys $devices MNreg*ma]] [llength [dict keys $devices MPq*s_1]] \
-            [llength [dict keys $devices MParm*s_1]]
-    } -result {8 16 7}
+        list [llength [dict keys $devices MNreg*ma]] [llength [dict keys $devices MPq\[pn\]\[0-7\]r_1]] \
+            [llength [dict keys $devices MParm*r_1]] [llength [dict keys $devices MNgrant?]]
+    } -result {8 16 7 2}
+
+    # each grant is an inverter of its own mutex node supplied from the other one, so
+    # it rises only once the two nodes differ by a threshold
+    test logic-mutex-filter {the grant devices of both sides} -body {
+        set devices [logic_devices]
+        list [lrange [dict get $devices MPgrantp] 0 2] [lrange [dict get $devices MPgrantn] 0 2] \
+            [lrange [dict get $devices MNgrantp] 0 2]
+    } -result {{grantp mxp mxn} {grantn mxn mxp} {grantp mxp vss}}
 
     # a decided 0 must move both arrays: the outn latch of decision 7 drives the n
-    # array's h half of bit 6 and, through its complement, the p array's l half
+    # array's h half of bit 6 through an odd buffer and the p array's l half through
+    # an even one, both from its first node
     test logic-latch-pairs {each latch of decision 7 reaches one half of each array} -body {
         set devices [logic_devices]
         set result {}
-        foreach {first last} {MPbph6_1 MPbph6_2 MPbnl6_1 MPbnl6_2 MPbnh6_1 MPbnh6_2 MPbpl6_1 MPbpl6_2} {
+        foreach {first last} {MPbph6_1 MPbph6_1 MPbnl6_1 MPbnl6_2 MPbnh6_1 MPbnh6_1 MPbpl6_1 MPbpl6_2} {
             lappend result [lindex [dict get $devices $first] 1] [lindex [dict get $devices $last] 0]
         }
         set result
-    } -result {qp7 ph6 qpb7 nl6 qn7 nh6 qnb7 pl6}
+    } -result {qpb7 ph6 qpb7 nl6 qnb7 nh6 qnb7 pl6}
 
-    test logic-open-decision {the register takes the outp latch or the enable of the open decision} -body {
+    test logic-open-decision {the register takes the outp latch or the pointer of the open decision} -body {
         set devices [logic_devices]
-        list [lindex [dict get $devices MPdin4_1] 1] [lindex [dict get $devices MPdin4_2] 1] \
-            [lrange [dict get $devices MNreg4ma] 0 2]
-    } -result {qpb4 enn4 {reg4_m1 ckn din4}}
+        set gates {}
+        foreach name [lsort [dict keys $devices MNdin4_*]] {
+            lappend gates [lindex [dict get $devices $name] 1]
+        }
+        list [lsort $gates] [lrange [dict get $devices MNreg4ma] 0 2]
+    } -result {{arm4 qnb4 qp4} {reg4_m1 ckn dinb4}}
+
+    # the timeout enters the mutex beside outp, and outn has a device of its gate
+    # tied to vss in the same place
+    test logic-timeout {the forced decision goes through the mutex as a 1} -body {
+        set devices [logic_devices]
+        set p {}
+        set n {}
+        foreach name [lsort [dict keys $devices MNmxp_*]] {
+            lappend p [lindex [dict get $devices $name] 1]
+        }
+        foreach name [lsort [dict keys $devices MNmxn_*]] {
+            lappend n [lindex [dict get $devices $name] 1]
+        }
+        list [lsort $p] [lsort $n]
+    } -result {{late mxn outp} {mxp outn vss}}
+
+    test logic-device-count {the sizes file gives the device count of the logic netlist} -body {
+        expr {[dict size [logic_devices]] == [dict get $sizes logic_devices] && [dict get $sizes logic_devices] < 890}
+    } -result 1
 
     test logic-ports {the logic has the comparator, clock and driver ports, the code and done} -body {
         set ports [aursar::schematic::logic_ports $sizes]
@@ -165,6 +196,10 @@ namespace eval ::schematic_test {
     test logic-missing-size {a missing settling delay fails, naming the key} -body {
         aursar::schematic::logic_devices [dict remove $sizes settle_3_stages]
     } -returnCodes error -match glob -result {*lack the key settle_3_stages*}
+
+    test logic-odd-wait {a settling wait of an odd count of stages is refused} -body {
+        aursar::schematic::logic_devices [dict replace $sizes settle_6_stages 3]
+    } -returnCodes error -match glob -result {*settle_6_stages is 3*even count*}
 
     test logic-duplicate {a device drawn twice is refused} -body {
         aursar::schematic::unique {MA nmos d g s b 1 0.13 1 MA pmos d g s b 1 0.13 1}

@@ -256,16 +256,21 @@ namespace eval ::size_test {
             [aursar::size::stages_for 0.0 10e-12 1 1]
     } -result {6 4 3 2 1}
 
-    test logic-settling-order {the settling delay is longest for bit 6 and never grows towards bit 0} -body {
+    test logic-settling-order {the settling waits never grow towards bit 0, are even and take at most two lengths} -body {
         set bits [dict get [derived] logic bits]
         set result {}
         foreach {upper lower} {6 5 5 4 4 3 3 2 2 1 1 0} {
             lappend result [expr {[dict get $bits $upper stages] >= [dict get $bits $lower stages]}]
         }
-        lappend result [expr {[dict get $bits 6 stages] > [dict get $bits 0 stages]}]
+        set lengths {}
         foreach k {6 5 4 3 2 1 0} {
-            lappend result [expr {[dict get $bits $k stages] % 2 == 0 && [dict get $bits $k buffer stages] % 2 == 0}]
+            set stages [dict get $bits $k stages]
+            lappend result [expr {$stages % 2 == 0 && [dict get $bits $k buffer stages] == 1 && [dict get $bits $k even stages] == 2}]
+            if {$stages > 0} {
+                lappend lengths $stages
+            }
         }
+        lappend result [expr {[llength [lsort -unique $lengths]] <= 2}]
         set result
     } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
@@ -276,6 +281,24 @@ namespace eval ::size_test {
             [expr {[lindex $last end] >= [lindex [dict get $bits 5 buffer scales] end]}] \
             [expr {[lindex $last end] >= [lindex [dict get $bits 0 buffer scales] end]}]
     } -result {1 1 1}
+
+    # at 100 MS/s half a period is 5 ns, which no corner's conversion fits
+    test logic-rate-refused {a rate whose half period the conversion does not fit is refused, naming fs_msps} -body {
+        variable tables
+        set derived [derived]
+        set fast [dict replace $spec fs_msps 100 fs_target_msps 100]
+        aursar::size::logic $fast $tables [dict get $derived comparator] [dict get $derived drivers] [dict get $derived switch_cell]
+    } -returnCodes error -match glob -result {fs_msps = 100 leaves 5.00 ns to convert, and the logic at tt 27 C takes * ns*}
+
+    test logic-rate-margin {the conversion at every timing corner fits half a period of fs_msps, slowest at ss_hot} -body {
+        set logic [dict get [derived] logic]
+        set result {}
+        foreach entry [dict get $logic corners] {
+            lappend result [dict get $entry name] [expr {[dict get $entry margin_s] > 0}]
+        }
+        set times [lmap entry [dict get $logic corners] {dict get $entry conversion_s}]
+        lappend result [expr {[lindex $times 1] == [tcl::mathfunc::max {*}$times]}]
+    } -result {tt 1 ss_hot 1 ff_cold 1 1}
 
     # Cx of 18 fF, 1 um of reset pmos: the saturated charge to 0.6 V and ln 10 = 2.3 triode time constants
     test comparator-reset-formula {the reset of xp, recomputed in the test from the same table points} -body {
@@ -294,7 +317,7 @@ namespace eval ::size_test {
         set comparator [dict get $derived comparator]
         dict set comparator sizes resetx_w_um 0.15
         aursar::size::logic $spec $tables $comparator [dict get $derived drivers] [dict get $derived switch_cell]
-    } -returnCodes error -match glob -result {clkc stays low for * ps, less than the * ps reset of xp}
+    } -returnCodes error -match glob -result {clkc stays low for * ps, less than the * ps in which the comparator forgets its last decision}
 
     cleanupTests
 }

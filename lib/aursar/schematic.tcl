@@ -395,15 +395,59 @@ proc aursar::schematic::nor {name inputs out {scale 1.0}} {
     return [gate $name $inputs $out $scale nmos pmos]
 }
 
-# out = not ((a or b) and c and d)
-proc aursar::schematic::oai211 {name a b c d out {scale 1.0}} {
-    set stack [expr {3 * $scale}]
-    set pair [expr {2 * $scale}]
-    return [concat \
-        [mos MN${name}_a nmos $out $a ${name}_n1 $stack] [mos MN${name}_b nmos $out $b ${name}_n1 $stack] \
-        [mos MN${name}_c nmos ${name}_n1 $c ${name}_n2 $stack] [mos MN${name}_d nmos ${name}_n2 $d rail $stack] \
-        [mos MP${name}_a pmos ${name}_p1 $a rail $pair] [mos MP${name}_b pmos $out $b ${name}_p1 $pair] \
-        [mos MP${name}_c pmos $out $c rail $scale] [mos MP${name}_d pmos $out $d rail $scale]]
+# static gate from its pull-down expression: a net name, {and X ..} for a series
+# stack or {or X ..} for parallel branches; the pull-up is the dual. Every device
+# is widened by the longest stack of its own kind.
+proc aursar::schematic::cgate {name expr out {scale 1.0}} {
+    variable cgate_node
+    set cgate_node 0
+    set devices {}
+    foreach type {nmos pmos} rail {vss vdd} {
+        set depth [stack_depth $expr [expr {$type eq "nmos" ? "and" : "or"}]]
+        lappend devices {*}[network $name $type $expr $out $rail [expr {$scale * $depth}]]
+    }
+    return $devices
+}
+
+# longest chain of devices in series when `series` is the operator that stacks
+proc aursar::schematic::stack_depth {expr series} {
+    if {[llength $expr] == 1} {
+        return 1
+    }
+    set depths [lmap term [lrange $expr 1 end] {stack_depth $term $series}]
+    if {[lindex $expr 0] eq $series} {
+        return [tcl::mathop::+ {*}$depths]
+    }
+    return [tcl::mathfunc::max {*}$depths]
+}
+
+proc aursar::schematic::network {name type expr top bottom scale} {
+    variable cgate_node
+    set prefix [dict get {nmos MN pmos MP} $type]
+    if {[llength $expr] == 1} {
+        set source [expr {$bottom in {vss vdd} ? "rail" : $bottom}]
+        return [mos $prefix${name}_[incr cgate_node] $type $top $expr $source $scale]
+    }
+    set operator [lindex $expr 0]
+    set terms [lrange $expr 1 end]
+    set series [expr {($operator eq "and") == ($type eq "nmos")}]
+    set devices {}
+    if {$series} {
+        set node $top
+        set count [llength $terms]
+        set j 0
+        foreach term $terms {
+            incr j
+            set next [expr {$j == $count ? $bottom : "${name}_[string index $type 0][incr cgate_node]"}]
+            lappend devices {*}[network $name $type $term $node $next $scale]
+            set node $next
+        }
+    } else {
+        foreach term $terms {
+            lappend devices {*}[network $name $type $term $top $bottom $scale]
+        }
+    }
+    return $devices
 }
 
 # transmission gate, on while gn is high and gp low
@@ -411,9 +455,10 @@ proc aursar::schematic::tgate {name a b gn gp} {
     return [concat [mos MN$name nmos $b $gn $a 1] [mos MP$name pmos $b $gp $a 1]]
 }
 
-# set-reset latch of two nands: a low set_n sets q, a low reset_n clears it
-proc aursar::schematic::latch {name set_n reset_n q qb} {
-    return [concat [nand ${name}s [list $set_n $qb] $q] [nand ${name}r [list $reset_n $q] $qb]]
+# gated set-reset latch of a complex gate and a nor: qb falls while the set
+# expression holds and stays low through q, the clear level resets q
+proc aursar::schematic::set_latch {name set clear q qb {scale 1.0}} {
+    return [concat [cgate ${name}s [list or $set $q] $qb $scale] [nor ${name}r [list $qb $clear] $q $scale]]
 }
 
 # chain of unit inverters; the first stage reads in
@@ -471,99 +516,150 @@ proc aursar::schematic::logic_ports {sizes} {
 proc aursar::schematic::logic_devices {sizes} {
     variable logic_units
     variable logic_l
-    aursar::sizes::need $sizes gate_nmos_w_um gate_pmos_w_um l_um ready_scale request_scale clkc_gate_scale decision_scale \
-        transfer_stages start_stages clks_delay_stages register_scale
+    aursar::sizes::need $sizes gate_nmos_w_um gate_pmos_w_um l_um mutex_scale idle_scale end_scale clkcd_scale set_scale \
+        grant_first_scale grant_scale done_scale idle_delay_stages clkc_gate_scale wait_scale timeout_pairs transfer_stages start_stages clks_delay_stages register_scale
     set logic_units [dict create nmos [dict get $sizes gate_nmos_w_um] pmos [dict get $sizes gate_pmos_w_um]]
     set logic_l [dict get $sizes l_um]
     # one decision for each array bit and the last one, which moves nothing
     set top [llength [dict keys $sizes bit_*_units]]
-    if {$top < 2} {
-        error "the sizes hold $top array bits"
+    if {$top != 7} {
+        error "the logic draws eight decisions, and the sizes hold [expr {$top + 1}]"
     }
     dict with sizes {}
 
-    # comparator outputs
-    set devices [nor ready {outp outn} readyn $ready_scale]
-    foreach side {p n} {
-        lappend devices {*}[inv out${side}1 out$side out${side}i] {*}[inv out${side}2 out${side}i out${side}b $decision_scale]
+    # mutual exclusion of the comparator outputs; each grant is an inverter supplied
+    # from the other side, so it passes only once the two sides differ by a threshold.
+    # The timeout enters beside outp, so a forced 1 and outn are exclusive too; outn
+    # has a device of its gate tied to vss in the same place to keep both sides alike.
+    set devices [concat [cgate mxp {and {or outp late} mxn} mxp $mutex_scale] [cgate mxn {and {or outn vss} mxp} mxn $mutex_scale]]
+    foreach side {p n} own {mxp mxn} other {mxn mxp} {
+        lappend devices {*}[mos MPgrant$side pmos grant$side $own $other $mutex_scale]
+        lappend devices {*}[mos MNgrant$side nmos grant$side $own rail $mutex_scale]
     }
 
+    # a grant while clkc is high ends the evaluation; clkc then holds itself low until
+    # both outputs are low (idle). The end also reads clkc two stages late, so a grant
+    # that falls just after idle rises cannot end the next evaluation at its start.
+    lappend devices {*}[nor idle {outp outn} idle $idle_scale] {*}[inv clkcb clkc clkcb] {*}[inv clkcd clkcb clkcd $clkcd_scale]
+    lappend devices {*}[cgate end {and {or grantp grantn} clkc clkcd} endb $end_scale]
+
+    # the grants to every latch pair, and a late copy of idle for the pointers, so
+    # that the grants of this decision have fallen before the next pointer is set
+    lappend devices {*}[inv grantpxb grantp grantpxb $grant_first_scale] {*}[inv grantpx grantpxb grantpx $grant_scale]
+    lappend devices {*}[inv grantnxb grantn grantnxb $grant_first_scale] {*}[inv grantnx grantnxb grantnx $grant_scale]
+    lappend devices {*}[chain idlex idle idlex $idle_delay_stages]
+
     # clear after the transfer, the switch clock after the clear, the first clkc
-    lappend devices {*}[chain transfer clk clkt $transfer_stages] {*}[nand clr {clk clkt} clearn0]
-    lappend devices {*}[taper $sizes clear clear clearn0 clearn]
-    lappend devices {*}[chain clksdelay clearn clkr $clks_delay_stages] {*}[nand swclk {clk clkr} clksn]
+    lappend devices {*}[chain transfer clk clkt $transfer_stages] {*}[nand clr {clk clkt} clearn]
+    lappend devices {*}[taper $sizes clear clear clearn clear]
+    lappend devices {*}[chain clksdelay clear clkr $clks_delay_stages] {*}[nand swclk {clk clkr} clksn]
     lappend devices {*}[taper $sizes clks clks clksn clks]
     lappend devices {*}[chain start clk start $start_stages]
 
-    # decisions: latch pair, decided flag, pointer latch, enable and settling delay.
-    # The pointer latch of a decision is set once ready has fallen after the decision
-    # above, so the outputs of that decision cannot set its latches. Its request waits
-    # for the settling delay of the bit above, and ready gates it at clkc. ready
-    # withdraws the request of the enabled decision at once (taken), and the decided
-    # flag holds it off, because the comparator may reset before the latch has set.
-    lappend devices {*}[inv readyx readyn readyx $ready_scale] {*}[inv readyd readyx readyd $ready_scale]
+    # timeout: a late copy of clkc passes a chain that every falling clkc clears at
+    # once, so late rises only once clkc has stayed high for the whole chain
+    lappend devices {*}[inv clkct clkcb clkct]
+    set previous clkct
+    for {set j 1} {$j <= $timeout_pairs} {incr j} {
+        set next [expr {$j == $timeout_pairs ? "late" : "timeout_$j"}]
+        lappend devices {*}[nand timeout${j}a [list $previous clkct] timeoutn_$j] {*}[inv timeout${j}b timeoutn_$j $next]
+        set previous $next
+    }
+
+    # decisions. The latch pair takes a grant while its pointer (arm) is set and the
+    # other latch is clear. The pointer of the next decision is set once this one is
+    # decided and both comparator outputs have fallen.
+    set run {start qpb0 qnb0}
+    set waits {}
     for {set i $top} {$i >= 0} {incr i -1} {
-        lappend devices {*}[nand sp$i [list outpb en$i] sp$i] {*}[nand sn$i [list outnb en$i] sn$i]
-        lappend devices {*}[latch qp$i sp$i clearn qp$i qpb$i] {*}[latch qn$i sn$i clearn qn$i qnb$i]
-        lappend devices {*}[nor und$i [list qp$i qn$i] und$i] {*}[inv dec$i und$i dec$i]
         if {$i == $top} {
-            lappend devices {*}[nand enn$i [list start und$i] enn$i]
-            set wait start
+            set arm start
         } else {
-            set above [expr {$i + 1}]
-            lappend devices {*}[nand sa$i [list dec$above readyd clearn] sa$i]
-            lappend devices {*}[latch arm$i sa$i clearn arm$i armb$i]
-            lappend devices {*}[nand enn$i [list arm$i und$i] enn$i]
-            set wait settled$above
+            set arm arm$i
+            lappend devices {*}[set_latch arm$i [list and dec[expr {$i + 1}] idlex] clear arm$i armb$i]
         }
-        lappend devices {*}[inv en$i enn$i en$i]
-        lappend devices {*}[nand taken$i [list readyx en$i] taken$i]
-        lappend devices {*}[nand go$i [list $wait und$i taken$i] go$i]
-        lappend requests($i) go$i
+        if {$i > 0} {
+            aursar::sizes::need $sizes set_scale_$i
+        }
+        set scale [expr {$i > 0 ? [dict get $sizes set_scale_$i] : $set_scale}]
+        lappend devices {*}[set_latch qp$i [list and grantpx $arm qnb$i] clear qp$i qpb$i $scale]
+        lappend devices {*}[set_latch qn$i [list and grantnx $arm qpb$i] clear qn$i qnb$i $scale]
+        lappend devices {*}[nand dec$i [list qpb$i qnb$i] dec$i]
+
         if {$i > 0} {
             set k [expr {$i - 1}]
             aursar::sizes::need $sizes settle_${k}_stages
-            lappend devices {*}[chain settle$i dec$i settled$i [dict get $sizes settle_${k}_stages]]
+            set stages [dict get $sizes settle_${k}_stages]
+            if {$stages % 2} {
+                error "settle_${k}_stages is $stages, and a settling delay takes an even count"
+            }
+            if {$stages > 0} {
+                lappend waits [list $i [expr {$stages / 2}]]
+            }
         }
     }
 
-    # request and clkc
-    set requests_all {}
-    for {set first $top} {$first >= 0} {incr first -4} {
-        set group {}
-        for {set i $first} {$i > $first - 4 && $i >= 0} {incr i -1} {
-            lappend group {*}$requests($i)
+    # a bit that settles more slowly than the loop holds clkc low until clkc has been
+    # low for its own number of stages: a chain from clkcb that a rising clkc clears
+    # at once, tapped once for each wait. A wait holds from the start of the
+    # conversion until the decision after its bit is made, so the bits above it wait
+    # at least as long, and each wait is in place before the comparator resets.
+    set wait {}
+    if {[llength $waits] > 0} {
+        set lengths [dict create]
+        foreach entry $waits {
+            lassign $entry i count
+            dict set lengths $count [expr {$i - 1}]
         }
-        set name req[llength $requests_all]
-        lappend devices {*}[nand $name $group $name $request_scale]
-        lappend requests_all $name
+        set pairs [tcl::mathfunc::max {*}[dict keys $lengths]]
+        set previous clkcb
+        for {set j 1} {$j <= $pairs} {incr j} {
+            lappend devices {*}[nand low${j}a [list $previous clkcb] lown$j] {*}[inv low${j}b lown$j low$j]
+            set previous low$j
+        }
+        set branches {}
+        dict for {count below} $lengths {
+            lappend devices {*}[inv open$below dec$below open$below]
+            lappend branches [list and open$below lown$count]
+        }
+        lappend devices {*}[cgate ready [list or {*}$branches] ready $wait_scale]
+        set wait ready
     }
-    if {[llength $requests_all] != 2} {
-        error "the request gate takes two groups of four decisions, not [llength $requests_all] groups"
+
+    # clkc: a decision is left; it rises once both outputs are low and no bit is
+    # settling, and holds itself until a grant ends the evaluation
+    lappend devices {*}[nand runb $run runb] {*}[inv run runb run]
+    if {$wait eq ""} {
+        set gate {and run endb {or idle clkc}}
+    } else {
+        set gate [list and run endb [list or [list and idle $wait] clkc]]
     }
-    lappend devices {*}[oai211 clkcgate {*}$requests_all readyn clearn clkcn $clkc_gate_scale]
+    lappend devices {*}[cgate clkcgate $gate clkcn $clkc_gate_scale]
     lappend devices {*}[taper $sizes clkc clkc clkcn clkc]
 
-    # buffers to the drivers: the outp latch moves the p array's h half down and the
-    # n array's l half up, the outn latch the mirror pair
+    # buffers to the drivers, all from the latch node that switches first, an odd count
+    # of stages to one half and an even count to the other: the outp latch moves the
+    # p array's h half down and the n array's l half up, the outn latch the mirror pair
     for {set i $top} {$i >= 1} {incr i -1} {
         set k [expr {$i - 1}]
         if {$k > 0} {
-            lappend devices {*}[taper $sizes buffer_$k bph$k qp$i ph$k] {*}[taper $sizes buffer_$k bnl$k qpb$i nl$k]
-            lappend devices {*}[taper $sizes buffer_$k bnh$k qn$i nh$k] {*}[taper $sizes buffer_$k bpl$k qnb$i pl$k]
+            lappend devices {*}[taper $sizes buffer_$k bph$k qpb$i ph$k] {*}[taper $sizes buffer_${k}_even bnl$k qpb$i nl$k]
+            lappend devices {*}[taper $sizes buffer_$k bnh$k qnb$i nh$k] {*}[taper $sizes buffer_${k}_even bpl$k qnb$i pl$k]
         } else {
-            lappend devices {*}[taper $sizes buffer_$k bp$k qp$i p$k] {*}[taper $sizes buffer_$k bn$k qn$i n$k]
+            lappend devices {*}[taper $sizes buffer_$k bp$k qpb$i p$k] {*}[taper $sizes buffer_$k bn$k qnb$i n$k]
         }
     }
 
-    # output register: a 1 in the place of the open decision, then done
+    # output register: a 1 in the place of the open decision; done is a nand of the
+    # last latch pair of its own, wide enough for the receiver
     lappend devices {*}[inv ckn clk ckn $register_scale] {*}[inv ckp ckn ckp $register_scale]
     for {set i $top} {$i >= 0} {incr i -1} {
-        lappend devices {*}[nand din$i [list qpb$i enn$i] din$i]
-        lappend devices {*}[flipflop reg$i din$i q$i ckn ckp]
+        set arm [expr {$i == $top ? "start" : "arm$i"}]
+        lappend devices {*}[cgate din$i [list or [list and $arm qnb$i] qp$i] dinb$i]
+        lappend devices {*}[flipflop reg$i dinb$i q$i ckn ckp]
         lappend devices {*}[taper $sizes output bd$i q$i d$i]
     }
-    lappend devices {*}[taper $sizes output bdone dec0 done]
+    lappend devices {*}[nand done {qpb0 qnb0} done $done_scale]
     return [unique $devices]
 }
 

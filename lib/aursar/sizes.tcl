@@ -8,6 +8,10 @@ proc aursar::sizes::read {path} {
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return [parse $text $path]
+}
+
+proc aursar::sizes::parse {text path} {
     set sizes [dict create]
     set number 0
     foreach line [split $text \n] {

@@ -15,6 +15,7 @@ namespace eval aursar::spec {
         input_dbfs                {number -20 0}
         comparator_noise_lsb      {number 0.01 1}
         comparator_integration_ps {number 10 1000}
+        comparator_decision_ps    {number 10 10000}
         comparator_wiring_x_ff    {number 0 100}
         comparator_wiring_latch_ff {number 0 100}
         sampled_noise_lsb         {number 0.01 1}
