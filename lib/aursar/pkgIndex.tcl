@@ -9,3 +9,4 @@ package ifneeded aursar::tables_build 0.1 [list source [file join $dir tables_bu
 package ifneeded aursar::sarloop 0.1 [list source [file join $dir sarloop.tcl]]
 package ifneeded aursar::beta 0.1 [list source [file join $dir beta.tcl]]
 package ifneeded aursar::logiccheck 0.1 [list source [file join $dir logiccheck.tcl]]
+package ifneeded aursar::outputs 0.1 [list source [file join $dir outputs.tcl]]

@@ -240,3 +240,91 @@ The decision row is held at ss and 125 C, but the input pair at a 0.6 V common m
 | ff (with the bcs parasitics of ff_cold) | 174.6 ps | 187.6 ps | 150.1 ps | 161.1 ps |
 
 The rc netlist is 11 to 20 ps slower here, most at ss and -40 C. The row misses at ss at both temperatures and stands in signoff/pending, and tt at -40 C meets it with 11 ps to spare. The tool's model finds the same trend. Its integration time with the extracted wiring capacitance (the model has no wiring resistance) is 281 ps at ss and -40 C against 78 ps at ss and 125 C, and no pair up to 64 um brings it below 160 ps, so the cure is a change of the comparator (its common mode, its input devices or a faster tail), not a wider pair. The logic bench now gives the rest of each bit cycle (doc/logic.md). With the decision time at ss and -40 C in place of the one at ss_hot, its longest conversion would take about 11.2 ns, over the 10 ns that 50 MS/s leaves for the conversion, an estimate that no run of the logic at -40 C has checked.
+
+## Outputs near balance
+
+During evaluation latp and latn fall together until the latch has grown their difference. For a small input they are still close to each other when both have fallen below the switching threshold of the output inverters, which are skewed towards the PMOS, so both outputs rise. The cross-coupled PMOS devices then pull the losing node back to vdd and the losing output falls. Near balance the regeneration is slow, so the loser can stay above vdd/2 for several hundred picoseconds. Both outputs pass vdd/2 for every input inside a window around the balance point, so neither output alone is a decision there.
+
+### Bench
+
+benches/comparator_outputs.sp measures this window and the timing of both outputs, with 5 fF on each output. It first finds the balance point, the differential input at which the decision changes sign. Two short runs at plus and minus 0.5 mV read latn - latp 190 ps after the clock edge, where it is still linear in the input, and a secant through them gives an estimate. Regula falsi then refines it on latn - latp late in the regeneration, at the time when a run 10 uV below the estimate reaches 50 mV, until that difference is below 1 % of its first value.
+
+Every clocked run starts from the operating point with clk low, so each decision follows a complete reset, as the first decision of a conversion does. clk rises at 50 ps with a 20 ps edge and falls about 50 ps after the outputs first differ by 0.8 vdd, as clkc does once the logic has taken a decision. A run ends when both outputs are below 0.1 vdd again, or at 4 ns. The inputs are 0.002, 0.01, 0.05, 0.2, 0.5, 2, 8 and 32 LSB beyond the balance point on each side (1 LSB = 6.25 mV). Each edge of the window is then searched by regula falsi on the loser's peak, which is close to linear in the log of the input near an edge, until the last input that passes both outputs and the first that does not lie within 40 uV of each other. The edge is placed where the loser's peak reaches vdd/2 on a straight line between these two runs.
+
+benches/comparator_outputs.tcl reads the run log through lib/aursar/outputs.tcl and prints the figures below. It prints none and exits non-zero when a run did not separate its outputs, a run was decided against the sign of its input, an edge is bracketed to more than 0.05 mV, an input that passes both outputs lies beyond one that does not, or the search of the balance point stopped above 1 % of its first value. tests/outputs.test holds these cases.
+
+| Figure | Meaning |
+|---|---|
+| offset_mv | balance point |
+| window_low_mv, window_high_mv | edges of the window, relative to the balance point |
+| window_mv, window_lsb | width of the window |
+| window_resolution_mv | widest bracket of an edge |
+| lag_ps | largest delay from the winner's vdd/2 crossing to the loser's, over every run inside the window |
+| loser_high_ps | longest time that the loser stays above vdd/2 |
+| decision_pos_ps, decision_neg_ps | decision time (clk at 50 % to the winner at vdd/2) at 0.5 LSB beyond the balance point on each side |
+| reset_ps | longest time from clk falling through vdd/2 until both outputs are below vdd/2 |
+| decision_S_L_ps | decision time at L LSB beyond the balance point on side S (plus or minus), with p for the decimal point (0p002 for 0.002) |
+| lag_S_L_ps, loser_high_S_L_ps | lag of the loser and its time above vdd/2 at that input, where both outputs pass vdd/2 |
+| swing_S_L_ps | time from clk at 50 % until the outputs first differ by 0.8 vdd |
+
+### Window
+
+The figures below were made on the work tree of the change that added the bench, by the commands
+
+```
+signoff sim signoff/sar8.toml comparator_outputs --schematic --corner ss_hot
+signoff sim signoff/sar8.toml comparator_outputs --corner tt
+signoff sim signoff/sar8.toml comparator_outputs --corner ss_hot
+signoff sim signoff/sar8.toml comparator_outputs --corner ff_cold
+```
+
+on the schematic and on the netlist extracted with wiring resistance. Each took one core. Over two runs of each command, with other simulations sharing the machine, they took 19 to 21 s on the schematic and 66 to 70 s at tt, 75 to 86 s at ss_hot and 56 to 62 s at ff_cold on the extracted netlist, which gave the same figures both times.
+
+| Figure | schematic, ss_hot | extracted, tt | extracted, ss_hot | extracted, ff_cold |
+|---|---|---|---|---|
+| offset_mv (mV) | 0 | 0.106 | 0.099 | 0.120 |
+| window_low_mv (mV) | -0.846 | -1.357 | -1.816 | -1.508 |
+| window_high_mv (mV) | 0.846 | 1.361 | 1.820 | 1.514 |
+| window_mv (mV) | 1.692 | 2.718 | 3.636 | 3.022 |
+| window_lsb (LSB) | 0.271 | 0.435 | 0.582 | 0.484 |
+| window_resolution_mv (mV) | 0.036 | 0.036 | 0.036 | 0.036 |
+| lag_ps (ps) | 78.7 | 113.2 | 130.4 | 82.9 |
+| loser_high_ps (ps) | 460.6 | 623.8 | 788.5 | 477.1 |
+| decision_pos_ps (ps) | 193.7 | 235.3 | 275.3 | 186.8 |
+| decision_neg_ps (ps) | 193.7 | 235.3 | 275.3 | 186.8 |
+| reset_ps (ps) | 127.8 | 121.5 | 156.0 | 94.2 |
+
+At ss_hot the window of the extracted netlist is 2.1 times as wide as that of the schematic. At every corner it is symmetric about the balance point within 0.01 mV. The largest lag is found next to an edge, where the loser reaches vdd/2 only at its peak. There its time above vdd/2 shrinks towards zero, so an input just inside an edge gives a runt on the loser (18.8 ps at -1.810 mV at ss_hot in the run log). The decision times at 0.5 LSB agree within 1.2 ps with the decision_ps of comparator_delay on the same netlist (see After extraction), which applies 3.1 mV without regard to the offset.
+
+### Timing against the input
+
+The table gives the positive side of the extracted netlist. The negative side agrees within 1.4 ps in every figure. A lag and a time above vdd/2 are given only where both outputs pass vdd/2.
+
+| Input (LSB) | Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 0.002 | decision (ps) | 276.8 | 316.7 | 215.8 |
+| | lag of the loser (ps) | 0.5 | 0.5 | 0.3 |
+| | loser above vdd/2 (ps) | 623.7 | 788.3 | 477.0 |
+| | swing to 0.8 vdd (ps) | 940.1 | 1155.9 | 724.0 |
+| 0.01 | decision (ps) | 275.7 | 315.7 | 215.1 |
+| | lag of the loser (ps) | 2.8 | 2.6 | 1.9 |
+| | loser above vdd/2 (ps) | 483.9 | 618.7 | 372.1 |
+| | swing to 0.8 vdd (ps) | 801.6 | 987.4 | 620.0 |
+| 0.05 | decision (ps) | 270.4 | 310.8 | 211.5 |
+| | lag of the loser (ps) | 14.7 | 13.2 | 9.8 |
+| | loser above vdd/2 (ps) | 328.3 | 438.7 | 257.4 |
+| | swing to 0.8 vdd (ps) | 656.2 | 815.0 | 511.8 |
+| 0.2 | decision (ps) | 255.1 | 295.9 | 200.9 |
+| | lag of the loser (ps) | 79.7 | 59.9 | 48.7 |
+| | loser above vdd/2 (ps) | 78.1 | 198.8 | 88.3 |
+| | swing to 0.8 vdd (ps) | 503.7 | 634.6 | 397.6 |
+| 0.5 | decision (ps) | 235.3 | 275.3 | 186.8 |
+| | swing to 0.8 vdd (ps) | 377.2 | 490.0 | 303.6 |
+| 2 | decision (ps) | 192.9 | 227.5 | 155.7 |
+| | swing to 0.8 vdd (ps) | 222.9 | 269.8 | 179.8 |
+| 8 | decision (ps) | 152.5 | 178.2 | 124.9 |
+| | swing to 0.8 vdd (ps) | 170.1 | 200.5 | 138.7 |
+| 32 | decision (ps) | 113.8 | 136.1 | 94.2 |
+| | swing to 0.8 vdd (ps) | 129.1 | 155.4 | 106.2 |
+
+Inside the window both outputs rise together with the common mode of latp and latn, so the decision time falls by only 7 to 8 % from 0.002 to 0.2 LSB, and the regeneration shows in the loser's time above vdd/2 and in the swing. Near balance each factor of 5 in the input takes about 170 ps off the swing at ss_hot. Outside the window the loser still rises part of the way (to 0.42 V at 0.5 LSB at ss_hot, in the run log), so at 0.5 LSB at ss_hot the outputs differ by 0.8 vdd 215 ps after the winner has passed vdd/2, not when it passes. The reset of the outputs takes at most 122, 156 and 94 ps at tt, ss_hot and ff_cold. The bench does not cover a decision that follows a short reset.
