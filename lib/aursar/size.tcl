@@ -81,7 +81,7 @@ namespace eval aursar::size {
 
     # scales of the gates on the loop: the mutex and the idle nor on the comparator
     # outputs, the end of the evaluation, the late copy of clkc, the grants to every
-    # latch pair and the gate that makes clkc; the pointers read idle four stages late
+    # latch pair and the gate that makes clkc; the pointers read idle six stages late
     variable logic_scales {
         mutex_scale 3.0
         idle_scale 3.0
@@ -90,7 +90,7 @@ namespace eval aursar::size {
         set_scale 1.5
         clkc_gate_scale 4.0
         wait_scale 3.0
-        idle_delay_stages 4
+        idle_delay_stages 6
     }
 
     # a decision that nothing has answered this many 0.5 LSB decision times after
@@ -819,11 +819,11 @@ proc aursar::size::format_logic {spec logic} {
     append out [format_taper clkc $clkc "clkc: [scaled $clkc_total_f 1e15 1] fF, of which [scaled $clkc_load_f 1e15 1] fF are comparator clock gates"]
     append out "# timeout: [format %.0f $timeout_decisions] decisions of a 0.5 LSB input, [scaled [dict get $timing timeout_s] 1e12 1] ps in pairs of a nand and an inverter that a falling clkc clears\n"
     append out "timeout_pairs $timeout_pairs\n"
-    append out "# each bit: its buffer and its driver's settling to [dict get $spec dac_settling_lsb] LSB against the window from its latch to the next rising clkc;\n"
-    append out "# a bit that does not fit gets an odd delay line of its own that holds clkc low\n"
+    append out "# each bit: its buffer and its driver's settling to [dict get $spec dac_settling_lsb] LSB, times the $aursar::size::driver_ratio of the logic bench's lumped driver, against the window from its latch to the next rising clkc;\n"
+    append out "# a bit that does not fit waits for an even number of stages of clkc low, from a chain that a rising clkc clears\n"
     dict for {k bit} $bits {
         set window [dict get $timing bits $k]
-        append out "# bit $k: the driver input takes [scaled [dict get $bit input_f] 1e15 2] fF, buffer and driver [scaled [expr {[dict get $window buffer_s] + [dict get $window settle_s]}] 1e12 1] ps in a window of [scaled [dict get $window window_s] 1e12 1] ps\n"
+        append out "# bit $k: the driver input takes [scaled [dict get $bit input_f] 1e15 2] fF, buffer and driver [scaled [expr {$aursar::size::driver_ratio * ([dict get $window buffer_s] + [dict get $window settle_s])}] 1e12 1] ps in a window of [scaled [dict get $window window_s] 1e12 1] ps\n"
         append out "set_scale_[expr {$k + 1}] [dict get $bit set_scale]\n"
         append out [format_taper buffer_$k [dict get $bit buffer] "bit $k buffer to the h halves"]
         if {$k > 0} {
