@@ -517,7 +517,7 @@ proc aursar::schematic::logic_devices {sizes} {
     variable logic_units
     variable logic_l
     aursar::sizes::need $sizes gate_nmos_w_um gate_pmos_w_um l_um mutex_scale idle_scale end_scale clkcd_scale set_scale \
-        grant_first_scale grant_scale done_scale idle_delay_stages clkc_gate_scale wait_scale timeout_pairs transfer_stages start_stages clks_delay_stages register_scale
+        grant_first_scale grant_scale done_scale late_hold_stages clkc_gate_scale wait_scale timeout_pairs transfer_stages start_stages clks_delay_stages register_scale
     set logic_units [dict create nmos [dict get $sizes gate_nmos_w_um] pmos [dict get $sizes gate_pmos_w_um]]
     set logic_l [dict get $sizes l_um]
     # one decision for each array bit and the last one, which moves nothing
@@ -543,11 +543,11 @@ proc aursar::schematic::logic_devices {sizes} {
     lappend devices {*}[nor idle {outp outn} idle $idle_scale] {*}[inv clkcb clkc clkcb] {*}[inv clkcd clkcb clkcd $clkcd_scale]
     lappend devices {*}[cgate end {and {or grantp grantn} clkc clkcd} endb $end_scale]
 
-    # the grants to every latch pair, and a late copy of idle for the pointers, so
-    # that the grants of this decision have fallen before the next pointer is set
-    lappend devices {*}[inv grantpxb grantp grantpxb $grant_first_scale] {*}[inv grantpx grantpxb grantpx $grant_scale]
-    lappend devices {*}[inv grantnxb grantn grantnxb $grant_first_scale] {*}[inv grantnx grantnxb grantnx $grant_scale]
-    lappend devices {*}[chain idlex idle idlex $idle_delay_stages]
+    # the grants to every latch pair, passed only while clkc (two stages late) is high,
+    # so a grant left from this decision is gone before the next pointer is set
+    lappend devices {*}[nand grantpxb {grantp clkcd} grantpxb $grant_first_scale] {*}[inv grantpx grantpxb grantpx $grant_scale]
+    lappend devices {*}[nand grantnxb {grantn clkcd} grantnxb $grant_first_scale] {*}[inv grantnx grantnxb grantnx $grant_scale]
+    lappend devices {*}[nor gidle {grantpx grantnx} gidle 2]
 
     # clear after the transfer, the switch clock after the clear, the first clkc
     lappend devices {*}[chain transfer clk clkt $transfer_stages] {*}[nand clr {clk clkt} clearn]
@@ -568,7 +568,9 @@ proc aursar::schematic::logic_devices {sizes} {
 
     # decisions. The latch pair takes a grant while its pointer (arm) is set and the
     # other latch is clear. The pointer of the next decision is set once this one is
-    # decided and both comparator outputs have fallen.
+    # decided, both comparator outputs have fallen and both grants to the pairs have
+    # fallen (gidle); a decision forced by the timeout leaves the outputs low, so only
+    # gidle keeps its grant from setting the next pair.
     set run {start qpb0 qnb0}
     set waits {}
     for {set i $top} {$i >= 0} {incr i -1} {
@@ -576,7 +578,7 @@ proc aursar::schematic::logic_devices {sizes} {
             set arm start
         } else {
             set arm arm$i
-            lappend devices {*}[set_latch arm$i [list and dec[expr {$i + 1}] idlex] clear arm$i armb$i]
+            lappend devices {*}[set_latch arm$i [list and dec[expr {$i + 1}] idle gidle] clear arm$i armb$i]
         }
         if {$i > 0} {
             aursar::sizes::need $sizes set_scale_$i
@@ -625,6 +627,12 @@ proc aursar::schematic::logic_devices {sizes} {
         lappend devices {*}[cgate ready [list or {*}$branches] ready $wait_scale]
         set wait ready
     }
+
+    # a forced decision leaves both outputs low, so clkc would rise again at once, while
+    # the forced grant and the comparator's memory are still there; the timeout passed
+    # through a short chain holds run low until it has cleared
+    lappend devices {*}[chain lated late latedb $late_hold_stages]
+    lappend run latedb
 
     # clkc: a decision is left; it rises once both outputs are low and no bit is
     # settling, and holds itself until a grant ends the evaluation

@@ -81,7 +81,8 @@ namespace eval aursar::size {
 
     # scales of the gates on the loop: the mutex and the idle nor on the comparator
     # outputs, the end of the evaluation, the late copy of clkc, the grants to every
-    # latch pair and the gate that makes clkc; the pointers read idle six stages late
+    # latch pair and the gate that makes clkc; a forced decision holds run low
+    # through an odd chain of this many stages
     variable logic_scales {
         mutex_scale 3.0
         idle_scale 3.0
@@ -90,12 +91,16 @@ namespace eval aursar::size {
         set_scale 1.5
         clkc_gate_scale 4.0
         wait_scale 3.0
-        idle_delay_stages 6
+        late_hold_stages 3
     }
 
     # a decision that nothing has answered this many 0.5 LSB decision times after
     # clkc rose is forced to 1; the conversion is timed with one such decision
     variable timeout_decisions 2.0
+
+    # the comparator decides a 32 LSB residue in about half the time of a 0.5 LSB one
+    # (136 and 275 ps extracted at ss and 125 C)
+    variable fastest 0.5
 
     # the comparator's outputs fall within the reset of xp, but its latch still holds
     # part of the last decision: the extracted comparator at ss and 125 C repeated it
@@ -806,13 +811,13 @@ proc aursar::size::format_logic {spec logic} {
     append out "logic_stage_ps [scaled [dict get $timing stage_s] 1e12 1]\n"
     append out "logic_fo4_ps [scaled $fo4_s 1e12 1]\n"
     append out "# gates on the loop: the mutex and the idle nor on the comparator outputs, the end of the evaluation, the late copy of clkc,\n"
-    append out "# the grants to every latch pair and the clkc gate; the pointers read idle through a delay line\n"
+    append out "# the grants to every latch pair and the clkc gate; a forced decision holds run low through a chain\n"
     foreach key {mutex_scale idle_scale end_scale clkcd_scale set_scale grant_first_scale grant_scale clkc_gate_scale wait_scale} {
         append out "$key [format %.2f [set $key]]\n"
     }
-    append out "idle_delay_stages $idle_delay_stages\n"
-    append out "# a grant left from the last decision falls [scaled [dict get $timing stale_margin_s] 1e12 1] ps before the late copy of clkc rises\n"
-    append out "# and [scaled [dict get $timing pointer_margin_s] 1e12 1] ps before the next pointer can be set\n"
+    append out "late_hold_stages $late_hold_stages\n"
+    append out "# a grant left from the last decision falls [scaled [dict get $timing stale_margin_s] 1e12 1] ps before the late copy of clkc rises,\n"
+    append out "# and the next pointer is set [scaled [dict get $timing pointer_margin_s] 1e12 1] ps before the next grant of a 32 LSB residue reaches the pairs\n"
     append out "# one bit cycle at $corner C: outp to the falling clkc [scaled [dict get $timing fall_s] 1e12 1] ps after the comparator's [dict get $spec comparator_decision_ps] ps,\n"
     append out "# then the comparator's outputs back low and the idle nor [scaled [dict get $timing reset_path_s] 1e12 1] ps (latp to mid-supply [scaled [dict get $timing latch_reset_s] 1e12 1] ps);\n"
     append out "# clkc stays low [scaled [dict get $timing clkc_low_s] 1e12 1] ps against $aursar::size::memory_ratio resets of xp of [scaled [dict get $timing xp_reset_s] 1e12 1] ps each\n"
@@ -1172,6 +1177,7 @@ proc aursar::size::gate_s {model gate load_f} {
 # corner of the model; `decision` is the comparator's decision of a 0.5 LSB input
 proc aursar::size::loop_timing {spec model sizes comparator drivers tables decision} {
     variable switch_off_stages
+    variable fastest
     variable driver_ratio
     variable gate_ratio
     foreach type {nmos pmos} {
@@ -1190,7 +1196,7 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
     # comparator outputs to the falling clkc: the mutex, the grant, the end gate, the
     # clkc gate and the clkc buffer
     set mutex [gate_s $model [gate aoi21 2 $mutex_scale] [expr {[gate_input $model $mutex_scale 1 1] + [gate_input $model $mutex_scale 2 2] + $wire}]]
-    set grant [gate_s $model [gate inv 1 $mutex_scale] [expr {[gate_input $model $end_scale 3 2] + $grant_first_scale * $cin + $wire}]]
+    set grant [gate_s $model [gate inv 1 $mutex_scale] [expr {[gate_input $model $end_scale 3 2] + [gate_input $model $grant_first_scale 2 1] + $wire}]]
     set end [gate_s $model [gate end 0 $end_scale] [expr {[gate_input $model $clkc_gate_scale 3 2] + $wire}]]
     set clkc_gate [gate_s $model [gate clkc 0 $clkc_gate_scale] [expr {[lindex [dict get $clkc scales] 0] * $cin + $wire}]]
     set clkc_buffer [taper_s $model $clkc $clkc_total_f]
@@ -1216,18 +1222,23 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
     # a grant left from the last decision must fall before the late copy of clkc
     # rises, and before the next pointer is set through the late copy of idle
     set clkcb [gate_s $model [gate inv 1 1] [expr {[gate_input $model $clkcd_scale 1 1] + 2 * $cin + $wire}]]
-    set clkcd [gate_s $model [gate inv 1 $clkcd_scale] [expr {[gate_input $model $end_scale 3 2] + 2 * [gate_input $model 1 2 1] + $wire}]]
-    set grant_buffer [expr {[gate_s $model [gate inv 1 $grant_first_scale] [expr {[gate_input $model $grant_scale 1 1] + $wire}]]
+    set clkcd [gate_s $model [gate inv 1 $clkcd_scale] [expr {[gate_input $model $end_scale 3 2] + 2 * [gate_input $model $grant_first_scale 2 1] + $wire}]]
+    set grant_buffer [expr {[gate_s $model [gate nand 2 $grant_first_scale] [expr {[gate_input $model $grant_scale 1 1] + $wire}]]
         + [gate_s $model [gate inv 1 $grant_scale] [expr {[set_inputs $model $sizes] + $wire}]]}]
     set stale_margin [expr {$idle + $rise_gates + $clkcb + $clkcd - $mutex - $grant}]
-    set arm [gate_s $model [gate set 0 1] [expr {[gate_input $model 1 1 2] + $wire}]]
-    set pointer_margin [expr {$idle + $idle_delay_stages * $fo1 + $arm - $mutex - $grant - $grant_buffer}]
+    set arm [expr {[gate_s $model [gate set 0 1] [expr {[gate_input $model 1 1 2] + $wire}]]
+        + [gate_s $model [gate nor 2 1] [expr {[gate_input $model 1 2 1] + [gate_input $model 1 3 2] + $wire}]]}]
+    set gidle [gate_s $model [gate nor 2 2] [expr {$others * [gate_input $model 1 3 2] + $wire}]]
+    set reset_out [expr {max($latch_reset + $output_fall, $xp_reset)}]
+    set pointer [expr {max($reset_out + $idle, $clkcb + $clkcd + $grant_buffer + $gidle) + $arm}]
+    set next_grant [expr {$reset_out + $idle + $rise_gates + max($clkcb + $clkcd, $fastest * $decision + $mutex + $grant) + $grant_buffer}]
+    set pointer_margin [expr {$next_grant - $pointer}]
 
     # the latch pair of the open decision, its decided flag, and the hold of a bit
     # that settles more slowly than the loop
     set pair_load [expr {[gate_input $model $set_scale 1 2] + [gate_input $model $set_scale 3 2] + [gate_input $model 1 2 1] + [gate_input $model $done_scale 2 1] + [gate_input $model 1 2 2] + $wire}]
     set decided_flag [gate_s $model [gate nand 2 1] [expr {[gate_input $model 1 3 2] + 2.0 * $cin + $wire}]]
-    set run_gates [expr {[gate_s $model [gate nand 3 1] [expr {$cin + $wire}]]
+    set run_gates [expr {[gate_s $model [gate nand 4 1] [expr {$cin + $wire}]]
         + [gate_s $model [gate inv 1 1] [expr {[gate_input $model $clkc_gate_scale 3 2] + $wire}]]}]
 
     # a bit that settles more slowly holds clkc low through a chain of nand and

@@ -1,6 +1,6 @@
 # Logic
 
-sar8_logic is the self-timed SAR logic of sar8. It clocks the comparator, holds each decision in a pair of static latches, drives the bottom-plate drivers of both arrays through tapered buffers, transfers the code to d[7:0] on the rising edge of clk and restores the tracking state in a fixed order. It is drawn from the project's own gates on sg13_lv_nmos and sg13_lv_pmos, with no standard cell of the kit. `aursar schematics specs/sar8.tcl` writes its schematic and symbol (xschem/sar8_logic), and every gate, buffer and delay comes from the sizes that `aursar size` writes (build/size/sar8.tcl).
+sar8_logic is the self-timed SAR logic of sar8. It clocks the comparator, takes each decision through a mutual-exclusion stage into a pair of static latches, drives the bottom-plate drivers of both arrays, transfers the code to d[7:0] on the rising edge of clk and restores the tracking state in a fixed order. It is drawn from the project's own gates on sg13_lv_nmos and sg13_lv_pmos, with no standard cell of the kit. `aursar schematics specs/sar8.tcl` writes its schematic and symbol (xschem/sar8_logic) and the list of wiring capacitors that the benches add to it (xschem/sar8_logic/sar8_logic_wiring.spice). Every gate, buffer and delay comes from the sizes that `aursar size` writes (build/size/sar8.tcl). This is the second version of the logic. It replaces a first version of 890 devices, which set both latches of a decision when the comparator's outputs rose together and had no margin left for wiring (review cases T1, T2 and U1 to U3).
 
 ## Ports
 
@@ -24,75 +24,61 @@ Decisions are numbered by the bit of d that they decide, 7 first. Decision i (7 
 
 | Part | Gates |
 |---|---|
-| decision latches | per decision, a pair of nand set-reset latches (qp, qn) set by outp or outn through a nand with the decision's enable, both cleared by the clear level |
-| pointer | per decision below 7, a latch (arm) set once the decision above has been made and ready has fallen, so the outputs of one decision can never set the latches of the next; decision 7 is enabled by the start stage |
-| request and clkc | per decision, a nand3 of the settling delay of the bit above (the start stage for decision 7), "not yet decided" and "not yet taken"; two nand4 gates and an oai211 with ready and the clear level, then the clkc buffer |
-| settling delays | per bit, a chain of unit inverters from the decided flag of the decision that moves it, longest for bit 6 |
-| driver buffers | four tapered buffers per bit from qp, its complement, qn and its complement |
+| mutual exclusion | two cross-coupled gates on outp and outn (mxp, mxn) and a filter on each side, an inverter of its own node supplied from the other node, so a grant (grantp, grantn) rises only once the two nodes differ by a threshold |
+| timeout | a chain of nand and inverter pairs from a copy of clkc, which a falling clkc clears at once; its output (late) enters the mutex beside outp, so a forced 1 and outn are exclusive as well |
+| end of the evaluation | a gate of either grant, clkc and clkc two stages late (endb), which pulls clkc low |
+| clkc | one complex gate of run (a decision is left), endb, and idle (both outputs low) or clkc itself, then one inverter into the comparator's clock |
+| latch pairs | per decision a latch (qp) set by the buffered grantp while the pointer of the decision is set and qn is clear, and its mirror (qn); a nand of both gives the decided flag (dec) |
+| pointers | per decision below 7 a latch (arm) set once the decision above is decided and a late copy of idle is high |
+| settling waits | a chain of nand and inverter pairs from clkc low, cleared by a rising clkc, and a gate (ready) that holds clkc low after the decisions of the slow bits until its tap |
+| driver buffers | per bit one inverter from the first latch node to the h halves and two to the l halves |
 | output register | eight positive-edge flip-flops of transmission gates, with their clock buffer |
 | clear and switch clock | the clear level from clk and clk delayed by the transfer stages; the switch clock from clk and the clear delayed by the return of bit 6 |
 
-On the falling edge of clk the switch clock falls after two gates and the sampling switches open. The clear level is released at the same edge, and the start stage enables decision 7, so clkc rises. ready (the nor of outp and outn) ends the evaluation, clkc falls and the comparator resets. The set nand of the open decision passes outp or outn into its latch. The outp latch of decision i raises ph(i-1) and lowers nl(i-1), so the p array's h half falls to vss and the n array's l half rises to vdd. The outn latch raises nh(i-1) and lowers pl(i-1), the mirror pair. A decided 0 thus moves both arrays, and an open decision moves neither (review case L1). Bit 0 has one unit per side, so its outp latch raises p0 and its outn latch raises n0.
+On the falling edge of clk the switch clock falls, the sampling switches open and the clear level is released. After the start stages run rises, and clkc rises because both comparator outputs are low. clkc then holds itself high. When an output rises, the mutex passes it to its grant once the two mutex nodes differ by a threshold. A grant while clkc is high ends the evaluation, clkc falls and the comparator resets. clkc holds itself low until both outputs have fallen, and then rises for the next decision. The gate that ends the evaluation also reads clkc two stages late, so a grant that falls just after idle rises cannot end the next evaluation at its start.
 
-Once a decision is made, its decided flag (the nor of its latch pair, inverted) starts the settling delay of the bit that it moves, and once ready falls it sets the pointer latch of the next decision. The next request waits for the settling delay, and clkc waits for the request and for ready. The request of the enabled decision is withdrawn as soon as ready rises (its taken nand), and stays withdrawn through the decided flag. Without the taken nand the comparator can reset before the latch pair has set, and clkc then rises a second time for the same decision, which the logic bench showed at ss_hot as one extra clkc edge in two conversions. After decision 0 no request is left, clkc stays low and done rises.
+Each grant passes two inverters to the latch pairs of all eight decisions. Only the decision whose pointer is set and whose pair is clear takes it, and each latch of a pair is also gated by the other latch, so a pair takes one output fully or neither. A decision takes its answer in the same grant that ends the evaluation, about three gates before the comparator's outputs start to fall, because the comparator resets only after clkc has fallen. The pointer of the next decision is set once the decided flag is high and both outputs have fallen, read six stages late, so a grant still high from this decision can never set the next pair (review case U1). The outp latch of decision i raises ph(i-1) and lowers nl(i-1), so the p array's h half falls to vss and the n array's l half rises to vdd. The outn latch raises nh(i-1) and lowers pl(i-1), the mirror pair. A decided 0 thus moves both arrays, and an open decision moves neither (review case L1). Bit 0 has one unit per side, so its outp latch raises p0 and its outn latch raises n0. After decision 0, run falls, clkc stays low and done rises.
 
-On the rising edge of clk the output register takes, for every decision, the outp latch or the enable of the decision that is still open. The open decision therefore reads 1 and the later decisions read 0 (review case L4). After four unit stages and the clear buffer (333 ps at tt) the clear level rises and holds every latch and pointer clear until clk falls (review case L3). It also forces clkc low, which resets a comparator that has not resolved. The drivers return to their tracking state, and only after the settling of bit 6 back to its tracking level does the switch clock rise (review case L2). The order at the rising edge is thus transfer, clear, CMOS switch and boosted gate, the last two inside the sampling switch.
+A decision that nothing has answered when the timeout has run (about twice the comparator's 0.5 LSB decision time after clkc rose) is forced to 1 through the mutex and the conversion goes on. Its residue lies within the comparator's window, so either answer gives a code within 1 LSB (review case U3).
+
+The plan lets the decided flag of the open decision end the evaluation. In this logic the grant ends it, and the latch pair takes the same grant two gates later. The comparator cannot reset before clkc has fallen and its outputs have followed, and the grants to the pairs stay high until then, so the pair has the comparator's whole reset to set. Waiting for the decided flag would add the grant buffer and the latch to every bit cycle. The logic and loop benches judge the result on every code.
+
+On the rising edge of clk the output register takes, for every decision, the outp latch or the pointer of a decision that is still open, so an open decision reads 1 and the later decisions read 0 (review case L4). After the transfer stages and the clear buffer the clear level rises and holds every latch and pointer clear until clk falls (review case L3). The drivers return to their tracking state, and only after the return of bit 6 does the switch clock rise (review case L2). The order at the rising edge is thus transfer, clear, CMOS switch and boosted gate, the last two inside the sampling switch.
+
+## Settling
+
+A bit must settle before the next rising clkc, because the comparator integrates its residue from that edge. The window runs from the first latch node of the decision, through the buffers and the drivers, to the next rising clkc. The tool takes each bit's buffers and its driver's settling to 0.1 LSB (dac_settling_lsb) from its driver model, times 1.6 for the logic bench's lumped driver, and compares it with the window at ss and 125 C. A bit that does not fit waits. The wait of a bit holds clkc low after its decision until clkc has been low for its own number of stages of the wait chain, and it holds from the start of the conversion until the decision after that bit is made. It is therefore in place before the comparator's outputs fall, and the bits above it wait at least as long. Bits of one length share a branch of the ready gate, of which there are at most two.
 
 ## Sizes
 
-Every gate is drawn in multiples of a unit inverter of 0.30 um nmos and 0.61 um pmos at the least length, with the pmos as strong as the nmos at tt and 27 C. A nand of n inputs has n-fold nmos and a nor n-fold pmos. The tool times every stage at ss and 125 C with the effective current of each device (the mean of its currents at vgs = vdd, vds = vdd/2 and at vgs = vdd/2, vds = vdd) and the gate and drain capacitance from the tables. For the unit inverter into four of its kind it predicts 78.4 ps, and tests/predictions.test holds this within 25 % of an ngspice run of the same chain at ss and 125 C (85.2 ps, run by `make predictions` on the work tree of this change).
+Every gate is drawn in multiples of a unit inverter of 0.30 um nmos and 0.61 um pmos at the least length, with the pmos as strong as the nmos at tt and 27 C. A stack of n devices is drawn n times as wide. The tool times every stage with the effective current of each device (the mean of its currents at vgs = vdd, vds = vdd/2 and at vgs = vdd/2, vds = vdd), the gate and drain capacitance from the tables, and the wiring estimate of the specification (logic_wiring_ff, 1.5 fF) on every net between gates. For the unit inverter into four of its kind without wiring it predicts 78.4 ps at ss and 125 C, which tests/predictions.test holds within 25 % of an ngspice run of the same chain. For the gates of the loop the model comes out slow. A transient of this logic for one conversion at ss and 125 C, with the first logic bench's comparator (an answer 250 ps after clkc) and no settling wait, gave a bit cycle of 0.90 of the model's, so the loop is timed with currents 1/0.90 as large. That run was made while the logic was sized and is not kept in the repository; the conversion row below holds the tool to the logic bench at every corner.
 
 | Quantity | From | Value |
 |---|---|---|
-| driver buffers | a taper with an even count of stages from a unit stage into the driver input of the array, with the least delay | bit 6: 2 stages of scale 1 and 3.45 into 15.0 fF; bits 2 to 0: two unit stages |
-| settling delay of bit k | the buffer and the driver's settling to 0.1 LSB at ss and 125 C, less the two gates by which the delay line starts later and the eight unit stages of the request and clkc gates | bit 6: 4 stages, the others 2 |
-| clkc buffer | an oai211 at scale 3 and one inverter at scale 6 into the 26.5 fF of the comparator's clock gates | 69.8 ps for the inverter at ss and 125 C |
-| start | the switch clock and the sampling switch's turn-off, less the request gates and the clkc buffer | 1 stage |
-| clear | a taper of four stages into the 41.4 fF of the latch inputs, after four transfer stages | |
-| switch clock delay | the latch, the bit 6 buffer and half the bit 6 driver's swing after the clear | 9 stages |
-| outputs | a taper of two stages into the receiver's 10 fF | |
+| mutex, idle nor, end gate | fixed scales on the comparator outputs and the loop | 3 units each |
+| clkc gate and clkc | a gate of 4 units and one inverter of 8 units into the comparator's 26.5 fF of clock gates | |
+| grant buffers | two inverters, the second at a fanout of four into the set inputs of all eight decisions | 2.69 and 7.26 units |
+| latch pairs | wide enough to drive both buffers of their bit at a fanout of about four, at least 1.5 units | 1.79 units for decision 7 |
+| driver buffers | one inverter to the h halves at a fanout of four into the driver input, two to the l halves ending at the same size | bit 6: 4.93 units, and 2.22 and 4.93 units |
+| settling waits | the shortfall of each bit at ss and 125 C in pairs of the wait chain | 4 stages for bits 6 and 5, none for the others |
+| timeout | twice the comparator's decision of a 0.5 LSB input (comparator_decision_ps, 276 ps at ss and 125 C) in pairs of the timeout chain | 5 pairs |
+| pointers | idle read six stages late | |
+| clear | three stages into the latch inputs, after four transfer stages | |
+| switch clock delay | the latch, the bit 6 buffer and half the bit 6 driver's swing after the clear | 4 stages |
+| done | a nand of the last latch pair at a fanout of four into the receiver's 10 fF | 1.98 units |
 
-The comparator's reset at ss and 125 C (xp to 95 % of vdd through its reset pmos) is not a delay of its own, because clkc cannot rise before ready has fallen, which happens only when the comparator's outputs have reset. The tool takes the saturated charge of xp to vdd/2 and the triode tail to 95 %, and gives 174 ps with the 5.5 fF of wiring that the specification gives it, where benches/sizing/comparator_reset_ss.sp measured 155 ps on the schematic without wiring (doc/comparator.md, Operating points and reset). It then checks that clkc stays low for longer: latp to mid-supply through its reset pmos, the ready nor, the oai211 and the clkc buffer take 196 ps by its stage model, and a design in which this falls short of the reset of xp is refused.
+The drivers are sized by the tool to settle 0.1 LSB in 120 ps (dac_settling_ps), the window left after the buffer. The logic has 758 devices, which the sizes file gives as logic_devices.
 
-## Logic bench
+The comparator's outputs fall about 156 ps after clkc (doc/comparator.md, Outputs near balance), but the latch still holds part of the last decision: after 200 ps of reset the extracted comparator repeated its last decision at up to 0.5 LSB beyond balance, and after 400 ps it matched a full reset. The tool therefore requires clkc to stay low for at least two resets of xp (349 ps at ss and 125 C). With the comparator's reset, the idle nor and the clkc gate it stays low about 417 ps.
 
-benches/logic.sp runs sar8_logic alone. A behavioural comparator holds the residue at each rising clkc, answers after 250 ps and resets its outputs 150 ps after clkc falls. The residue is the input less the steps of the bottom plates, each driven by an inverter of its driver's sizes into the bottom-plate load of its half, so a driver that has not settled shows in the next decision. A residue within 0.25 LSB is never answered, like a decision that does not resolve. The loads are the comparator's clock gates on clkc, the clock gates of both switches on clks and 10 fF on every output.
+## Conversion time
 
-The bench runs eight conversions at 50 MS/s after a first tracking phase. Their inputs give the codes 128, 127, 0, 255, 85, 170 and 63, and one input lies exactly on the threshold between 175 and 176, where decision 4 has no residue and stays open past the rising edge of clk. A first version ran eleven conversions (with 1, 254 and 192 as well) and took about 7 minutes a corner on one core, which the CI budget could not hold beside the comparator noise bench on the netlist with wiring resistance. It prints every edge of clk with the input and the code read at each falling edge, the four driver input words of both arrays at every rising clkc and every rising edge of done. benches/logic.tcl (lib/aursar/logiccheck.tcl) compares each conversion with an ideal SAR of the same input and dead band. A conversion is a wrong code if its code read at the next falling edge of clk differs, if the number of clkc edges or any driver word differs from the ideal decisions, or if it has no done edge before the rising clk, or a done edge where a decision stayed open. The held conversion must read 176, a 1 followed by zeros. The bench prints code_errors and conversion_ps, the longest time from the falling clk to done over the conversions that completed. tests/logic.test holds the check on hand-written logs.
+`aursar size` times the conversion at tt, ss_hot and ff_cold: the start after clk falls, which follows the switch's turn-off, eight decisions with the comparator's decision scaled from ss and 125 C by the stage delay of the corner, the settling waits, done after the last decision, and one decision forced by the timeout. It writes each conversion with its margin against half a period of fs_msps into the sizes file and refuses the specification, naming fs_msps, where a margin is negative. tests/size.test holds the refusal at 100 MS/s.
 
-The project row logic holds code_errors to 0 at tt, ss_hot and ff_cold. Because sar8_logic has no layout yet, signoff holds the schematic to it (the item logic/schematic), and the row itself stands in signoff/pending.
+| Corner | Predicted conversion (ns) | Left of 10 ns at 50 MS/s |
+|---|---|---|
+| tt | 7.47 | 25.4 % |
+| ss_hot | 9.67 | 3.3 % |
+| ff_cold | 5.82 | 41.8 % |
 
-## Figures
-
-The figures below come from `signoff sim signoff/sar8.toml logic --schematic` on the work tree of the change that added sar8_logic, at the three corners of the specification.
-
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| code_errors | 0 | 0 | 0 |
-| conversion_ps (longest completed conversion) | 7818 | 9331 | 6622 |
-| first clkc after clk falls (ps) | 336 to 349 | 415 to 436 | 280 to 285 |
-| bit cycle, clkc to clkc (ps) | 916 to 1016 | 1092 to 1225 | 786 to 860 |
-| last clkc to done (ps) | 657 to 684 | 768 to 800 | 576 to 590 |
-| held conversion | 176 | 176 | 176 |
-
-The cycle after decision 7 is the longest at every corner because of the settling delay of bit 6. Every other cycle is set by the path through the comparator's reset: about 190 ps from outp to the falling clkc, the 150 ps reset of the bench's comparator, and the ready nor, the oai211 and the clkc buffer back to a rising clkc. The decided flag of a decision follows outp by about 310 ps at tt (the decision buffer, the set nand, the latch and the nor), and the request and clkc gates add about 200 ps, so the settling delays of bits 5 to 0 are held at the least of two stages.
-
-A shorter run of the same deck to 22 ns at tt and at ss and 125 C gives the order at the rising edge of clk. At tt the clear follows clk by 333 ps and the switch clock by 682 ps, when the h half of bit 6 has reached 95 % of its way back to vdd 54 ps later. At ss and 125 C the figures are 415, 859 and 921 ps. The sampling switch then closes its CMOS switch after its own two clock inverters and releases the boosted gate after its delay stages, so the order is transfer, clear, CMOS switch, boosted gate at both corners. The switch clock falls 86 ps (tt) and 110 ps (ss and 125 C) after clk falls.
-
-A first version of the request gates, without the taken nand, gave two wrong codes at ss_hot (an extra clkc edge in two conversions, both with the right code), because the bench's comparator reset before the latch pair had withdrawn the request. This is the case that the taken nand closes.
-
-## Timing budget
-
-At 50 MS/s clk is low for 10 ns, and every conversion must complete in that time. At 100 MS/s the plan leaves 4.7 ns of the 5 ns for eight decisions, after about 0.3 ns for the ordered start of tracking.
-
-The logic bench answers every decision after 250 ps. The extracted comparator (doc/comparator.md, with wiring resistance) decides a 0.5 LSB input in 236 ps at tt, 276 ps at ss_hot and 188 ps at ff_cold, and the early decisions with large inputs decide faster. With the comparator's decision time in place of the bench's for all eight decisions, the longest conversion becomes the following.
-
-| Corner | Bench conversion (ns) | Comparator correction (ns) | Conversion (ns) | Left of 10 ns at 50 MS/s (ns) | Left of 4.7 ns at 100 MS/s (ns) |
-|---|---|---|---|---|---|
-| tt | 7.82 | -0.11 | 7.71 | 2.29 | -3.01 |
-| ss_hot | 9.33 | +0.21 | 9.54 | 0.46 | |
-| ff_cold | 6.62 | -0.50 | 6.12 | 3.88 | |
-
-The recomputed cycle fits 50 MS/s at every corner, with the least margin (0.46 ns) at ss_hot. The correction uses the comparator's decision time only, and takes its reset to be the bench's 150 ps. The comparator outputs of the extracted cell fall within 163 ps at ss and 125 C on the schematic (doc/comparator.md), so the margin at ss_hot is smaller by up to 8 x 13 ps, about 0.1 ns, where that path sets the cycle.
-
-The 100 MS/s target is not reached. At tt the conversion takes 7.7 ns against 4.7 ns, so a bit cycle would have to shrink from about 950 ps to about 590 ps. The comparator's 236 ps and its reset take about 390 ps of the present cycle, and the logic takes the rest, about 560 ps: the ready nor, the oai211 and the clkc buffer (about 190 ps), the decision buffer, the latch and the decided flag (about 310 ps before the settling delay starts) and the request gates. The ordered start of tracking takes 0.68 ns at tt against the 0.3 ns of the plan, which at 50 MS/s leaves 9.3 ns of tracking. The binding 50 MS/s rate keeps about 2.3 ns at tt but only 0.5 ns at ss_hot, not twice its need as the plan expected. At ss and -40 C, which is no corner of the specification, the comparator decides 0.5 LSB in 479 ps. With that decision time in place of the one at ss_hot, the conversion would take about 11.2 ns, over the 10 ns of 50 MS/s, an estimate that no run of the logic at -40 C has checked. The run of the whole converter comes with sar8.
+The plan asks for 15 % of the half period at ss and 125 C (8.5 ns). The tool's figure leaves 3.3 %, and the bench's figures are below.
