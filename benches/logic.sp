@@ -1,8 +1,18 @@
-* logic: the self-timed SAR logic alone, its comparator outputs answered by a behavioural comparator, the drivers of both arrays as its load
+* logic: the self-timed SAR logic alone, its comparator outputs answered by sources that follow the extracted comparator, the drivers of both arrays as its load
 .include $ROOT/build/size/sar8.param
 .param period=20n edge=50p
-.param answer=250p reset=150p deadband=0.25
 .options method=gear noinit
+
+* comparator figures, one column per corner of the specification, picked by the
+* temperature (tt at 27 C, ss_hot at 125 C, ff_cold at -40 C): the decision of a
+* 0.5 LSB residue and the fall of both outputs after clkc falls, measured on the
+* extracted comparator; tau, the large-residue floor, the window in which both
+* outputs rise, the loser's regeneration and the exact threshold are shared
+.param half_tt=236p half_ss=276p half_ff=188p
+.param reset_tt=150p reset_ss=170p reset_ff=130p
+.param tau=25p floor_lsb=16 regeneration=100p exact_lsb=1e-6
+.param window_lsb=0.2
+.csparam window_lsb={window_lsb}
 
 Vdd vdd 0 {vdd}
 
@@ -13,6 +23,7 @@ Vclk clk 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
 Xlogic clk outp outn lclkc lclks
 + lph6 lpl6 lph5 lpl5 lph4 lpl4 lph3 lpl3 lph2 lpl2 lph1 lpl1 lp0 lnh6 lnl6 lnh5 lnl5 lnh4 lnl4
 + lnh3 lnl3 lnh2 lnl2 lnh1 lnl1 ln0 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0 ldone vdd 0 sar8_logic
+.include $ROOT/xschem/sar8_logic/sar8_logic_wiring.spice
 
 * loads: the comparator's clock gates, the clock inputs of both switches, the
 * receiver on every output
@@ -61,14 +72,28 @@ Xdnh1 lnh1 bnh1 vdd driver wn={driver_1_nmos_w} ngn={driver_1_nmos_ng} wp={drive
 Xdnl1 lnl1 bnl1 vdd driver wn={driver_1_nmos_w} ngn={driver_1_nmos_ng} wp={driver_1_pmos_w} ngp={driver_1_pmos_ng} load={driver_1_load}
 Xdn0 ln0 bn0 vdd driver wn={driver_0_nmos_w} ngn={driver_0_nmos_ng} wp={driver_0_pmos_w} ngp={driver_0_pmos_ng} load={driver_0_load}
 
-* input of each conversion in LSB, changed in the middle of the tracking phase before it:
-* codes 128, 127, 0, 255, 85, 170, the threshold between 175 and 176 (48 LSB, whose
-* decision 4 has no residue and is never answered) and 63
-Vin vin 0 pwl(0n 0.5 25n 0.5 25.01n -0.5
-+ 45n -0.5 45.01n -127.5 65n -127.5
-+ 65.01n 127.5 85n 127.5 85.01n -42.5
-+ 105n -42.5 105.01n 42.5 125n 42.5
-+ 125.01n 48 145n 48 145.01n -64.5
+* input of each conversion in LSB and the lag of the losing output in ps, both
+* changed in the middle of the tracking phase before it:
+*   1   0.002    code 128, residue +0.002 at decision 7, lag 0
+*   2  -0.1      code 127, residue -0.1 at decision 7, lag 20
+*   3  -127.5    code 0
+*   4   127.5    code 255
+*   5  -42.15    code 85, residue -0.15 at decision 1, lag 40
+*   6   42.85    code 170, residue -0.15 at decision 0, lag 60
+*   7   48       code 176 or 175, exactly on the threshold of decision 4
+*   8   48.002   code 176, residue +0.002 at decision 4, lag 40
+*   9  -64.85    code 63, residue +0.15 at decision 0, lag 60
+Vin vin 0 pwl(0n 0.002 25n 0.002 25.01n -0.1
++ 45n -0.1 45.01n -127.5 65n -127.5
++ 65.01n 127.5 85n 127.5 85.01n -42.15
++ 105n -42.15 105.01n 42.85 125n 42.85
++ 125.01n 48 145n 48 145.01n 48.002
++ 165n 48.002 165.01n -64.85
++ )
+Vlag lag_ps 0 pwl(0n 0 25n 0 25.01n 20
++ 45n 20 45.01n 0 85n 0 85.01n 40
++ 105n 40 105.01n 60 125n 60 125.01n 0
++ 145n 0 145.01n 40 165n 40 165.01n 60
 + )
 
 * residue in LSB from the bottom plates: a half of bit k moves its top plate by
@@ -82,30 +107,71 @@ Bres res 0 V={v(vin)
 + - 1*((1-v(bph1)/vdd) - v(bpl1)/vdd) + 1*((1-v(bnh1)/vdd) - v(bnl1)/vdd)
 + - (1-v(bp0)/vdd) + (1-v(bn0)/vdd)}
 
-* the comparator holds the residue from each rising clkc, answers after the answer
-* delay and resets its outputs the reset delay after clkc falls; a residue inside
-* the dead band is never answered, like a decision that does not resolve
-Bhold ctl 0 V={v(lclkc) < vdd/2 ? 1 : 0}
-Shold res held ctl 0 track
-.model track sw vt=0.5 vh=0.1 ron=1 roff=1e12
-Chold held 0 1p
-Eanswer answer_in 0 lclkc 0 2
-Ranswer_in answer_in answer_line 50
-Tanswer answer_line 0 answer_out 0 z0=50 td={answer}
-Ranswer_out answer_out 0 50
-Ereset reset_in 0 lclkc 0 2
-Rreset_in reset_in reset_line 50
-Treset reset_line 0 reset_out 0 z0=50 td={reset}
-Rreset_out reset_out 0 50
+* comparator: the nodes half, reset, decide, evaluate and after carry times in ns,
+* lag_ps in ps; the timers evaluate and after are 1 pF charged at 1 mA, and these
+* and answered each have a resistor that gives the operating point a path to ground
 .func step(x) {0.5*(1+tanh(x))}
-Boutp outp_src 0 V={vdd*step((v(held)-deadband)/0.01)*step((v(answer_out)-vdd/2)/0.005)*step((v(reset_out)-vdd/2)/0.005)}
-Boutn outn_src 0 V={vdd*step((-v(held)-deadband)/0.01)*step((v(answer_out)-vdd/2)/0.005)*step((v(reset_out)-vdd/2)/0.005)}
+.func high() {step((v(lclkc)-vdd/2)/0.02)}
+.func level(x) {step((x-vdd/2)/0.01)}
+Bhalf half 0 V={1e9*(temper < -10 ? half_ff : temper > 75 ? half_ss : half_tt)}
+Breset reset 0 V={1e9*(temper < -10 ? reset_ff : temper > 75 ? reset_ss : reset_tt)}
+
+* the residue that the plates settle to, from the logic levels of the driver inputs
+Bfinal final 0 V={v(vin)
++ - 32*(level(v(lph6)) + level(v(lpl6)) - 1) + 32*(level(v(lnh6)) + level(v(lnl6)) - 1)
++ - 16*(level(v(lph5)) + level(v(lpl5)) - 1) + 16*(level(v(lnh5)) + level(v(lnl5)) - 1)
++ - 8*(level(v(lph4)) + level(v(lpl4)) - 1) + 8*(level(v(lnh4)) + level(v(lnl4)) - 1)
++ - 4*(level(v(lph3)) + level(v(lpl3)) - 1) + 4*(level(v(lnh3)) + level(v(lnl3)) - 1)
++ - 2*(level(v(lph2)) + level(v(lpl2)) - 1) + 2*(level(v(lnh2)) + level(v(lnl2)) - 1)
++ - 1*(level(v(lph1)) + level(v(lpl1)) - 1) + 1*(level(v(lnh1)) + level(v(lnl1)) - 1)
++ - level(v(lp0)) + level(v(ln0))}
+
+* both residues are held from the rising clkc until the outputs have reset
+Bhold track 0 V={v(lclkc) < vdd/2 && v(evaluate) < 0.002 ? 1 : 0}
+Shold res held track 0 follow
+Shold_final final held_final track 0 follow
+.model follow sw vt=0.5 vh=0.1 ron=1 roff=1e12
+Chold held 0 1p
+Chold_final held_final 0 1p
+
+* decision time of the held residue. An exact threshold is never decided. It is
+* judged on the settled residue, because the present one still carries a tail of
+* the last step of some 1e-5 LSB, which would be answered near the timeout.
+Bdecide decide 0 V={abs(v(held_final)) < exact_lsb ? 1000
++ : v(half) + 1e9*tau*ln(0.5/max(min(abs(v(held)), floor_lsb), 1e-12))}
+
+* after: time since clkc fell. evaluate: time since clkc rose, frozen when clkc
+* falls and cleared once the outputs have reset, or at once if neither rose, so
+* that an early next clkc still starts a whole decision. Whether an output rose
+* is kept apart in answered: a clear that read evaluate itself would let a long
+* time step find evaluate cleared as well as held, and the outputs then fall with
+* clkc.
+Bafter 0 after I={1m*(1-high())*step((5-v(after))/0.05) - high()*v(after)}
+Cafter after 0 1p
+Rafter after 0 1e9
+Banswered 0 answered I={0.1*high()*step((v(evaluate)-v(decide))/0.005)*(1-v(answered))
++ - (1-high())*step((v(after)-v(reset))/0.005)*v(answered)}
+Canswered answered 0 1p
+Ranswered answered 0 1e9
+Bevaluate 0 evaluate I={1m*high() - (1-high())*v(evaluate)
++ * max(step((0.5-v(answered))/0.05), step((v(after)-v(reset))/0.005))}
+Cevaluate evaluate 0 1p
+Revaluate evaluate 0 1e9
+
+* the winner rises at the decision time and holds until the reset; inside the
+* window the loser rises the lag later and falls back after the regeneration time
+Bwinner winner 0 V={step((v(evaluate)-v(decide))/0.005)}
+Bloser loser 0 V={(abs(v(held)) < window_lsb ? 1 : 0)
++ * step((v(evaluate)-v(decide)-1e-3*v(lag_ps))/0.005)
++ * step((v(decide)+1e-3*v(lag_ps)+1e9*regeneration-v(evaluate)-v(after))/0.005)}
+Boutp outp_src 0 V={vdd*(v(held) > 0 ? v(winner) : v(loser))}
+Boutn outn_src 0 V={vdd*(v(held) > 0 ? v(loser) : v(winner))}
 Routp outp_src outp 500
 Routn outn_src outn 500
 
 .control
 set num_threads=1
-tran 20p 180.2n 0 100p
+tran 20p 190.2n 0 100p
 let half = v(vdd)[0]/2
 
 * driver input words: bit k of a word is bit k's half, bit 0 of the h words is bit 0
@@ -115,25 +181,32 @@ let word_nh = (v(ln0) gt half) + 2*(v(lnh1) gt half) + 4*(v(lnh2) gt half) + 8*(
 let word_nl = 2*(v(lnl1) gt half) + 4*(v(lnl2) gt half) + 8*(v(lnl3) gt half) + 16*(v(lnl4) gt half) + 32*(v(lnl5) gt half) + 64*(v(lnl6) gt half)
 let word_d = 1*(v(ld0) gt half) + 2*(v(ld1) gt half) + 4*(v(ld2) gt half) + 8*(v(ld3) gt half) + 16*(v(ld4) gt half) + 32*(v(ld5) gt half) + 64*(v(ld6) gt half) + 128*(v(ld7) gt half)
 
-echo "logic deadband_lsb 0.25"
-echo "logic conversions 8"
+echo "logic window_lsb $&window_lsb"
+echo "logic conversions 9"
 
-* every falling and rising edge of clk, with the input and the code read at the fall
+* every falling edge of clk with the input and the code read there, and every
+* rising edge of a judged conversion with the driver inputs at that edge
 let k = 1
-while k <= 9
+while k <= 10
   meas tran t_fall when v(clk)=half fall=$&k
   meas tran input find v(vin) at=$&t_fall
   meas tran code find word_d at=$&t_fall
   let t_ps = t_fall*1e12
   echo "fall $&k $&t_ps $&input $&code"
-  meas tran t_rise when v(clk)=half rise=$&k
-  let t_ps = t_rise*1e12
-  echo "rise $&k $&t_ps"
+  if k <= 9
+    meas tran t_rise when v(clk)=half rise=$&k
+    meas tran ph find word_ph at=$&t_rise
+    meas tran pl find word_pl at=$&t_rise
+    meas tran nh find word_nh at=$&t_rise
+    meas tran nl find word_nl at=$&t_rise
+    let t_ps = t_rise*1e12
+    echo "rise $&k $&t_ps $&ph $&pl $&nh $&nl"
+  end
   let k = k + 1
 end
 
-* every rising clkc, with the driver inputs at that edge; the loop stops at the last
-* edge, so no measure is asked for an edge that is not there
+* every rising clkc, with the driver inputs and the residue at that edge; the loop
+* stops at the last edge, so no measure is asked for an edge that is not there
 meas tran t_last when v(lclkc)=half rise=last
 let k = 1
 while k <= 200
@@ -142,8 +215,9 @@ while k <= 200
   meas tran pl find word_pl at=$&t_edge
   meas tran nh find word_nh at=$&t_edge
   meas tran nl find word_nl at=$&t_edge
+  meas tran residue find v(res) at=$&t_edge
   let t_ps = t_edge*1e12
-  echo "clkc $&t_ps $&ph $&pl $&nh $&nl"
+  echo "clkc $&t_ps $&ph $&pl $&nh $&nl $&residue"
   if t_edge >= t_last
     break
   end
