@@ -3,11 +3,12 @@
 .param period=20n edge=50p
 .options method=gear noinit
 
-* comparator figures, one column per corner of the specification, picked by the
-* temperature (tt at 27 C, ss_hot at 125 C, ff_cold at -40 C): the decision of a
-* 0.5 LSB residue and the fall of both outputs after clkc falls, measured on the
-* extracted comparator; tau, the large-residue floor, the window in which both
-* outputs rise, the loser's regeneration and the exact threshold are shared
+* comparator figures, per corner picked by its temperature (tt 27 C, ss_hot
+* 125 C, ff_cold -40 C): half is the decision of a 0.5 LSB residue on the comparator
+* extracted with wiring resistance, reset the fall of both outputs after clkc falls.
+* tau, the residue above which a decision is no faster, the window in which both
+* outputs rise, the loser's regeneration and the exact threshold are shared. All
+* but half are estimates until the extracted comparator's own figures replace them.
 .param half_tt=236p half_ss=276p half_ff=188p
 .param reset_tt=150p reset_ss=170p reset_ff=130p
 .param tau=25p floor_lsb=16 regeneration=100p exact_lsb=1e-6

@@ -26,5 +26,6 @@ foreach conversion [dict get $result conversions] {
     }
 }
 puts "code_errors = [dict get $result code_errors]"
+puts [format "settling_lsb = %.4f" [dict get $result settling_lsb]]
 puts [format "conversion_ps = %.1f" [dict get $result conversion_ps]]
 exit 0
