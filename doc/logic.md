@@ -56,11 +56,33 @@ The comparator's reset at ss and 125 C (xp to 95 % of vdd through its reset pmos
 
 ## Logic bench
 
-benches/logic.sp runs sar8_logic alone. A behavioural comparator holds the residue at each rising clkc, answers after 250 ps and resets its outputs 150 ps after clkc falls. The residue is the input less the steps of the bottom plates, each driven by an inverter of its driver's sizes into the bottom-plate load of its half, so a driver that has not settled shows in the next decision. A residue within 0.25 LSB is never answered, like a decision that does not resolve. The loads are the comparator's clock gates on clkc, the clock gates of both switches on clks and 10 fF on every output.
+benches/logic.sp runs sar8_logic alone. The instance is named Xlogic, so the wiring estimate that `aursar schematics` writes (xschem/sar8_logic/sar8_logic_wiring.spice, logic_wiring on every net between gates) reaches its nets. The residue is the input less the steps of the bottom plates, each driven by an inverter of its driver's sizes into the bottom-plate load of its half. The loads are the comparator's clock gates on clkc, the clock gates of both switches on clks and 10 fF on every output.
 
-The bench runs eight conversions at 50 MS/s after a first tracking phase. Their inputs give the codes 128, 127, 0, 255, 85, 170 and 63, and one input lies exactly on the threshold between 175 and 176, where decision 4 has no residue and stays open past the rising edge of clk. A first version ran eleven conversions (with 1, 254 and 192 as well) and took about 7 minutes a corner on one core, which the CI budget could not hold beside the comparator noise bench on the netlist with wiring resistance. It prints every edge of clk with the input and the code read at each falling edge, the four driver input words of both arrays at every rising clkc and every rising edge of done. benches/logic.tcl (lib/aursar/logiccheck.tcl) compares each conversion with an ideal SAR of the same input and dead band. A conversion is a wrong code if its code read at the next falling edge of clk differs, if the number of clkc edges or any driver word differs from the ideal decisions, or if it has no done edge before the rising clk, or a done edge where a decision stayed open. The held conversion must read 176, a 1 followed by zeros. The bench prints code_errors and conversion_ps, the longest time from the falling clk to done over the conversions that completed. tests/logic.test holds the check on hand-written logs.
+The comparator outputs come from sources that follow the comparator extracted with wiring resistance. The residue is held from each rising clkc until the outputs have reset, so a driver that has not settled shows in the decision. A held residue r is answered after t(r) = t_half + tau ln(0.5 LSB / |r|), and residues above 16 LSB take the time of 16 LSB. outp wins for a positive residue and outn for a negative one. Inside the window of 0.2 LSB the losing output rises too, a lag after the winner, and falls back 100 ps after it rose. Both outputs fall a reset time after clkc falls. If clkc falls before either output has risen, the sources start the next decision afresh. A residue within 1e-6 LSB of a threshold is never answered, so only the logic's timeout can end that decision. This test uses the residue that the logic levels of the driver inputs give, because the present residue still carries some 1e-5 LSB of the last step. The figures stand in one block at the head of the deck and are picked by the temperature of the corner.
 
-The project row logic holds code_errors to 0 at tt, ss_hot and ff_cold. Because sar8_logic has no layout yet, signoff holds the schematic to it (the item logic/schematic), and the row itself stands in signoff/pending.
+| Figure | tt (27 C) | ss_hot (125 C) | ff_cold (-40 C) |
+|---|---|---|---|
+| decision of a 0.5 LSB residue, t_half (ps) | 236 | 276 | 188 |
+| fall of the outputs after clkc falls (ps) | 150 | 170 | 130 |
+| tau (ps) | 25 | 25 | 25 |
+
+The bench runs nine conversions at 50 MS/s after a first tracking phase. The input and the lag of the losing output change in the middle of the tracking phase before each conversion.
+
+| Conversion | Input (LSB) | Code | Residue inside the window | Lag (ps) |
+|---|---|---|---|---|
+| 1 | 0.002 | 128 | +0.002 at decision 7 | 0 |
+| 2 | -0.1 | 127 | -0.1 at decision 7 | 20 |
+| 3 | -127.5 | 0 | | |
+| 4 | 127.5 | 255 | | |
+| 5 | -42.15 | 85 | -0.15 at decision 1 | 40 |
+| 6 | 42.85 | 170 | -0.15 at decision 0 | 60 |
+| 7 | 48 | 176 or 175 | exactly on the threshold of decision 4 | |
+| 8 | 48.002 | 176 | +0.002 at decision 4 | 40 |
+| 9 | -64.85 | 63 | +0.15 at decision 0 | 60 |
+
+The deck prints the window (`logic window_lsb 0.2`), every falling edge of clk with the input and the code read there, every rising edge of clk with the four driver input words of both arrays, every rising clkc with the four words and the residue, and every rising edge of done. benches/logic.tcl (lib/aursar/logiccheck.tcl) judges that log. A conversion is a wrong code if it has no done edge before its rising clk or more than one, if it has other than eight clkc edges, or if its code or any of its driver words matches no decision sequence that the input allows. Outside the window a decision must take the sign of its residue. Inside it, or on a threshold, either answer is allowed, and the later decisions follow the branch that the words show. The words after decision i are read at the next rising clkc, and those after the last decision at the rising edge of clk. Decision 0 moves no driver, so only the code shows it. A word read while a driver input crosses mid-supply is interpolated by the measure and matches no decision.
+
+At every rising clkc the check takes the residue that the plates settle to under the words read there and prints the largest distance of the printed residue from it as settling_lsb. The residue is printed with six significant digits, so this figure is resolved to about 1e-4 LSB. conversion_ps is the longest time from a falling edge of clk to done, over the conversions that raise done before the next falling edge. The project row logic holds code_errors to 0 and the row settling holds settling_lsb to 0.25 LSB, at tt, ss_hot and ff_cold. Because sar8_logic has no layout yet, signoff holds the schematic to them, and both rows stand in signoff/pending. tests/logic.test holds the check on two logs in tests/cases/logic, each of which names in its first line how it was made, and on edits of them that the test makes.
 
 ## Figures
 
