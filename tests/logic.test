@@ -18,6 +18,7 @@ namespace eval ::logic_test {
 
     variable clean [slurp [file join $cases clean.txt]]
     variable first_logic [slurp [file join $cases first_logic_tt.txt]]
+    variable second_logic [slurp [file join $cases second_logic_tt.txt]]
 
     # the limit of a row of the sign-off configuration
     proc row_max {name} {
@@ -494,6 +495,26 @@ namespace eval ::logic_test {
         variable first_logic
         faults $first_logic
     } -result {1 {{conversion 7: 4 clkc edges, expected 8} {conversion 7: rise PH 80, expected 88} {conversion 7: rise PL 94, expected 88} {conversion 7: rise NH 32, expected 39} {conversion 7: rise NL 46, expected 38} {conversion 7: no done edge before the rising clk}}}
+
+    # In the second logic the timeout forces decision 4 of the exact threshold,
+    # clkc rises again before bit 3 has settled, and decision 3 is forced too.
+
+    test second-logic {the second logic's log has one wrong code and settles 3.14 LSB short} -body {
+        variable second_logic
+        set result [judged $second_logic]
+        set edges [dict get [aursar::logiccheck::read_log $second_logic] clkc]
+        list [dict get $result code_errors] [lindex [field $result reasons] 6 0] [lindex [field $result reasons] 6 1] \
+            [format %.4f [dict get $result settling_lsb]] \
+            [expr {[dict get $result settling_at_ps] == [lindex $edges [edge_index $second_logic 7 4] 0]}] \
+            [format %.1f [dict get $result conversion_ps]]
+    } -result {1 {conversion 7: 7 clkc edges, expected 8} {conversion 7: decision 3 answered 1 at a residue of -8 LSB (words at clkc 6)} 3.1427 1 8146.3}
+
+    test bench-second-logic {the second logic's figures past both rows} -body {
+        variable cases
+        lassign [bench [file join $cases second_logic_tt.txt]] exit figures
+        list $exit [dict get $figures code_errors] [dict get $figures settling_lsb] \
+            [expr {[dict get $figures settling_lsb] > [row_max settling]}] [expr {[dict get $figures code_errors] > [row_max logic]}]
+    } -result {0 1 3.1427 1 1}
 
     # bad logs
 
