@@ -4,15 +4,15 @@
 .options method=gear noinit
 
 * comparator figures, per corner picked by its temperature (tt 27 C, ss_hot
-* 125 C, ff_cold -40 C): half is the decision of a 0.5 LSB residue on the comparator
-* extracted with wiring resistance, reset the fall of both outputs after clkc falls.
-* tau, the residue above which a decision is no faster, the window in which both
-* outputs rise, the loser's regeneration and the exact threshold are shared. All
-* but half are estimates until the extracted comparator's own figures replace them.
-.param half_tt=236p half_ss=276p half_ff=188p
-.param reset_tt=150p reset_ss=170p reset_ff=130p
-.param tau=25p floor_lsb=16 regeneration=100p exact_lsb=1e-6
-.param window_lsb=0.2
+* 125 C, ff_cold -40 C), from the comparator outputs bench on the comparator
+* extracted with wiring resistance: half is the decision of a 0.5 LSB residue, reset
+* the fall of both outputs after clkc falls, tau the growth of the decision from 32
+* LSB down to 0.5 LSB, window the widest range in which both outputs rise (0.29 LSB
+* at ss_hot) and regeneration a time that the loser stays up (19 to 788 ps there)
+.param half_tt=235p half_ss=275p half_ff=187p
+.param reset_tt=122p reset_ss=156p reset_ff=94p
+.param tau=33p floor_lsb=32 regeneration=300p exact_lsb=1e-6
+.param window_lsb=0.3
 .csparam window_lsb={window_lsb}
 
 Vdd vdd 0 {vdd}
@@ -76,14 +76,14 @@ Xdn0 ln0 bn0 vdd driver wn={driver_0_nmos_w} ngn={driver_0_nmos_ng} wp={driver_0
 * input of each conversion in LSB and the lag of the losing output in ps, both
 * changed in the middle of the tracking phase before it:
 *   1   0.002    code 128, residue +0.002 at decision 7, lag 0
-*   2  -0.1      code 127, residue -0.1 at decision 7, lag 20
+*   2  -0.1      code 127, residue -0.1 at decision 7, lag 40
 *   3  -127.5    code 0
 *   4   127.5    code 255
-*   5  -42.15    code 85, residue -0.15 at decision 1, lag 40
-*   6   42.85    code 170, residue -0.15 at decision 0, lag 60
+*   5  -42.15    code 85, residue -0.15 at decision 1, lag 80
+*   6   42.85    code 170, residue -0.15 at decision 0, lag 130
 *   7   48       code 176 or 175, exactly on the threshold of decision 4
-*   8   48.002   code 176, residue +0.002 at decision 4, lag 40
-*   9  -64.85    code 63, residue +0.15 at decision 0, lag 60
+*   8   48.002   code 176, residue +0.002 at decision 4, lag 80
+*   9  -64.85    code 63, residue +0.15 at decision 0, lag 130
 Vin vin 0 pwl(0n 0.002 25n 0.002 25.01n -0.1
 + 45n -0.1 45.01n -127.5 65n -127.5
 + 65.01n 127.5 85n 127.5 85.01n -42.15
@@ -91,10 +91,10 @@ Vin vin 0 pwl(0n 0.002 25n 0.002 25.01n -0.1
 + 125.01n 48 145n 48 145.01n 48.002
 + 165n 48.002 165.01n -64.85
 + )
-Vlag lag_ps 0 pwl(0n 0 25n 0 25.01n 20
-+ 45n 20 45.01n 0 85n 0 85.01n 40
-+ 105n 40 105.01n 60 125n 60 125.01n 0
-+ 145n 0 145.01n 40 165n 40 165.01n 60
+Vlag lag_ps 0 pwl(0n 0 25n 0 25.01n 40
++ 45n 40 45.01n 0 85n 0 85.01n 80
++ 105n 80 105.01n 130 125n 130 125.01n 0
++ 145n 0 145.01n 80 165n 80 165.01n 130
 + )
 
 * residue in LSB from the bottom plates: a half of bit k moves its top plate by

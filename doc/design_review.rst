@@ -1,7 +1,7 @@
 Design review of the sar8 plan
 ==============================
 
-The plan of the converter was reviewed twice before any block was built. The first review found the nine cases R1 to R9, and the plan was changed for each. The second review found the cases S1 and S2 by reading the plan and the specification, with no simulation. The sections on the logic, the drivers, the timing budget and the fft bench were reviewed once more after the comparator had been measured, which gave the cases L1 to L5. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending until it is.
+The plan of the converter was reviewed twice before any block was built. The first review found the nine cases R1 to R9, and the plan was changed for each. The second review found the cases S1 and S2 by reading the plan and the specification, with no simulation. The sections on the logic, the drivers, the timing budget and the fft bench were reviewed once more after the comparator had been measured, which gave the cases L1 to L5. Once the comparator, the front end and the first logic existed as schematics, the built circuits gave the cases T1 to T8, and the plan for the second logic gave U1 to U5. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending until it is.
 
 First review
 ------------
@@ -115,9 +115,100 @@ Review of the logic and the top level
      - Undecided bits read 0. A metastable second decision then reads 63 or 64 LSB low, and one such code in 64 brings SNDR to about 20 dB.
      - medium
      - The bit being decided reads 1 and the later bits 0, which is within 1 LSB of the true code.
-     - The output register takes the enable of the open decision beside its outp latch. One conversion of the logic bench lies on the threshold between 175 and 176, so its decision 4 is never answered, and it must read 176 at tt, ss_hot and ff_cold. tests/logic.test holds that decision read as 0 as one wrong code.
+     - The output register takes the pointer of a decision that is still open beside its outp latch, so it reads 1 and the later decisions 0. With the timeout of the second logic every conversion of the logic bench completes, and the conversion that lies exactly on the threshold of decision 4 is resolved by the timeout and must read 176 or 175. A conversion cut off by the rising edge of clk is not run by any bench.
    * - L5
      - The 150 ps share for ready detection and the register leaves out the buffers that the bit 6 drivers need (about 2.3 FO4, 140 ps at tt). Eight decisions then take 5.1 to 5.7 ns at tt, over the 5 ns of 100 MS/s.
      - medium
      - Tapered buffers, a settling delay per bit, and the 100 MS/s budget recomputed from the simulated logic. The binding 50 MS/s rate keeps about twice its need.
      - sar8_logic has tapered buffers and a settling delay per bit, sized by the tool (doc/logic.md). The budget recomputed from the logic bench is in doc/logic.md: the longest conversion takes 7.7 ns at tt, 9.5 ns at ss_hot and 6.1 ns at ff_cold with the extracted comparator's decision time, so 50 MS/s fits at every corner (0.46 ns left at ss_hot) and 100 MS/s, which leaves 4.7 ns, is missed by 3.0 ns at tt. The binding rate keeps much less than twice its need at ss_hot. The fft_fast bench comes with sar8.
+
+Review of the built schematics
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Both comparator outputs pass vdd/2 while the latch is near balance, and the first logic then set both latches of a decision and moved both halves of both arrays, so a residue of 0.002 LSB at the first decision read 191 instead of 128.
+     - high
+     - A mutual-exclusion stage with a metastability filter passes a decision only once the outputs differ by a threshold, and each latch of a pair is gated by the other.
+     - The second sar8_logic (doc/logic.md). The logic bench drives it with sources in which both outputs rise inside a window of 0.3 LSB with the loser lagging by 0 to 130 ps, and converts residues of 0.002 LSB at decisions 7 and 4 in the rows logic and settling. The loop bench puts the comparator's own netlist in the loop and sweeps the residue of decision 7 over its window in the row loop. The comparator outputs bench measures that window on the comparator extracted with wiring resistance: 0.58 LSB wide at ss_hot with a lag of up to 130 ps, wider than the plan's 0.18 LSB and 41 ps (doc/comparator.md, Outputs near balance).
+   * - T2
+     - With 1 fF of wiring on each internal net a conversion of the first logic at ss and 125 C took 11.5 % longer, and with 2 fF none completed in 10 ns.
+     - high
+     - A wiring estimate per net from the specification in the tool and in every logic bench until layout, and a faster logic.
+     - The specification key logic_wiring_ff (1.5 fF) is written by aursar schematics as a capacitor on every net between gates of the logic (xschem/sar8_logic/sar8_logic_wiring.spice), which the logic and loop benches include, and aursar size times every stage with it. The logic bench's longest conversions are given per corner in doc/logic.md, against the 8.5 ns that the plan leaves at ss and 125 C.
+   * - T3
+     - The decoupling was taken as a few tens of pF, while the package model and the conversion's charge need about 150 pF for 2.4 mV of droop.
+     - high
+     - The tool sizes the decoupling from the measured charge per conversion and draws it as MOS capacitance in the core area.
+     - Not built yet. The decoupling, the droop row and the fft bench come with the top cell sar8.
+   * - T4
+     - A fault that shortened the settling delay of bit 6 of the first logic from four stages to two passed every bench.
+     - medium
+     - The logic bench reads at each rising clkc how far the residue still lies from its settled value, in the project row settling of 0.25 LSB.
+     - The logic bench prints settling_lsb for the row settling at tt, ss_hot and ff_cold. The fault settle_6_short shortens the settling wait of bit 6 of the second logic, which bit 5 shares, from four stages to two, and must fail that row.
+   * - T5
+     - The switch_stress row already misses on the clean schematic (1.253 V), so a CMOS switch at a quarter of its width, which raises the stress to 1.46 to 1.52 V, shows no new failure.
+     - medium
+     - The stress row is met before the switch is laid out, and the random fault waits on the pending list until then.
+     - Not met yet. The fault stands in signoff/pending as plan:fault:switch_cmos_quarter_stress with its figures, beside the row's own miss.
+   * - T6
+     - aursar size accepted fs_msps 100 with a logic that takes 7.7 ns at tt against 4.7 ns, a bits of 10 with a switch of 4.9e15 um, and wrote an 8-bit logic for any bits.
+     - medium
+     - The tool predicts the conversion against the half period at every corner, bounds every sizing loop and refuses what its generators cannot draw, naming the key.
+     - In part. aursar size times the conversion at tt, ss_hot and ff_cold and refuses fs_msps where a margin is negative, which tests/size.test holds at 100 MS/s, and the row conversion_prediction holds the tool to the logic bench within 25 % at each corner. The generator of the logic refuses sizes of other than eight decisions. The bounds of the sizing loops and the refusal of other bits in aursar size are not built yet.
+   * - T7
+     - A 64-point FFT of the whole converter takes about 23 minutes of one core at tt on the schematic, and six such runs with the quarter-width entry on SNDR do not fit the CI budget.
+     - high
+     - A smaller and faster logic, gear with KLU after a reference run, fft_fast stopped at its first missed edge, the SNDR fault at ss and 125 C alone, and a budget of 60 minutes on 8 cores.
+     - In part. The second logic has fewer devices than the first (the sizes file gives logic_devices). The fft bench and its cost come with the top cell sar8.
+   * - T8
+     - The tables hold one width, so the tool's gate delays come out fast for narrow devices.
+     - low
+     - The tables gain the widths that the generators draw.
+     - Not built yet. The loop of the logic is timed with a factor taken from one transient of the logic (doc/logic.md, Sizes), and the row conversion_prediction holds the result to the logic bench.
+
+Review of the second logic and the CI budget
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Without the pointer stage the next decision is enabled while the output of the last one is still high, and sets with no comparison, so a code of 130 reads 192.
+     - high
+     - The next decision is armed only once the decided flag is high and both outputs have fallen, and each set is gated by the other latch of its pair.
+     - The pointer of each decision of the second logic waits for the decided flag of the decision above, for both comparator outputs low and for both grants to the pairs low, and the grants pass to the pairs only while clkc is high (doc/logic.md). The logic bench reads the driver words at every rising clkc and at the rising edge of clk in the row logic, and the loop bench runs the comparator's own netlist in the row loop.
+   * - U2
+     - Four gates of 53.5 ps for the clkc loop cannot be built, because one pass of ready and the clkc gates into the comparator's clock took about 190 ps at tt in the first logic.
+     - medium
+     - The budget is built from measured stage delays per corner.
+     - aursar size times the loop from stage delays with the wiring estimate per corner and writes each bit cycle and conversion into the sizes file; the row conversion_prediction holds that figure to the logic bench. doc/logic.md gives the bit cycles of the logic bench per corner.
+   * - U3
+     - ready as the xor of the outputs turns the loser's lag into a runt that can hang the conversion, so done never rises.
+     - high
+     - A mutual-exclusion stage with a metastability filter, the decided flag ending the evaluation, and a timeout that forces an unresolved decision to 1.
+     - The second logic has the mutex with its filter and a timeout that forces a 1 through the mutex. The grant ends the evaluation and the pair takes the same grant, a departure from the plan that doc/logic.md explains. The logic bench's sources lag the loser by 0 to 130 ps and leave one conversion exactly on a threshold, which only the timeout resolves, and the loop bench sweeps the comparator's window.
+   * - U4
+     - The fft at three corners after extraction takes 104 to 173 core-minutes alone, over the budget of the plan.
+     - high
+     - Parallel segment decks joined by a command, fft_fast stopped at its first missed edge, the SNDR fault once on the schematic, and 60 minutes on 8 cores within 200 core-minutes.
+     - Not built yet. The fft bench comes with the top cell sar8. doc/ci_budget.md counts the present runs.
+   * - U5
+     - A bit 5 path one gate too slow leaves about 3 LSB at the next rising clkc, while every logic bench code still reads right.
+     - medium
+     - Project rows settling (0.25 LSB) and droop (2.4 mV), the tool comparing each bit's buffer, driver and array with the whole window, and the carry bench including the carries of bits 5 and 4.
+     - In part. The row settling holds the logic bench at every rising clkc, and aursar size compares each bit's buffers and driver with the window from its latch to the next rising clkc and gives a wait to each bit that needs one (doc/logic.md, Settling). The droop row and the carry bench are not built yet.

@@ -572,21 +572,55 @@ namespace eval ::logic_test {
         list $exit $output [string match "*no_such_run.log*" $errors]
     } -result {1 {} 1}
 
-    test bench-signoff-dir {with no argument the bench reads run.log in SIGNOFF_DIR} -setup {
+    test bench-signoff-dir {with no argument the bench reads run.log in SIGNOFF_DIR and the sizes of the corner} -setup {
         variable cases
-        set saved [array get ::env SIGNOFF_DIR]
+        set saved [array get ::env SIGNOFF_*]
         set folder [file join [temporaryDirectory] signoff_run]
         file mkdir $folder
         file copy -force [file join $cases clean.txt] [file join $folder run.log]
         set ::env(SIGNOFF_DIR) $folder
+        set ::env(SIGNOFF_CORNER) ss_hot
     } -body {
         lassign [bench] exit figures
         list $exit [dict get $figures code_errors] [dict keys $figures]
     } -cleanup {
-        unset ::env(SIGNOFF_DIR)
+        unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_CORNER)
         array set ::env $saved
         file delete -force $folder
-    } -result {0 0 {code_errors settling_lsb conversion_ps}}
+    } -result {0 0 {code_errors settling_lsb conversion_ps conversion_predicted_ps conversion_error_pct}}
+
+    # the prediction is held to the bench in % of the bench's conversion, a factor
+    # of 1.25 either way: 10 ns against 8 ns is 25 %, 8 ns against 10 ns is 20 %
+    test prediction-both-orders {the distance of the tool from the bench, the bench slower and the tool slower} -body {
+        list [format %.3f [aursar::logiccheck::prediction_error_pct 8000.0 10.0]] \
+            [format %.3f [aursar::logiccheck::prediction_error_pct 10000.0 8.0]] \
+            [format %.3f [aursar::logiccheck::prediction_error_pct 8000.0 8.0]]
+    } -result {25.000 20.000 0.000}
+
+    test prediction-key {the prediction of the corner is read from the sizes} -body {
+        aursar::logiccheck::predicted_ns "# conversion\nconversion_tt_ns 7.5\nconversion_ss_hot_ns 9.758\n" ss_hot
+    } -result 9.758
+
+    foreach {name text message} {
+        missing "conversion_tt_ns 7.5\n" {*no conversion_ss_hot_ns*}
+        garbled "conversion_ss_hot_ns 9.7x\n" {*not a number*}
+        twice "conversion_ss_hot_ns 9.7\nconversion_ss_hot_ns 9.8\n" {*more than once*}
+        zero "conversion_ss_hot_ns 0\n" {*conversion_ss_hot_ns = 0*}
+        bare "conversion_ss_hot_ns\n" {*without a single value*}
+    } {
+        test prediction-bad-$name "a sizes file with a $name prediction fails" -body [list aursar::logiccheck::predicted_ns [subst $text] ss_hot] \
+            -returnCodes error -match glob -result $message
+    }
+
+    test prediction-no-conversion {a bench with no conversion time cannot be compared} -body {
+        aursar::logiccheck::prediction_error_pct 0 9.0
+    } -returnCodes error -result {no conversion time to compare with}
+
+    test bench-sizes-missing {a sizes file that cannot be read fails with the figures printed before it} -body {
+        variable cases
+        lassign [bench [file join $cases clean.txt] [file join $cases no_such_sizes.tcl] ss_hot] exit figures output errors
+        list $exit [string match "*no_such_sizes*" $errors]
+    } -result {1 1}
 
     test bench-usage {two arguments are a usage error} -body {
         lassign [bench a b] exit - output errors

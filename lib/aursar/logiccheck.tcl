@@ -411,4 +411,33 @@ proc aursar::logiccheck::judge {log} {
         conversion_ps $conversion_ps conversions $results]
 }
 
+# the tool's predicted conversion at one corner, from the text of a sizes file
+proc aursar::logiccheck::predicted_ns {text corner} {
+    set key conversion_${corner}_ns
+    set found ""
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $key} continue
+        if {$found ne "" || [llength $fields] != 2} {
+            error "the sizes give $key more than once or without a single value"
+        }
+        set found [number [lindex $fields 1] $key "the sizes"]
+    }
+    if {$found eq ""} {
+        error "the sizes give no $key"
+    }
+    if {$found <= 0} {
+        error "the sizes give $key = $found"
+    }
+    return $found
+}
+
+# the distance of the bench's longest conversion from the tool's, in % of the bench's
+proc aursar::logiccheck::prediction_error_pct {bench_ps predicted_ns} {
+    if {$bench_ps <= 0} {
+        error "no conversion time to compare with"
+    }
+    return [expr {abs($predicted_ns * 1e3 - $bench_ps) / $bench_ps * 100.0}]
+}
+
 package provide aursar::logiccheck 0.1

@@ -517,7 +517,7 @@ proc aursar::schematic::logic_devices {sizes} {
     variable logic_units
     variable logic_l
     aursar::sizes::need $sizes gate_nmos_w_um gate_pmos_w_um l_um mutex_scale idle_scale end_scale clkcd_scale set_scale \
-        grant_first_scale grant_scale done_scale late_hold_stages clkc_gate_scale wait_scale timeout_pairs transfer_stages start_stages clks_delay_stages register_scale
+        grant_first_scale grant_scale done_scale late_hold_stages pointer_scale clkc_gate_scale wait_scale timeout_pairs transfer_stages start_stages clks_delay_stages register_scale
     set logic_units [dict create nmos [dict get $sizes gate_nmos_w_um] pmos [dict get $sizes gate_pmos_w_um]]
     set logic_l [dict get $sizes l_um]
     # one decision for each array bit and the last one, which moves nothing
@@ -568,9 +568,11 @@ proc aursar::schematic::logic_devices {sizes} {
 
     # decisions. The latch pair takes a grant while its pointer (arm) is set and the
     # other latch is clear. The pointer of the next decision is set once this one is
-    # decided, both comparator outputs have fallen and both grants to the pairs have
-    # fallen (gidle); a decision forced by the timeout leaves the outputs low, so only
-    # gidle keeps its grant from setting the next pair.
+    # decided and both grants to the pairs have fallen (gidle), which they do once
+    # clkc has fallen. A grant can reach the pairs again only two stages after clkc
+    # rises, and clkc rises only once both comparator outputs are low, so an output
+    # left high by this decision cannot set the next pair. Reading the outputs here
+    # as well would leave the pointer too little time before a fast next answer.
     set run {start qpb0 qnb0}
     set waits {}
     for {set i $top} {$i >= 0} {incr i -1} {
@@ -578,7 +580,7 @@ proc aursar::schematic::logic_devices {sizes} {
             set arm start
         } else {
             set arm arm$i
-            lappend devices {*}[set_latch arm$i [list and dec[expr {$i + 1}] idle gidle] clear arm$i armb$i]
+            lappend devices {*}[set_latch arm$i [list and dec[expr {$i + 1}] gidle] clear arm$i armb$i $pointer_scale]
         }
         if {$i > 0} {
             aursar::sizes::need $sizes set_scale_$i

@@ -92,6 +92,7 @@ namespace eval aursar::size {
         clkc_gate_scale 4.0
         wait_scale 3.0
         late_hold_stages 3
+        pointer_scale 2.0
     }
 
     # a decision that nothing has answered this many 0.5 LSB decision times after
@@ -812,7 +813,7 @@ proc aursar::size::format_logic {spec logic} {
     append out "logic_fo4_ps [scaled $fo4_s 1e12 1]\n"
     append out "# gates on the loop: the mutex and the idle nor on the comparator outputs, the end of the evaluation, the late copy of clkc,\n"
     append out "# the grants to every latch pair and the clkc gate; a forced decision holds run low through a chain\n"
-    foreach key {mutex_scale idle_scale end_scale clkcd_scale set_scale grant_first_scale grant_scale clkc_gate_scale wait_scale} {
+    foreach key {mutex_scale idle_scale end_scale clkcd_scale set_scale grant_first_scale grant_scale clkc_gate_scale wait_scale pointer_scale} {
         append out "$key [format %.2f [set $key]]\n"
     }
     append out "late_hold_stages $late_hold_stages\n"
@@ -1226,11 +1227,11 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
     set grant_buffer [expr {[gate_s $model [gate nand 2 $grant_first_scale] [expr {[gate_input $model $grant_scale 1 1] + $wire}]]
         + [gate_s $model [gate inv 1 $grant_scale] [expr {[set_inputs $model $sizes] + $wire}]]}]
     set stale_margin [expr {$idle + $rise_gates + $clkcb + $clkcd - $mutex - $grant}]
-    set arm [expr {[gate_s $model [gate set 0 1] [expr {[gate_input $model 1 1 2] + $wire}]]
-        + [gate_s $model [gate nor 2 1] [expr {[gate_input $model 1 2 1] + [gate_input $model 1 3 2] + $wire}]]}]
-    set gidle [gate_s $model [gate nor 2 2] [expr {$others * [gate_input $model 1 3 2] + $wire}]]
+    set arm [expr {[gate_s $model [gate aoi21 0 $pointer_scale] [expr {[gate_input $model $pointer_scale 1 2] + $wire}]]
+        + [gate_s $model [gate nor 2 $pointer_scale] [expr {[gate_input $model 1 2 1] + [gate_input $model 1 3 2] + [gate_input $model $pointer_scale 2 2] + $wire}]]}]
+    set gidle [gate_s $model [gate nor 2 2] [expr {$others * [gate_input $model $pointer_scale 2 2] + $wire}]]
     set reset_out [expr {max($latch_reset + $output_fall, $xp_reset)}]
-    set pointer [expr {max($reset_out + $idle, $clkcb + $clkcd + $grant_buffer + $gidle) + $arm}]
+    set pointer [expr {$clkcb + $clkcd + $grant_buffer + $gidle + $arm}]
     set next_grant [expr {$reset_out + $idle + $rise_gates + max($clkcb + $clkcd, $fastest * $decision + $mutex + $grant) + $grant_buffer}]
     set pointer_margin [expr {$next_grant - $pointer}]
 
