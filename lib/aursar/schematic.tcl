@@ -517,7 +517,7 @@ proc aursar::schematic::logic_devices {sizes} {
     variable logic_units
     variable logic_l
     aursar::sizes::need $sizes gate_nmos_w_um gate_pmos_w_um l_um mutex_scale idle_scale end_scale clkcd_scale set_scale \
-        grant_first_scale grant_scale done_scale late_hold_stages pointer_scale clkc_gate_scale wait_scale timeout_pairs transfer_stages start_stages clks_delay_stages register_scale
+        grant_first_scale grant_scale done_scale pointer_scale clkc_gate_scale wait_scale timeout_pairs transfer_stages start_stages clks_delay_stages register_scale
     set logic_units [dict create nmos [dict get $sizes gate_nmos_w_um] pmos [dict get $sizes gate_pmos_w_um]]
     set logic_l [dict get $sizes l_um]
     # one decision for each array bit and the last one, which moves nothing
@@ -608,7 +608,7 @@ proc aursar::schematic::logic_devices {sizes} {
     # at once, tapped once for each wait. A wait holds from the start of the
     # conversion until the decision after its bit is made, so the bits above it wait
     # at least as long, and each wait is in place before the comparator resets.
-    set wait {}
+    set branches {}
     if {[llength $waits] > 0} {
         set lengths [dict create]
         foreach entry $waits {
@@ -621,29 +621,22 @@ proc aursar::schematic::logic_devices {sizes} {
             lappend devices {*}[nand low${j}a [list $previous clkcb] lown$j] {*}[inv low${j}b lown$j low$j]
             set previous low$j
         }
-        set branches {}
         dict for {count below} $lengths {
             lappend devices {*}[inv open$below dec$below open$below]
             lappend branches [list and open$below lown$count]
         }
-        lappend devices {*}[cgate ready [list or {*}$branches] ready $wait_scale]
-        set wait ready
     }
 
-    # a forced decision leaves both outputs low, so clkc would rise again at once, while
-    # the forced grant and the comparator's memory are still there; the timeout passed
-    # through a short chain holds run low until it has cleared
-    lappend devices {*}[chain lated late latedb $late_hold_stages]
-    lappend run latedb
+    # a forced decision leaves both outputs low, so clkc would rise again three gates
+    # after it fell, while the timeout still holds the mutex; the timeout therefore
+    # holds clkc low until it has cleared, and a timeout that runs out just after a
+    # grant has ended the evaluation only delays the next rise
+    lappend devices {*}[cgate ready [list or {*}$branches late] ready $wait_scale]
 
     # clkc: a decision is left; it rises once both outputs are low and no bit is
     # settling, and holds itself until a grant ends the evaluation
     lappend devices {*}[nand runb $run runb] {*}[inv run runb run]
-    if {$wait eq ""} {
-        set gate {and run endb {or idle clkc}}
-    } else {
-        set gate [list and run endb [list or [list and idle $wait] clkc]]
-    }
+    set gate {and run endb {or {and idle ready} clkc}}
     lappend devices {*}[cgate clkcgate $gate clkcn $clkc_gate_scale]
     lappend devices {*}[taper $sizes clkc clkc clkcn clkc]
 

@@ -81,8 +81,8 @@ namespace eval aursar::size {
 
     # scales of the gates on the loop: the mutex and the idle nor on the comparator
     # outputs, the end of the evaluation, the late copy of clkc, the grants to every
-    # latch pair and the gate that makes clkc; a forced decision holds run low
-    # through an odd chain of this many stages
+    # latch pair and the gate that makes clkc, the ready gate of the settling waits
+    # and the timeout, and the pointers
     variable logic_scales {
         mutex_scale 3.0
         idle_scale 3.0
@@ -91,7 +91,6 @@ namespace eval aursar::size {
         set_scale 1.5
         clkc_gate_scale 4.0
         wait_scale 3.0
-        late_hold_stages 3
         pointer_scale 2.0
     }
 
@@ -812,11 +811,10 @@ proc aursar::size::format_logic {spec logic} {
     append out "logic_stage_ps [scaled [dict get $timing stage_s] 1e12 1]\n"
     append out "logic_fo4_ps [scaled $fo4_s 1e12 1]\n"
     append out "# gates on the loop: the mutex and the idle nor on the comparator outputs, the end of the evaluation, the late copy of clkc,\n"
-    append out "# the grants to every latch pair and the clkc gate; a forced decision holds run low through a chain\n"
+    append out "# the grants to every latch pair, the clkc gate, the ready gate of the waits and the timeout, and the pointers\n"
     foreach key {mutex_scale idle_scale end_scale clkcd_scale set_scale grant_first_scale grant_scale clkc_gate_scale wait_scale pointer_scale} {
         append out "$key [format %.2f [set $key]]\n"
     }
-    append out "late_hold_stages $late_hold_stages\n"
     append out "# a grant left from the last decision falls [scaled [dict get $timing stale_margin_s] 1e12 1] ps before the late copy of clkc rises,\n"
     append out "# and the next pointer is set [scaled [dict get $timing pointer_margin_s] 1e12 1] ps before the next grant of a 32 LSB residue reaches the pairs\n"
     append out "# one bit cycle at $corner C: outp to the falling clkc [scaled [dict get $timing fall_s] 1e12 1] ps after the comparator's [dict get $spec comparator_decision_ps] ps,\n"
@@ -1022,7 +1020,7 @@ proc aursar::size::logic {spec folder comparator drivers cell} {
     set clock_gates [expr {[dict get $csizes tail_w_um] * [dict get $model cgn_um_f]
         + 2.0 * ([dict get $csizes resetl_w_um] + [dict get $csizes resetx_w_um]) * [dict get $model cgp_um_f]}]
     dict set result clkc_load_f $clock_gates
-    set clkc_load [expr {$clock_gates + $cin + [gate_input $model [dict get $result clkc_gate_scale] 3 2]
+    set clkc_load [expr {$clock_gates + $cin + [gate_input $model [dict get $result clkc_gate_scale] 4 2]
         + [gate_input $model [dict get $result end_scale] 3 2]}]
     dict set result clkc_total_f $clkc_load
     dict set result clkc [taper $model $clkc_load 1 [expr {2.0 * [dict get $result clkc_gate_scale]}]]
@@ -1153,7 +1151,7 @@ proc aursar::size::gate {kind inputs scale} {
         aoi21 { return [list $scale 2 2 2 2] }
         set { return [list $scale 3 2 1 3] }
         end { return [list $scale 3 2 2 3] }
-        clkc { return [list $scale 3 2 1 3] }
+        clkc { return [list $scale 4 2 1 3] }
         wait { return [list $scale 2 $inputs $inputs 2] }
     }
     error "no gate of kind $kind"
@@ -1198,7 +1196,7 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
     # clkc gate and the clkc buffer
     set mutex [gate_s $model [gate aoi21 2 $mutex_scale] [expr {[gate_input $model $mutex_scale 1 1] + [gate_input $model $mutex_scale 2 2] + $wire}]]
     set grant [gate_s $model [gate inv 1 $mutex_scale] [expr {[gate_input $model $end_scale 3 2] + [gate_input $model $grant_first_scale 2 1] + $wire}]]
-    set end [gate_s $model [gate end 0 $end_scale] [expr {[gate_input $model $clkc_gate_scale 3 2] + $wire}]]
+    set end [gate_s $model [gate end 0 $end_scale] [expr {[gate_input $model $clkc_gate_scale 4 2] + $wire}]]
     set clkc_gate [gate_s $model [gate clkc 0 $clkc_gate_scale] [expr {[lindex [dict get $clkc scales] 0] * $cin + $wire}]]
     set clkc_buffer [taper_s $model $clkc $clkc_total_f]
     set fall [expr {$mutex + $grant + $end + $clkc_gate + $clkc_buffer}]
@@ -1216,7 +1214,7 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
     set xp_reset [comparator_reset_s $tables $kit $vdd $csizes [dict get $point cx_f]]
 
     # clkc rises once both outputs are low
-    set idle [gate_s $model [gate nor 2 $idle_scale] [expr {[gate_input $model $clkc_gate_scale 3 2] + $cin + $wire}]]
+    set idle [gate_s $model [gate nor 2 $idle_scale] [expr {[gate_input $model $clkc_gate_scale 4 2] + $wire}]]
     set reset_path [expr {max($latch_reset + $output_fall, $xp_reset) + $idle}]
     set rise_gates [expr {$clkc_gate + $clkc_buffer}]
 
@@ -1239,15 +1237,15 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
     # that settles more slowly than the loop
     set pair_load [expr {[gate_input $model $set_scale 1 2] + [gate_input $model $set_scale 3 2] + [gate_input $model 1 2 1] + [gate_input $model $done_scale 2 1] + [gate_input $model 1 2 2] + $wire}]
     set decided_flag [gate_s $model [gate nand 2 1] [expr {[gate_input $model 1 3 2] + 2.0 * $cin + $wire}]]
-    set run_gates [expr {[gate_s $model [gate nand 4 1] [expr {$cin + $wire}]]
-        + [gate_s $model [gate inv 1 1] [expr {[gate_input $model $clkc_gate_scale 3 2] + $wire}]]}]
+    set run_gates [expr {[gate_s $model [gate nand 3 1] [expr {$cin + $wire}]]
+        + [gate_s $model [gate inv 1 1] [expr {[gate_input $model $clkc_gate_scale 4 2] + $wire}]]}]
 
     # a bit that settles more slowly holds clkc low through a chain of nand and
     # inverter pairs from clkcb, tapped at a nand, and the ready gate of all waits
     set lengths [lsort -unique [lmap {k bit} [dict get $sizes bits] {expr {[dict get $bit stages] > 0 ? [dict get $bit stages] : [continue]}}]]
     set pair [expr {[gate_s $model [gate nand 2 1] [expr {$cin + $wire}]] + [gate_s $model [gate inv 1 1] [expr {[gate_input $model 1 2 1] + $wire}]]}]
     set tap_fall [gate_s $model [gate nand 2 1] [expr {2 * $cin + [gate_input $model $wait_scale 2 [llength $lengths]] + $wire}]]
-    set wait_gate [gate_s $model [gate wait [expr {max(1, [llength $lengths])}] $wait_scale] [expr {[gate_input $model $clkc_gate_scale 4 2] + $wire}]]
+    set wait_gate [gate_s $model [gate wait [expr {[llength $lengths] + 1}] $wait_scale] [expr {[gate_input $model $clkc_gate_scale 4 2] + $wire}]]
 
     set cycles {}
     set bits_out {}

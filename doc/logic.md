@@ -25,11 +25,11 @@ Decisions are numbered by the bit of d that they decide, 7 first. Decision i (7 
 | Part | Gates |
 |---|---|
 | mutual exclusion | two cross-coupled gates on outp and outn (mxp, mxn) and a filter on each side, an inverter of its own node supplied from the other node, so a grant (grantp, grantn) rises only once the two nodes differ by a threshold |
-| timeout | a chain of nand and inverter pairs from a copy of clkc, which a falling clkc clears at once; its output (late) enters the mutex beside outp, so a forced 1 and outn are exclusive as well |
+| timeout | a chain of nand and inverter pairs from a copy of clkc, which a falling clkc clears at once; its output (late) enters the mutex beside outp, so a forced 1 and outn are exclusive as well, and a short chain of it holds run low after a forced decision |
 | end of the evaluation | a gate of either grant, clkc and clkc two stages late (endb), which pulls clkc low |
 | clkc | one complex gate of run (a decision is left), endb, and idle (both outputs low) or clkc itself, then one inverter into the comparator's clock |
 | latch pairs | per decision a latch (qp) set by the buffered grantp while the pointer of the decision is set and qn is clear, and its mirror (qn); a nand of both gives the decided flag (dec) |
-| pointers | per decision below 7 a latch (arm) set once the decision above is decided and a late copy of idle is high |
+| pointers | per decision below 7 a latch (arm) set once the decision above is decided and both grants to the pairs have fallen (gidle) |
 | settling waits | a chain of nand and inverter pairs from clkc low, cleared by a rising clkc, and a gate (ready) that holds clkc low after the decisions of the slow bits until its tap |
 | driver buffers | per bit one inverter from the first latch node to the h halves and two to the l halves |
 | output register | eight positive-edge flip-flops of transmission gates, with their clock buffer |
@@ -37,9 +37,9 @@ Decisions are numbered by the bit of d that they decide, 7 first. Decision i (7 
 
 On the falling edge of clk the switch clock falls, the sampling switches open and the clear level is released. After the start stages run rises, and clkc rises because both comparator outputs are low. clkc then holds itself high. When an output rises, the mutex passes it to its grant once the two mutex nodes differ by a threshold. A grant while clkc is high ends the evaluation, clkc falls and the comparator resets. clkc holds itself low until both outputs have fallen, and then rises for the next decision. The gate that ends the evaluation also reads clkc two stages late, so a grant that falls just after idle rises cannot end the next evaluation at its start.
 
-Each grant passes two inverters to the latch pairs of all eight decisions. Only the decision whose pointer is set and whose pair is clear takes it, and each latch of a pair is also gated by the other latch, so a pair takes one output fully or neither. A decision takes its answer in the same grant that ends the evaluation, about three gates before the comparator's outputs start to fall, because the comparator resets only after clkc has fallen. The pointer of the next decision is set once the decided flag is high and both outputs have fallen, read six stages late, so a grant still high from this decision can never set the next pair (review case U1). The outp latch of decision i raises ph(i-1) and lowers nl(i-1), so the p array's h half falls to vss and the n array's l half rises to vdd. The outn latch raises nh(i-1) and lowers pl(i-1), the mirror pair. A decided 0 thus moves both arrays, and an open decision moves neither (review case L1). Bit 0 has one unit per side, so its outp latch raises p0 and its outn latch raises n0. After decision 0, run falls, clkc stays low and done rises.
+Each grant passes a nand with clkc two stages late and an inverter to the latch pairs of all eight decisions, so it reaches them only while clkc is high. Only the decision whose pointer is set and whose pair is clear takes it, and each latch of a pair is also gated by the other latch, so a pair takes one output fully or neither. A decision takes its answer in the same grant that ends the evaluation, about three gates before the comparator's outputs start to fall, because the comparator resets only after clkc has fallen. The pointer of the next decision is set once the decided flag is high and both grants to the pairs have fallen, which they do once clkc has fallen. A grant reaches the pairs again only two stages after clkc rises, and clkc rises only once both comparator outputs are low, so an output left high by one decision can never set the next pair (review case U1). The plan lets the pointer wait for the outputs as well. A first version of this logic did, and at tt the comparator's next answer (about 150 ps for a residue of 8 LSB) came before the pointer was set, so the answer was lost and the decision was clocked again. The outp latch of decision i raises ph(i-1) and lowers nl(i-1), so the p array's h half falls to vss and the n array's l half rises to vdd. The outn latch raises nh(i-1) and lowers pl(i-1), the mirror pair. A decided 0 thus moves both arrays, and an open decision moves neither (review case L1). Bit 0 has one unit per side, so its outp latch raises p0 and its outn latch raises n0. After decision 0, run falls, clkc stays low and done rises.
 
-A decision that nothing has answered when the timeout has run (about twice the comparator's 0.5 LSB decision time after clkc rose) is forced to 1 through the mutex and the conversion goes on. Its residue lies within the comparator's window, so either answer gives a code within 1 LSB (review case U3).
+A decision that nothing has answered when the timeout has run (about twice the comparator's 0.5 LSB decision time after clkc rose) is forced to 1 through the mutex and the conversion goes on. Its residue lies within the comparator's window, so either answer gives a code within 1 LSB (review case U3). Both outputs are still low after a forced decision, so clkc would rise again three gates after it fell, while the timeout and its grant are still high and the comparator still remembers part of its state. The timeout therefore also passes a chain of three inverters into run, which holds clkc low until the timeout has cleared. Without this hold the bench's exact threshold read 188 where 176 or 175 is right, because the next decision was forced to 1 as well.
 
 The plan lets the decided flag of the open decision end the evaluation. In this logic the grant ends it, and the latch pair takes the same grant two gates later. The comparator cannot reset before clkc has fallen and its outputs have followed, and the grants to the pairs stay high until then, so the pair has the comparator's whole reset to set. Waiting for the decided flag would add the grant buffer and the latch to every bit cycle. The logic and loop benches judge the result on every code.
 
@@ -62,7 +62,7 @@ Every gate is drawn in multiples of a unit inverter of 0.30 um nmos and 0.61 um 
 | driver buffers | one inverter to the h halves at a fanout of four into the driver input, two to the l halves ending at the same size | bit 6: 4.93 units, and 2.22 and 4.93 units |
 | settling waits | the shortfall of each bit at ss and 125 C in pairs of the wait chain | 4 stages for bits 6 and 5, none for the others |
 | timeout | twice the comparator's decision of a 0.5 LSB input (comparator_decision_ps, 276 ps at ss and 125 C) in pairs of the timeout chain | 5 pairs |
-| pointers | idle read six stages late | |
+| pointers | a latch of twice the unit on the decided flag and gidle | |
 | clear | three stages into the latch inputs, after four transfer stages | |
 | switch clock delay | the latch, the bit 6 buffer and half the bit 6 driver's swing after the clear | 4 stages |
 | done | a nand of the last latch pair at a fanout of four into the receiver's 10 fF | 1.98 units |
@@ -75,29 +75,31 @@ The comparator's outputs fall about 156 ps after clkc (doc/comparator.md, Output
 
 benches/logic.sp runs sar8_logic alone. The instance is named Xlogic, so the wiring estimate that `aursar schematics` writes (xschem/sar8_logic/sar8_logic_wiring.spice, logic_wiring on every net between gates) reaches its nets. The residue is the input less the steps of the bottom plates, each driven by an inverter of its driver's sizes into the bottom-plate load of its half. The loads are the comparator's clock gates on clkc, the clock gates of both switches on clks and 10 fF on every output.
 
-The comparator outputs come from sources that follow the comparator extracted with wiring resistance. The residue is held from each rising clkc until the outputs have reset, so a driver that has not settled shows in the decision. A held residue r is answered after t(r) = t_half + tau ln(0.5 LSB / |r|), and residues above 16 LSB take the time of 16 LSB. outp wins for a positive residue and outn for a negative one. Inside the window of 0.2 LSB the losing output rises too, a lag after the winner, and falls back 100 ps after it rose. Both outputs fall a reset time after clkc falls. If clkc falls before either output has risen, the sources start the next decision afresh. A residue within 1e-6 LSB of a threshold is never answered, so only the logic's timeout can end that decision. This test uses the residue that the logic levels of the driver inputs give, because the present residue still carries some 1e-5 LSB of the last step. The figures stand in one block at the head of the deck and are picked by the temperature of the corner.
+The comparator outputs come from sources that follow the comparator extracted with wiring resistance, as the comparator outputs bench measured it (doc/comparator.md, Outputs near balance). The residue is held from each rising clkc until the outputs have reset, so a driver that has not settled shows in the decision. A held residue r is answered after t(r) = t_half + tau ln(0.5 LSB / |r|), and residues above 32 LSB take the time of 32 LSB. outp wins for a positive residue and outn for a negative one. Inside the window of 0.3 LSB the losing output rises too, a lag after the winner, and falls back 300 ps after it rose. Both outputs fall a reset time after clkc falls. If clkc falls before either output has risen, the sources start the next decision afresh. A residue within 1e-6 LSB of a threshold is never answered, so only the logic's timeout can end that decision. This test uses the residue that the logic levels of the driver inputs give, because the present residue still carries some 1e-5 LSB of the last step. The figures stand in one block at the head of the deck and are picked by the temperature of the corner.
 
 | Figure | tt (27 C) | ss_hot (125 C) | ff_cold (-40 C) |
 |---|---|---|---|
-| decision of a 0.5 LSB residue, t_half (ps) | 236 | 276 | 188 |
-| fall of the outputs after clkc falls (ps) | 150 | 170 | 130 |
-| tau (ps) | 25 | 25 | 25 |
+| decision of a 0.5 LSB residue, t_half (ps) | 235 | 275 | 187 |
+| fall of the outputs after clkc falls (ps) | 122 | 156 | 94 |
+| tau (ps) | 33 | 33 | 33 |
+
+t_half and the fall of the outputs are those of the comparator outputs bench at each corner. tau fits the decision from 0.5 to 32 LSB at ss_hot (275 and 136 ps). Below 0.5 LSB the winner's crossing hardly moves on the extracted comparator (317 ps at 0.002 LSB), while the outputs take far longer to separate fully (1156 ps), so the sources' 457 ps at 0.002 LSB lies between the two. The window (0.29 LSB on each side at ss_hot) and the lag (up to 130 ps) are the widest measured, and the 300 ps for which the loser stays up lies within the measured 19 to 788 ps.
 
 The bench runs nine conversions at 50 MS/s after a first tracking phase. The input and the lag of the losing output change in the middle of the tracking phase before each conversion.
 
 | Conversion | Input (LSB) | Code | Residue inside the window | Lag (ps) |
 |---|---|---|---|---|
 | 1 | 0.002 | 128 | +0.002 at decision 7 | 0 |
-| 2 | -0.1 | 127 | -0.1 at decision 7 | 20 |
+| 2 | -0.1 | 127 | -0.1 at decision 7 | 40 |
 | 3 | -127.5 | 0 | | |
 | 4 | 127.5 | 255 | | |
-| 5 | -42.15 | 85 | -0.15 at decision 1 | 40 |
-| 6 | 42.85 | 170 | -0.15 at decision 0 | 60 |
+| 5 | -42.15 | 85 | -0.15 at decision 1 | 80 |
+| 6 | 42.85 | 170 | -0.15 at decision 0 | 130 |
 | 7 | 48 | 176 or 175 | exactly on the threshold of decision 4 | |
-| 8 | 48.002 | 176 | +0.002 at decision 4 | 40 |
-| 9 | -64.85 | 63 | +0.15 at decision 0 | 60 |
+| 8 | 48.002 | 176 | +0.002 at decision 4 | 80 |
+| 9 | -64.85 | 63 | +0.15 at decision 0 | 130 |
 
-The deck prints the window (`logic window_lsb 0.2`), every falling edge of clk with the input and the code read there, every rising edge of clk with the four driver input words of both arrays, every rising clkc with the four words and the residue, and every rising edge of done. benches/logic.tcl (lib/aursar/logiccheck.tcl) judges that log. A conversion is a wrong code if it has no done edge before its rising clk or more than one, if it has other than eight clkc edges, or if its code or any of its driver words matches no decision sequence that the input allows. Outside the window a decision must take the sign of its residue. Inside it, or on a threshold, either answer is allowed, and the later decisions follow the branch that the words show. The words after decision i are read at the next rising clkc, and those after the last decision at the rising edge of clk. Decision 0 moves no driver, so only the code shows it. A word read while a driver input crosses mid-supply is interpolated by the measure and matches no decision.
+The deck prints the window (`logic window_lsb 0.3`), every falling edge of clk with the input and the code read there, every rising edge of clk with the four driver input words of both arrays, every rising clkc with the four words and the residue, and every rising edge of done. benches/logic.tcl (lib/aursar/logiccheck.tcl) judges that log. A conversion is a wrong code if it has no done edge before its rising clk or more than one, if it has other than eight clkc edges, or if its code or any of its driver words matches no decision sequence that the input allows. Outside the window a decision must take the sign of its residue. Inside it, or on a threshold, either answer is allowed, and the later decisions follow the branch that the words show. The words after decision i are read at the next rising clkc, and those after the last decision at the rising edge of clk. Decision 0 moves no driver, so only the code shows it. A word read while a driver input crosses mid-supply is interpolated by the measure and matches no decision.
 
 At every rising clkc the check takes the residue that the plates settle to under the words read there and prints the largest distance of the printed residue from it as settling_lsb. The residue is printed with six significant digits, so this figure is resolved to about 1e-4 LSB. conversion_ps is the longest time from a falling edge of clk to done, over the conversions that raise done before the next falling edge. The project row logic holds code_errors to 0 and the row settling holds settling_lsb to 0.25 LSB, at tt, ss_hot and ff_cold. Because sar8_logic has no layout yet, signoff holds the schematic to them, and both rows stand in signoff/pending. tests/logic.test holds the check on logs in tests/cases/logic, each of which names in its first line how it was made, and on edits of them that the test makes.
 
