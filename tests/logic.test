@@ -598,15 +598,15 @@ namespace eval ::logic_test {
     } -result {25.000 20.000 0.000}
 
     test prediction-key {the prediction of the corner is read from the sizes} -body {
-        aursar::logiccheck::predicted_ns "# conversion\nconversion_tt_ns 7.5\nconversion_ss_hot_ns 9.758\n" ss_hot
+        aursar::logiccheck::predicted_ns "# conversion\nforced_tt_ns 7.5\nconversion_ss_hot_ns 9.1\nforced_ss_hot_ns 9.758\n" ss_hot
     } -result 9.758
 
     foreach {name text message} {
-        missing "conversion_tt_ns 7.5\n" {*no conversion_ss_hot_ns*}
-        garbled "conversion_ss_hot_ns 9.7x\n" {*not a number*}
-        twice "conversion_ss_hot_ns 9.7\nconversion_ss_hot_ns 9.8\n" {*more than once*}
-        zero "conversion_ss_hot_ns 0\n" {*conversion_ss_hot_ns = 0*}
-        bare "conversion_ss_hot_ns\n" {*without a single value*}
+        missing "forced_tt_ns 7.5\nconversion_ss_hot_ns 9.1\n" {*no forced_ss_hot_ns*}
+        garbled "forced_ss_hot_ns 9.7x\n" {*not a number*}
+        twice "forced_ss_hot_ns 9.7\nforced_ss_hot_ns 9.8\n" {*more than once*}
+        zero "forced_ss_hot_ns 0\n" {*forced_ss_hot_ns = 0*}
+        bare "forced_ss_hot_ns\n" {*without a single value*}
     } {
         test prediction-bad-$name "a sizes file with a $name prediction fails" -body [list aursar::logiccheck::predicted_ns [subst $text] ss_hot] \
             -returnCodes error -match glob -result $message

@@ -411,9 +411,10 @@ proc aursar::logiccheck::judge {log} {
         conversion_ps $conversion_ps conversions $results]
 }
 
-# the tool's predicted conversion at one corner, from the text of a sizes file
+# the tool's predicted conversion at one corner with one decision forced by the
+# timeout, the longest that it gives, from the text of a sizes file
 proc aursar::logiccheck::predicted_ns {text corner} {
-    set key conversion_${corner}_ns
+    set key forced_${corner}_ns
     set found ""
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]

@@ -95,8 +95,10 @@ namespace eval aursar::size {
     }
 
     # a decision that nothing has answered this many 0.5 LSB decision times after
-    # clkc rose is forced to 1; the conversion is timed with one such decision
-    variable timeout_decisions 2.0
+    # clkc rose, beside the path from an answer to the falling clkc, is forced to 1;
+    # a timeout shorter than that path would run out on every decision. The
+    # conversion is given with and without one such decision.
+    variable timeout_decisions 1.5
 
     # the comparator decides a 32 LSB residue in about half the time of a 0.5 LSB one
     # (136 and 275 ps extracted at ss and 125 C)
@@ -821,7 +823,8 @@ proc aursar::size::format_logic {spec logic} {
     append out "# then the comparator's outputs back low and the idle nor [scaled [dict get $timing reset_path_s] 1e12 1] ps (latp to mid-supply [scaled [dict get $timing latch_reset_s] 1e12 1] ps);\n"
     append out "# clkc stays low [scaled [dict get $timing clkc_low_s] 1e12 1] ps against $aursar::size::memory_ratio resets of xp of [scaled [dict get $timing xp_reset_s] 1e12 1] ps each\n"
     append out [format_taper clkc $clkc "clkc: [scaled $clkc_total_f 1e15 1] fF, of which [scaled $clkc_load_f 1e15 1] fF are comparator clock gates"]
-    append out "# timeout: [format %.0f $timeout_decisions] decisions of a 0.5 LSB input, [scaled [dict get $timing timeout_s] 1e12 1] ps in pairs of a nand and an inverter that a falling clkc clears\n"
+    append out "# timeout: [format %.1f $timeout_decisions] decisions of a 0.5 LSB input and the path from an answer to the falling clkc, [scaled [dict get $timing timeout_s] 1e12 1] ps,\n"
+    append out "# in pairs of a nand and an inverter that a falling clkc clears\n"
     append out "timeout_pairs $timeout_pairs\n"
     append out "# each bit: its buffer and its driver's settling to [dict get $spec dac_settling_lsb] LSB, times the $aursar::size::driver_ratio of the logic bench's lumped driver, against the window from its latch to the next rising clkc;\n"
     append out "# a bit that does not fit waits for an even number of stages of clkc low, from a chain that a rising clkc clears\n"
@@ -847,13 +850,16 @@ proc aursar::size::format_logic {spec logic} {
     append out "register_scale [format %.2f $register_scale]\n"
     append out [format_taper output $output "outputs"]
     append out "done_scale $done_scale\n"
-    append out "# conversion at fs_msps [dict get $spec fs_msps] against half a period of [scaled $half_period_s 1e9 2] ns, with one decision forced by the timeout\n"
+    append out "# conversion at fs_msps [dict get $spec fs_msps] against half a period of [scaled $half_period_s 1e9 2] ns, every decision answered at the time\n"
+    append out "# of a 0.5 LSB input; a conversion with one decision forced by the timeout is given beside it and is not held to the half period\n"
     foreach entry $corners {
         set name [dict get $entry name]
         set cycles [lmap cycle [dict get $entry cycle_s] {scaled $cycle 1e12 0}]
         append out "# $name, [join [dict get $entry corner] { }] C: decision [scaled [dict get $entry decision_s] 1e12 1] ps, bit cycles [join $cycles { }] ps\n"
         append out "conversion_${name}_ns [scaled [dict get $entry conversion_s] 1e9 3]\n"
         append out "margin_${name}_pct [scaled [expr {[dict get $entry margin_s] / $half_period_s}] 100 1]\n"
+        append out "forced_${name}_ns [scaled [dict get $entry forced_s] 1e9 3]\n"
+        append out "forced_margin_${name}_pct [scaled [expr {[dict get $entry forced_margin_s] / $half_period_s}] 100 1]\n"
     }
     return $out
 }
@@ -1012,7 +1018,9 @@ proc aursar::size::logic {spec folder comparator drivers cell} {
     set pair [expr {[gate_s $model [gate nand 2 1] [expr {$cin + $wire}]]
         + [gate_s $model [gate inv 1 1] [expr {[gate_input $model 1 2 1] + $wire}]]}]
     dict set result timeout_target_s [expr {$timeout_decisions * $decision}]
-    dict set result timeout_pairs [expr {max(1, int(ceil($timeout_decisions * $decision / $pair - 1e-9)))}]
+    set copy [expr {[gate_s $model [gate inv 1 1] [expr {[dict get $result clkcd_scale] * $cin + $wire}]]
+        + [gate_s $model [gate inv 1 1] [expr {$cin + $wire}]]}]
+    dict set result timeout_pairs 1
 
     # clkc: the comparator's clock gates, its own gate, the end gate and the inverter
     # of its late copy
@@ -1047,6 +1055,7 @@ proc aursar::size::logic {spec folder comparator drivers cell} {
     dict set result start_stages 1
     set timing [loop_timing $spec $model $result $comparator $drivers $tables $decision]
     dict set result start_stages [stages_for [expr {[dict get $timing switch_off_s] - [dict get $timing start_gates_s]}] $fo1 1 1]
+    dict set result timeout_pairs [expr {max(1, int(ceil(($timeout_decisions * $decision + [dict get $timing fall_s] - $copy) / $pair - 1e-9)))}]
     for {set pass 0} {$pass < 4} {incr pass} {
         set timing [loop_timing $spec $model $result $comparator $drivers $tables $decision]
         dict for {k bit} [dict get $timing bits] {
@@ -1100,7 +1109,8 @@ proc aursar::size::logic {spec folder comparator drivers cell} {
         set corner_timing [loop_timing $spec $corner_model $result $comparator $drivers $corner_tables $scaled]
         set conversion [dict get $corner_timing conversion_s]
         lappend corners [dict create name $name corner [list $corner $temperature] decision_s $scaled \
-            conversion_s $conversion margin_s [expr {$half - $conversion}] cycle_s [dict get $corner_timing cycle_s]]
+            conversion_s $conversion margin_s [expr {$half - $conversion}] cycle_s [dict get $corner_timing cycle_s] \
+            forced_s [dict get $corner_timing forced_s] forced_margin_s [expr {$half - [dict get $corner_timing forced_s]}]]
     }
     dict set result half_period_s $half
     dict set result corners $corners
@@ -1291,9 +1301,10 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
         + [gate_s $model [gate nand 2 $done_scale] [expr {[dict get $spec output_load_ff] * 1e-15}]]}]
     set timeout [expr {$clkcb + $clkcd + $timeout_pairs * ([gate_s $model [gate nand 2 1] [expr {$cin + $wire}]]
         + [gate_s $model [gate inv 1 1] [expr {[gate_input $model 1 2 1] + $wire}]])}]
-    set conversion [expr {$start + $conversion + $last + max(0.0, $timeout - $decision - $mutex - $grant)}]
+    set conversion [expr {$start + $conversion + $last}]
+    set forced [expr {$conversion + max(0.0, $timeout - $decision - $mutex - $grant)}]
 
-    return [dict create stage_s $fo1 cycle_s $cycles bits $bits_out conversion_s $conversion \
+    return [dict create stage_s $fo1 cycle_s $cycles bits $bits_out conversion_s $conversion forced_s $forced \
         start_s $start start_gates_s $start_gates switch_off_s $switch_off \
         fall_s $fall reset_path_s $reset_path timeout_s $timeout \
         clkc_low_s [expr {$reset_path + $rise_gates}] xp_reset_s $xp_reset latch_reset_s $latch_reset \

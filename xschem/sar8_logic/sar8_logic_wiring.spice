@@ -152,11 +152,15 @@ Cwire150 xlogic.timeout_1 0 {logic_wiring}
 Cwire151 xlogic.timeout_2 0 {logic_wiring}
 Cwire152 xlogic.timeout_3 0 {logic_wiring}
 Cwire153 xlogic.timeout_4 0 {logic_wiring}
-Cwire154 xlogic.timeoutn_1 0 {logic_wiring}
-Cwire155 xlogic.timeoutn_2 0 {logic_wiring}
-Cwire156 xlogic.timeoutn_3 0 {logic_wiring}
-Cwire157 xlogic.timeoutn_4 0 {logic_wiring}
-Cwire158 xlogic.timeoutn_5 0 {logic_wiring}
-Cwire159 xlogic.transfer_1 0 {logic_wiring}
-Cwire160 xlogic.transfer_2 0 {logic_wiring}
-Cwire161 xlogic.transfer_3 0 {logic_wiring}
+Cwire154 xlogic.timeout_5 0 {logic_wiring}
+Cwire155 xlogic.timeout_6 0 {logic_wiring}
+Cwire156 xlogic.timeoutn_1 0 {logic_wiring}
+Cwire157 xlogic.timeoutn_2 0 {logic_wiring}
+Cwire158 xlogic.timeoutn_3 0 {logic_wiring}
+Cwire159 xlogic.timeoutn_4 0 {logic_wiring}
+Cwire160 xlogic.timeoutn_5 0 {logic_wiring}
+Cwire161 xlogic.timeoutn_6 0 {logic_wiring}
+Cwire162 xlogic.timeoutn_7 0 {logic_wiring}
+Cwire163 xlogic.transfer_1 0 {logic_wiring}
+Cwire164 xlogic.transfer_2 0 {logic_wiring}
+Cwire165 xlogic.transfer_3 0 {logic_wiring}

@@ -25,12 +25,12 @@ Decisions are numbered by the bit of d that they decide, 7 first. Decision i (7 
 | Part | Gates |
 |---|---|
 | mutual exclusion | two cross-coupled gates on outp and outn (mxp, mxn) and a filter on each side, an inverter of its own node supplied from the other node, so a grant (grantp, grantn) rises only once the two nodes differ by a threshold |
-| timeout | a chain of nand and inverter pairs from a copy of clkc, which a falling clkc clears at once; its output (late) enters the mutex beside outp, so a forced 1 and outn are exclusive as well, and a short chain of it holds run low after a forced decision |
+| timeout | a chain of nand and inverter pairs from a copy of clkc, which a falling clkc clears at once; its output (late) enters the mutex beside outp, so a forced 1 and outn are exclusive as well, and holds clkc low through the ready gate until it has cleared |
 | end of the evaluation | a gate of either grant, clkc and clkc two stages late (endb), which pulls clkc low |
-| clkc | one complex gate of run (a decision is left), endb, and idle (both outputs low) or clkc itself, then one inverter into the comparator's clock |
+| clkc | one complex gate of run (a decision is left), endb, and idle (both outputs low) with ready or clkc itself, then one inverter into the comparator's clock |
 | latch pairs | per decision a latch (qp) set by the buffered grantp while the pointer of the decision is set and qn is clear, and its mirror (qn); a nand of both gives the decided flag (dec) |
 | pointers | per decision below 7 a latch (arm) set once the decision above is decided and both grants to the pairs have fallen (gidle) |
-| settling waits | a chain of nand and inverter pairs from clkc low, cleared by a rising clkc, and a gate (ready) that holds clkc low after the decisions of the slow bits until its tap |
+| settling waits | a chain of nand and inverter pairs from clkc low, cleared by a rising clkc, and a gate (ready) that holds clkc low after the decisions of the slow bits until its tap, and while the timeout is high |
 | driver buffers | per bit one inverter from the first latch node to the h halves and two to the l halves |
 | output register | eight positive-edge flip-flops of transmission gates, with their clock buffer |
 | clear and switch clock | the clear level from clk and clk delayed by the transfer stages; the switch clock from clk and the clear delayed by the return of bit 6 |
@@ -39,7 +39,7 @@ On the falling edge of clk the switch clock falls, the sampling switches open an
 
 Each grant passes a nand with clkc two stages late and an inverter to the latch pairs of all eight decisions, so it reaches them only while clkc is high. Only the decision whose pointer is set and whose pair is clear takes it, and each latch of a pair is also gated by the other latch, so a pair takes one output fully or neither. A decision takes its answer in the same grant that ends the evaluation, about three gates before the comparator's outputs start to fall, because the comparator resets only after clkc has fallen. The pointer of the next decision is set once the decided flag is high and both grants to the pairs have fallen, which they do once clkc has fallen. A grant reaches the pairs again only two stages after clkc rises, and clkc rises only once both comparator outputs are low, so an output left high by one decision can never set the next pair (review case U1). The plan lets the pointer wait for the outputs as well. A first version of this logic did, and at tt the comparator's next answer (about 150 ps for a residue of 8 LSB) came before the pointer was set, so the answer was lost and the decision was clocked again. The outp latch of decision i raises ph(i-1) and lowers nl(i-1), so the p array's h half falls to vss and the n array's l half rises to vdd. The outn latch raises nh(i-1) and lowers pl(i-1), the mirror pair. A decided 0 thus moves both arrays, and an open decision moves neither (review case L1). Bit 0 has one unit per side, so its outp latch raises p0 and its outn latch raises n0. After decision 0, run falls, clkc stays low and done rises.
 
-A decision that nothing has answered when the timeout has run (about twice the comparator's 0.5 LSB decision time after clkc rose) is forced to 1 through the mutex and the conversion goes on. Its residue lies within the comparator's window, so either answer gives a code within 1 LSB (review case U3). Both outputs are still low after a forced decision, so clkc would rise again three gates after it fell, while the timeout and its grant are still high and the comparator still remembers part of its state. The timeout therefore also passes a chain of three inverters into run, which holds clkc low until the timeout has cleared. Without this hold the bench's exact threshold read 188 where 176 or 175 is right, because the next decision was forced to 1 as well.
+A decision that nothing has answered when the timeout has run (about twice the comparator's 0.5 LSB decision time after clkc rose) is forced to 1 through the mutex and the conversion goes on. Its residue lies within the comparator's window, so either answer gives a code within 1 LSB (review case U3). Both outputs are still low after a forced decision, so clkc would rise again three gates after it fell, while the timeout still holds the mutex and its grant would end the next evaluation at its start. The timeout therefore also enters the ready gate and holds clkc low until it has cleared. A timeout that runs out just after a grant has ended the evaluation then only delays the next rise of clkc. Two earlier versions of this hold failed on the logic bench. Without a hold the exact threshold read 188 where 176 or 175 is right, because the next decision was forced to 1 as well. A hold through run came too late when the timeout ran out just after a slow answer, and clkc rose once more for a short pulse.
 
 The plan lets the decided flag of the open decision end the evaluation. In this logic the grant ends it, and the latch pair takes the same grant two gates later. The comparator cannot reset before clkc has fallen and its outputs have followed, and the grants to the pairs stay high until then, so the pair has the comparator's whole reset to set. Waiting for the decided flag would add the grant buffer and the latch to every bit cycle. The logic and loop benches judge the result on every code.
 
