@@ -34,4 +34,4 @@ CACE is not used yet, because no cell has a datasheet. The benches are plain ngs
 | sar8_logic | xschem/sar8_logic, from the tool's sizes | not yet | no; its schematic meets the logic row (no wrong code) at tt, ss_hot and ff_cold |
 | sar8 | not yet | not yet | no |
 
-The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, the comparator in doc/comparator.md, the sampling switch and the array with their benches in doc/frontend.md, and the logic with its bench and the timing budget in doc/logic.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.
+The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, the comparator in doc/comparator.md, the sampling switch and the array with their benches in doc/frontend.md, the logic with its bench and the timing budget in doc/logic.md, and the loop bench in doc/loop.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.
