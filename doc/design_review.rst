@@ -115,12 +115,12 @@ Review of the logic and the top level
      - Undecided bits read 0. A metastable second decision then reads 63 or 64 LSB low, and one such code in 64 brings SNDR to about 20 dB.
      - medium
      - The bit being decided reads 1 and the later bits 0, which is within 1 LSB of the true code.
-     - The output register takes the pointer of a decision that is still open beside its outp latch, so it reads 1 and the later decisions 0. With the timeout of the second logic every conversion of the logic bench completes, and the conversion that lies exactly on the threshold of decision 4 is resolved by the timeout and must read 176 or 175. A conversion cut off by the rising edge of clk is not run by any bench.
+     - The output register takes a 1 where the decision above is decided and this one is not, beside its outp latch, so an open decision reads 1 and the later decisions 0. With the timeout of the second logic every conversion of the logic bench completes, and the conversion that lies exactly on the threshold of decision 4 is resolved by the timeout and must read 176 or 175. A conversion cut off by the rising edge of clk is not run by any bench.
    * - L5
      - The 150 ps share for ready detection and the register leaves out the buffers that the bit 6 drivers need (about 2.3 FO4, 140 ps at tt). Eight decisions then take 5.1 to 5.7 ns at tt, over the 5 ns of 100 MS/s.
      - medium
      - Tapered buffers, a settling delay per bit, and the 100 MS/s budget recomputed from the simulated logic. The binding 50 MS/s rate keeps about twice its need.
-     - sar8_logic has tapered buffers and a settling delay per bit, sized by the tool (doc/logic.md). The budget recomputed from the logic bench is in doc/logic.md: the longest conversion takes 7.7 ns at tt, 9.5 ns at ss_hot and 6.1 ns at ff_cold with the extracted comparator's decision time, so 50 MS/s fits at every corner (0.46 ns left at ss_hot) and 100 MS/s, which leaves 4.7 ns, is missed by 3.0 ns at tt. The binding rate keeps much less than twice its need at ss_hot. The fft_fast bench comes with sar8.
+     - The second sar8_logic has buffers sized per bit and a settling wait where a bit needs one, sized by the tool, which also times the conversion per corner (doc/logic.md). On the logic bench with the wiring estimate an answered conversion takes 7.3 to 8.3 ns at tt, 9.1 to 9.5 ns at ss_hot and 5.8 to 6.4 ns at ff_cold, so 100 MS/s, which leaves 4.7 ns, is missed at every corner, and 50 MS/s keeps far less than twice its need at ss_hot. The fft_fast bench comes with sar8.
 
 Review of the built schematics
 ------------------------------
@@ -143,7 +143,7 @@ Review of the built schematics
      - With 1 fF of wiring on each internal net a conversion of the first logic at ss and 125 C took 11.5 % longer, and with 2 fF none completed in 10 ns.
      - high
      - A wiring estimate per net from the specification in the tool and in every logic bench until layout, and a faster logic.
-     - The specification key logic_wiring_ff (1.5 fF) is written by aursar schematics as a capacitor on every net between gates of the logic (xschem/sar8_logic/sar8_logic_wiring.spice), which the logic and loop benches include, and aursar size times every stage with it. The logic bench's longest conversions are given per corner in doc/logic.md, against the 8.5 ns that the plan leaves at ss and 125 C.
+     - The specification key logic_wiring_ff (1.5 fF) is written by aursar schematics as a capacitor on every net between gates of the logic (xschem/sar8_logic/sar8_logic_wiring.spice), which the logic and loop benches include, and aursar size times every stage with it. The logic bench's conversions are given per corner in doc/logic.md: 9.1 to 9.5 ns at ss_hot for an answered conversion, against the 8.5 ns that the plan leaves, and past 10 ns for a conversion with a slow or forced decision, which the row logic counts as wrong codes at ss_hot.
    * - T3
      - The decoupling was taken as a few tens of pF, while the package model and the conversion's charge need about 150 pF for 2.4 mV of droop.
      - high

@@ -160,14 +160,14 @@ namespace eval ::schematic_test {
         set result
     } -result {qpb7 ph6 qpb7 nl6 qnb7 nh6 qnb7 pl6}
 
-    test logic-open-decision {the register takes the outp latch or the pointer of the open decision} -body {
+    test logic-open-decision {the register takes the outp latch, or the decided flag above with its own outn latch clear} -body {
         set devices [logic_devices]
         set gates {}
         foreach name [lsort [dict keys $devices MNdin4_*]] {
             lappend gates [lindex [dict get $devices $name] 1]
         }
         list [lsort $gates] [lrange [dict get $devices MNreg4ma] 0 2]
-    } -result {{arm4 qnb4 qp4} {reg4_m1 ckn dinb4}}
+    } -result {{dec5 qnb4 qp4} {reg4_m1 ckn dinb4}}
 
     # the timeout enters the mutex beside outp, and outn has a device of its gate
     # tied to vss in the same place

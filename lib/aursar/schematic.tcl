@@ -653,12 +653,14 @@ proc aursar::schematic::logic_devices {sizes} {
         }
     }
 
-    # output register: a 1 in the place of the open decision; done is a nand of the
-    # last latch pair of its own, wide enough for the receiver
+    # output register: a 1 in the place of the open decision, which is open from the
+    # decided flag of the decision above, not from its own pointer, so a transfer
+    # between the two still reads it as 1; done is a nand of the last latch pair of
+    # its own, wide enough for the receiver
     lappend devices {*}[inv ckn clk ckn $register_scale] {*}[inv ckp ckn ckp $register_scale]
     for {set i $top} {$i >= 0} {incr i -1} {
-        set arm [expr {$i == $top ? "start" : "arm$i"}]
-        lappend devices {*}[cgate din$i [list or [list and $arm qnb$i] qp$i] dinb$i]
+        set open [expr {$i == $top ? "start" : "dec[expr {$i + 1}]"}]
+        lappend devices {*}[cgate din$i [list or [list and $open qnb$i] qp$i] dinb$i]
         lappend devices {*}[flipflop reg$i dinb$i q$i ckn ckp]
         lappend devices {*}[taper $sizes output bd$i q$i d$i]
     }

@@ -31,7 +31,7 @@ CACE is not used yet, because no cell has a datasheet. The benches are plain ngs
 | sar8_comparator | xschem/sar8_comparator, from the tool's sizes | layout/sar8_comparator.py, from the tool's sizes | drc, lvs, pex with wiring resistance, the comparator noise row and the project's decision-time row, at tt, ss_hot and ff_cold; the decision row at -40 and 27 C misses at ss and stands in signoff/pending |
 | sar8_switch | xschem/sar8_switch, from the tool's sizes | not yet | no; its schematic meets the tracking row and misses the switch-stress row by about 50 mV |
 | sar8_dac | xschem/sar8_dac, from the tool's sizes | not yet | no; its schematic meets the dnl and inl rows over 40 samples, the settling row and the beta prediction row |
-| sar8_logic | xschem/sar8_logic, from the tool's sizes | not yet | no; its schematic meets the logic row (no wrong code) at tt, ss_hot and ff_cold |
+| sar8_logic | xschem/sar8_logic, from the tool's sizes (the second logic) | not yet | no; its schematic meets the logic, settling and conversion_prediction rows at tt and ff_cold, and at ss_hot the settling and conversion_prediction rows; at ss_hot two conversions of the logic bench with a slow or forced decision do not finish in 10 ns, and the loop bench misses its rows there (signoff/pending) |
 | sar8 | not yet | not yet | no |
 
 The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, the comparator in doc/comparator.md, the sampling switch and the array with their benches in doc/frontend.md, the logic with its bench and the timing budget in doc/logic.md, and the loop bench in doc/loop.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.

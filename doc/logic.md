@@ -43,7 +43,7 @@ A decision that nothing has answered when the timeout has run (about twice the c
 
 The plan lets the decided flag of the open decision end the evaluation. In this logic the grant ends it, and the latch pair takes the same grant two gates later. The comparator cannot reset before clkc has fallen and its outputs have followed, and the grants to the pairs stay high until then, so the pair has the comparator's whole reset to set. Waiting for the decided flag would add the grant buffer and the latch to every bit cycle. The logic and loop benches judge the result on every code.
 
-On the rising edge of clk the output register takes, for every decision, the outp latch or the pointer of a decision that is still open, so an open decision reads 1 and the later decisions read 0 (review case L4). After the transfer stages and the clear buffer the clear level rises and holds every latch and pointer clear until clk falls (review case L3). The drivers return to their tracking state, and only after the return of bit 6 does the switch clock rise (review case L2). The order at the rising edge is thus transfer, clear, CMOS switch and boosted gate, the last two inside the sampling switch.
+On the rising edge of clk the output register takes, for every decision, the outp latch, or a 1 where the decision above is decided and this one is not, so an open decision reads 1 and the later decisions read 0 (review case L4). The register reads the decided flag above rather than the decision's own pointer, because the pointer is set only once the grants have fallen, and a transfer between the two read 0 in the loop bench at ss_hot. After the transfer stages and the clear buffer the clear level rises and holds every latch and pointer clear until clk falls (review case L3). The drivers return to their tracking state, and only after the return of bit 6 does the switch clock rise (review case L2). The order at the rising edge is thus transfer, clear, CMOS switch and boosted gate, the last two inside the sampling switch.
 
 ## Settling
 
@@ -104,14 +104,35 @@ The deck prints the window (`logic window_lsb 0.3`), every falling edge of clk w
 At every rising clkc the check takes the residue that the plates settle to under the words read there and prints the largest distance of the printed residue from it as settling_lsb. The residue is printed with six significant digits, so this figure is resolved to about 1e-4 LSB. conversion_ps is the longest time from a falling edge of clk to done, over the conversions that raise done before the next falling edge. The project row logic holds code_errors to 0 and the row settling holds settling_lsb to 0.25 LSB, at tt, ss_hot and ff_cold. Because sar8_logic has no layout yet, signoff holds the schematic to them, and both rows stand in signoff/pending. tests/logic.test holds the check on logs in tests/cases/logic, each of which names in its first line how it was made, and on edits of them that the test makes.
 
 
+## Figures
+
+The figures below come from `signoff sim signoff/sar8.toml logic --schematic --corner tt,ss_hot,ff_cold -j 3` on the work tree of commit 357713d, with the wiring estimate in place. The register's reading of the open decision was changed after that run (see Operation); it matters only for a transfer that cuts a conversion off between a decided flag and the next pointer, which no conversion of this run did.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| code_errors | 0 | 2 | 0 |
+| settling_lsb | 0.027 | 0.031 | 0.051 |
+| conversion_ps (longest completed) | 8844 | 10205 | 7054 |
+| answered conversions, falling clk to done (ns) | 7.30 to 8.28 | 9.10 to 9.46 | 5.81 to 6.37 |
+| first clkc after clk falls (ps) | 446 | 548 | 357 |
+| bit cycle after the decisions of bits 6 and 5 (ps) | 1069, 964 | 1351, 1219 | 853, 766 |
+| other bit cycles (ps) | 806 to 882 | 1028 to 1093 | 638 to 708 |
+| conversion_error_pct against the tool | 12.7 | 2.0 | 14.8 |
+
+At tt and ff_cold every conversion reads right. At ss_hot an answered conversion takes 9.1 to 9.5 ns. Conversion 1, whose decision 7 lies 0.002 LSB from its threshold with both outputs rising together, raises done 10.2 ns after the falling clk and reads 129 where 128 is right, cut off with its open decision read as 1. Conversion 7, whose decision 4 lies exactly on a threshold and is forced by the timeout, has not finished by the rising clk. Both count as wrong codes, so the row logic is missed at ss_hot and stands in signoff/pending. The longest conversion at tt (8.8 ns) is conversion 7 with its forced decision.
+
+The plan asks for a bit cycle of about 950 ps and a conversion of at most 8.5 ns at ss and 125 C. The cycle of this logic is 1.03 to 1.09 ns there, and 1.22 to 1.35 ns after the decisions of bits 6 and 5. The cycle is held by its gates: at ss and 125 C with the wiring estimate a loaded gate of the loop takes 60 to 100 ps, and the loop passes eight of them per bit (the mutex, the grant, the end gate, the clkc gate and clkc, then idle, the clkc gate and clkc) beside the comparator's decision (275 ps) and the fall of its outputs (156 ps). After the decisions of bits 6 and 5 the settling wait holds clkc until bit 6 has settled, and the wait of bit 6 also holds through decision 6. The 15 % of the plan is therefore not left at ss_hot, and conversions with a slow or forced decision do not fit 50 MS/s there.
+
 ## Conversion time
 
-`aursar size` times the conversion at tt, ss_hot and ff_cold: the start after clk falls, which follows the switch's turn-off, eight decisions with the comparator's decision scaled from ss and 125 C by the stage delay of the corner, the settling waits, done after the last decision, and one decision forced by the timeout. It writes each conversion with its margin against half a period of fs_msps into the sizes file and refuses the specification, naming fs_msps, where a margin is negative. tests/size.test holds the refusal at 100 MS/s.
+`aursar size` times the conversion at tt, ss_hot and ff_cold: the start after clk falls, which follows the switch's turn-off, eight decisions answered at the comparator's 0.5 LSB decision time (scaled from ss and 125 C by the stage delay of the corner), the settling wait, and done after the last decision. It writes each conversion with its margin against half a period of fs_msps into the sizes file and refuses the specification, naming fs_msps, where a margin is negative. tests/size.test holds the refusal at 100 MS/s. Beside it the tool gives the conversion with one decision forced by the timeout, which it does not hold to the half period, and which the row conversion_prediction holds to the logic bench's longest conversion within 25 % at each corner.
 
-| Corner | Predicted conversion (ns) | Left of 10 ns at 50 MS/s |
-|---|---|---|
-| tt | 7.47 | 25.4 % |
-| ss_hot | 9.67 | 3.3 % |
-| ff_cold | 5.82 | 41.8 % |
+| Corner | Answered (ns) | Left of 10 ns | With one forced decision (ns) | Left of 10 ns |
+|---|---|---|---|---|
+| tt | 7.34 | 26.6 % | 7.72 | 22.8 % |
+| ss_hot | 9.52 | 4.8 % | 10.00 | 0.0 % |
+| ff_cold | 5.72 | 42.8 % | 6.01 | 39.9 % |
 
-The plan asks for 15 % of the half period at ss and 125 C (8.5 ns). The tool's figure leaves 3.3 %, and the bench's figures are below.
+The timeout runs out 1.5 decisions of a 0.5 LSB input after clkc rose, beside the path from an answer to the falling clkc (922 ps at ss and 125 C by the tool). A shorter timeout ran out on answered decisions: with three pairs of its chain every bit cycle at ss_hot waited for it, and no conversion finished in 10 ns.
+
+At ss and -40 C, which is no corner of the specification, the comparator decides a 0.5 LSB input in 479 ps, and no conversion is promised there.
