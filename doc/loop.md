@@ -25,21 +25,23 @@ The check prints one line per conversion (input, offset, input less offset, code
 
 ## Figures
 
-The figures below come from `signoff sim signoff/sar8.toml loop -j 3 --out build/signoff/loop_rc` (the comparator extracted with wiring resistance) and `signoff sim signoff/sar8.toml loop --schematic -j 3 --out build/signoff/loop_sch` (both cells on their schematics) on the work tree of this change, with the second sar8_logic as it stands on main after the change that lets the pointers wait for the grants only. Each command ran its three corners as parallel runs of one thread beside other simulations on the same machine, and the run time of a corner is the time from the writing of its deck to the writing of its check's output. Done is the time from the falling clk to the rising done, over the conversions that raised done before the end of the run.
+The figures below come from `signoff sim signoff/sar8.toml loop -j 3 --out build/signoff/loop_rc` (the comparator extracted with wiring resistance) and `signoff sim signoff/sar8.toml loop --schematic -j 3 --out build/signoff/loop_sch` (both cells on their schematics) on the work tree of this change, with the second sar8_logic in which the register reads an open decision from the decided flag above it. Each command ran its three corners as parallel runs of one thread beside other simulations on the same machine, and the run time of a corner is the time from the writing of its deck to the writing of its check's output. Done is the time from the falling clk to the rising done, over the conversions that raised done before the end of the run.
 
 | Comparator | Corner | offset_lsb | code_error_lsb | incomplete | done (ns) | Run time |
 |---|---|---|---|---|---|---|
-| schematic | tt | 0.0059 | 0 | 0 | 7.95 to 8.51 | 7 min 20 s |
-| schematic | ss_hot | 0.0059 | 0 | 6 | 9.73 to 10.69 | 6 min 39 s |
-| schematic | ff_cold | 0.0059 | 0 | 0 | 6.57 to 6.90 | 7 min 27 s |
-| extracted | tt | 0.0176 | 1 | 0 | 8.81 to 9.02 | 7 min 58 s |
-| extracted | ss_hot | 0.0215 | 2 | 13 | none | 6 min 56 s |
-| extracted | ff_cold | 0.0215 | 1 | 0 | 7.11 to 7.31 | 8 min 12 s |
+| schematic | tt | 0.0059 | 0 | 0 | 7.69 to 8.17 | 7 min 35 s |
+| schematic | ss_hot | 0.0059 | 1 | 1 | 9.58 to 10.14 | 6 min 48 s |
+| schematic | ff_cold | 0.0059 | 0 | 0 | 6.25 to 6.62 | 7 min 55 s |
+| extracted | tt | 0.0215 | 0 | 0 | 8.36 to 8.93 | 7 min 55 s |
+| extracted | ss_hot | 0.0215 | 1 | 13 | 10.35 to 10.71 | 7 min 15 s |
+| extracted | ff_cold | 0.0215 | 1 | 0 | 6.76 to 7.11 | 8 min 19 s |
 
-At tt and ff_cold every conversion raises done before the rising clk with either comparator. Every code is the ideal one, except conversion 7 with the extracted comparator, which lies on the offset and reads 127 for 128. The cycle from the first clkc to the second depends on the residue of decision 7. At ss_hot with the comparator's schematic it is 1.45 ns at -0.3 LSB and 2.22 ns on the offset, so the conversions from -0.15 to +0.1 LSB (4 to 9) raise done 10.05 to 10.69 ns after the falling clk, after the rising clk, though every code is right. Three conversions on the schematic have a ninth rising clkc, 211 to 721 ps after the one before it (conversion 11 at tt, conversions 4 and 9 at ss_hot), with the right code.
+At tt and ff_cold every conversion raises done before the rising clk with either comparator. Every code is the ideal one, except conversion 7 with the extracted comparator at ff_cold, which lies on the offset and reads 127 for 128. Conversion 7 is the slowest conversion at every corner, because decision 7 resolves slowly on the offset. At ss_hot with the comparator's schematic its cycle from the first clkc to the second is 1.85 ns, against 1.47 ns at -0.3 LSB, and it alone raises done after the rising clk (10.14 ns). It reads 129 for 128, because its decision 0 is still open and reads 1.
 
-With the extracted comparator at ss_hot the last clkc of a conversion rises 10.01 to 10.30 ns after the falling clk, after the rising clk (conversion 7 has only seven), and done never rises. Conversions 1 to 6 (ideal 127) read 126, and conversion 7, cut off at decision 1, reads 130 for 128. A probe of conversion 1 (the deck of that run with the bisection left out, to 22 ns, internal nodes saved, 32 s on one core) shows why decision 0 reads 0 and not the 1 of an open decision. The register takes (arm0 and not qn0) or qp0 for decision 0. qp1 sets at 19.660 ns and the last clkc rises at 20.042 ns, but the pointer arm0 is set only at 20.400 ns, after the register clock (ckp) has risen at 20.169 ns. Between the decided flag of decision 1 and the pointer of decision 0, no decision counts as open, so a transfer in that time reads 0 in the place of the decision that is about to be made.
+With the extracted comparator at ss_hot no conversion raises done before the rising clk. The bit cycle, clkc to clkc, is 1.17 to 1.80 ns (conversion 7 left out), against 1.09 to 1.53 ns with the comparator's schematic. The last clkc of a conversion rises 9.44 to 9.74 ns after the falling clk (10.17 ns in conversion 7), and done rises 10.35 to 10.71 ns after it, except in conversion 7, which raises none. Decision 0 is open at every transfer and reads 1, so the conversions below the offset read their ideal 127 and those from the offset up read 129 for 128.
 
 ### Earlier logic
 
 The bench was first run on the first sar8_logic at the three corners. It read every conversion at 0.05 LSB and more from the offset within 1 LSB, but conversion 7, on the offset, set both latches of decision 7 at every corner: 191, 223 and 191 at tt, ss_hot and ff_cold with the comparator's schematic, and 239, 254 and 255 with the comparator extracted with wiring resistance, for an ideal 128. At ss_hot none of its conversions raised done before the rising clk (done 10.12 to 10.47 ns after the falling clk on the schematic, 10.75 to 10.92 ns extracted). These runs took 9 min 22 s to 9 min 51 s a corner with the comparator's schematic, and 9 min 48 s for the three extracted corners together.
+
+Earlier states of the second logic took an open decision in the register from its own pointer. With the extracted comparator at ss_hot they read 126 for 127, because a conversion that ran out of time was cut off after decision 1 had been decided but before the pointer of decision 0 was set. A probe of conversion 1 (the deck of such a run with the bisection left out, to 22 ns, internal nodes saved, 32 s on one core) showed qp1 set at 19.214 ns, the pointer arm0 at 19.965 ns and the register input of decision 0 at 20.069 ns, 99 ps before the register clock passed vdd/2, so the register kept 0.
