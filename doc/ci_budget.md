@@ -2,7 +2,7 @@
 
 Every run that `.ci/run` makes is listed below in core-minutes. CI must end within 60 minutes on the 8 cores of the machine it runs on, and the whole run stays below 200 core-minutes, so that a machine of 2 cores ends it in about 100 minutes. Every ngspice run uses one thread, so a bench run costs one core for its wall time.
 
-The whole run was measured on a clean clone of commit 850615d with CI=true, the machine's environment and an empty HOME, on 8 cores. It took 42.7 minutes of wall time and 153.0 core-minutes (151.3 minutes of user time and 1.7 of system time). Its sign-off stage ended with SIGNOFF FAIL on two fault entries, which the commits after it mend (tables_swapped, whose copy the tool now refuses to size at 50 MS/s, and settle_6_short, which the settling row does not catch and which now stands in signoff/pending). During that run three further ngspice runs of the loop bench shared the machine, so the bench times below are those of 11 simulations on 8 cores and lie above their times alone. The times of the tests come from the log of the run, which prints the time of each test file, and the times of the bench runs from the file times of each run folder of its sign-off stage.
+The whole run was measured on a clean clone of commit 850615d with CI=true, the machine's environment and an empty HOME, on 8 cores. It took 42.7 minutes of wall time and 153.0 core-minutes (151.3 minutes of user time and 1.7 of system time). Its sign-off stage ended with SIGNOFF FAIL on two fault entries, which the commit after it mends. The copy of tables_swapped could not be sized, because the tool refuses to time the swapped tables at 50 MS/s, so the entry now sizes its copy at 20 MS/s. settle_6_short is not caught by the settling row and now stands in signoff/pending. During that run three further ngspice runs of the loop bench shared the machine, so the bench times below are those of 11 simulations on 8 cores and lie above their times alone. The times of the tests come from the log of the run, which prints the time of each test file, and the times of the bench runs from the file times of each run folder of its sign-off stage.
 
 | Run | Count | Time of one | Core-minutes |
 |---|---|---|---|
