@@ -69,7 +69,7 @@ Every gate is drawn in multiples of a unit inverter of 0.30 um nmos and 0.61 um 
 
 The drivers are sized by the tool to settle 0.1 LSB in 120 ps (dac_settling_ps), the window left after the buffer. The logic has 758 devices, which the sizes file gives as logic_devices.
 
-The comparator's outputs fall about 156 ps after clkc (doc/comparator.md, Outputs near balance), but the latch still holds part of the last decision: after 200 ps of reset the extracted comparator repeated its last decision at up to 0.5 LSB beyond balance, and after 400 ps it matched a full reset. The tool therefore requires clkc to stay low for at least two resets of xp (349 ps at ss and 125 C). With the comparator's reset, the idle nor and the clkc gate it stays low about 417 ps.
+The comparator's outputs fall about 156 ps after clkc (doc/comparator.md, Outputs near balance), but the latch still holds part of the last decision. In a transient of the comparator extracted with wiring resistance at ss and 125 C, made while the outputs bench was written and not kept in the repository, a decision after 200 ps of reset repeated the one before it at up to 0.5 LSB beyond balance, and after 400 ps it matched a full reset. This also qualifies the 190 ps of reset that doc/comparator.md (Operating points and reset) found sufficient on the schematic at the first sizes with 3.1 mV inputs. The tool therefore requires clkc to stay low for at least two resets of xp (349 ps at ss and 125 C). With the comparator's reset, the idle nor and the clkc gate it stays low about 417 ps.
 
 ## Logic bench
 
