@@ -4,7 +4,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SPEC := specs/sar8.tcl
 SIZES := build/size/sar8.tcl
-TOOL := bin/aursar $(wildcard lib/aursar/*.tcl)
+TOOL := bin/aursar $(wildcard lib/aursar/*.tcl lib/aursar/*/*.tcl)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 
 .PHONY: all tables size predictions schematics netlists gds signoff test guard-ring-check lvs-klayout clean
@@ -29,7 +29,7 @@ SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell)/$(cell).sch)
 schematics: build/schematics.stamp
 
 # one run of the tool writes every schematic and symbol
-build/schematics.stamp: $(SPEC) $(SIZES) lib/aursar/schematic.tcl lib/aursar/sizes.tcl
+build/schematics.stamp: $(SPEC) $(SIZES) $(wildcard lib/aursar/schematic/*.tcl) lib/aursar/sizes.tcl
 	tclsh bin/aursar schematics $(SPEC) -sizes $(SIZES) -out xschem
 	mkdir -p build
 	touch $@

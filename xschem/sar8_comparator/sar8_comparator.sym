@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {written by lib/aursar/schematic.tcl} -60 -120 0 0 0.2 0.2 {}
+T {written by lib/aursar/schematic/} -60 -120 0 0 0.2 0.2 {}
 P 4 5 -60 -80 60 -80 60 80 -60 80 -60 -80 {}
 T {@symname} -50 -10 0 0 0.25 0.25 {}
 T {@name} -50 -100 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {written by lib/aursar/schematic.tcl} -80 -360 0 0 0.2 0.2 {}
+T {written by lib/aursar/schematic/} -80 -360 0 0 0.2 0.2 {}
 P 4 5 -80 -300 80 -300 80 300 -80 300 -80 -300 {}
 T {@symname} -70 -10 0 0 0.25 0.25 {}
 T {@name} -70 -320 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {written by lib/aursar/schematic.tcl} -80 -440 0 0 0.2 0.2 {}
+T {written by lib/aursar/schematic/} -80 -440 0 0 0.2 0.2 {}
 P 4 5 -80 -380 80 -380 80 380 -80 380 -80 -380 {}
 T {@symname} -70 -10 0 0 0.25 0.25 {}
 T {@name} -70 -400 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-* written by aursar schematics (lib/aursar/schematic.tcl): the wiring estimate logic_wiring on every net between gates of sar8_logic, for an instance named xlogic
+* written by aursar schematics (lib/aursar/schematic/): the wiring estimate logic_wiring on every net between gates of sar8_logic, for an instance named xlogic
 Cwire1 xlogic.arm0 0 {logic_wiring}
 Cwire2 xlogic.arm1 0 {logic_wiring}
 Cwire3 xlogic.arm2 0 {logic_wiring}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {written by lib/aursar/schematic.tcl from the sampling switch sizes; edit the generator, not this file} 0 -120 0 0 0.3 0.3 {}
+T {written by lib/aursar/schematic/ from the sampling switch sizes; edit the generator, not this file} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MCKP
 l=0.13u
 w=1.2u

@@ -99,7 +99,7 @@ The model leaves out the delay of the inverter itself and the crowbar current du
 
 ### Sampling switch cell
 
-Beside the main device, the switch cell has a CMOS switch, the bootstrap loop, its clock gates and five delay stages that hold the boosted gate back. These widths are constants of the tool (switch_fixed in lib/aursar/size.tcl), set on the tracking bench and described in doc/frontend.md. The boot capacitor is a square MIM of boot_cap_ff on the grid.
+Beside the main device, the switch cell has a CMOS switch, the bootstrap loop, its clock gates and five delay stages that hold the boosted gate back. These widths are constants of the tool (switch_fixed in lib/aursar/size/switch.tcl), set on the tracking bench and described in doc/frontend.md. The boot capacitor is a square MIM of boot_cap_ff on the grid.
 
 ### Logic
 
