@@ -7,7 +7,7 @@ SIZES := build/size/sar8.tcl
 TOOL := bin/aursar $(wildcard lib/aursar/*.tcl lib/aursar/*/*.tcl)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all tables size predictions schematics netlists gds signoff test guard-ring-check lvs-klayout clean
+.PHONY: all tables size predictions schematics netlists gds signoff test guard-ring-check lvs-klayout fft-check clean
 
 all: signoff
 
@@ -23,7 +23,7 @@ size: $(SIZES)
 $(SIZES): $(SPEC) build/tables/built $(TOOL)
 	tclsh bin/aursar size $(SPEC) -out $@
 
-CELLS := sar8_comparator sar8_switch sar8_dac sar8_logic
+CELLS := sar8_comparator sar8_switch sar8_dac sar8_logic sar8
 SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell)/$(cell).sch)
 
 schematics: build/schematics.stamp
@@ -80,6 +80,15 @@ predictions: $(SIZES)
 	tclsh tests/predictions.test > build/prediction/predictions.log 2>&1; status=$$?; \
 	cat build/prediction/predictions.log; \
 	test $$status -eq 0 && grep -Eq 'Skipped[[:space:]]+0[[:space:]]+Failed[[:space:]]+0[[:space:]]*$$' build/prediction/predictions.log
+
+# the fft on the schematic at one corner, judged on SNDR alone; the quarter-width
+# switch entry on SNDR runs it
+FFT_CORNER := ss_hot
+fft-check:
+	mkdir -p build
+	signoff sim signoff/sar8.toml fft --schematic --corner $(FFT_CORNER) --out build/signoff/fft_check > build/fft_check.txt 2>&1 || true
+	cat build/fft_check.txt
+	tclsh benches/fft_check.tcl build/fft_check.txt $(FFT_CORNER) signoff/sar8.limits.toml
 
 clean:
 	rm -rf build

@@ -237,6 +237,29 @@ while k <= 40
   end
   let k = k + 1
 end
+* charge from vdd: the largest of one conversion, from its falling clk to the next,
+* and the largest return to tracking, from the last falling clkc of a conversion to
+* 2 ns after the rising clk
+let conversion_charge = 0
+let return_charge = 0
+let k = 1
+while k <= 9
+  meas tran t_a when v(clk)=half fall=$&k
+  let next = k + 1
+  meas tran t_b when v(clk)=half fall=$&next
+  meas tran q integ i(vdd) from=$&t_a to=$&t_b
+  let conversion_charge = conversion_charge*(conversion_charge ge -q) - q*(-q gt conversion_charge)
+  meas tran t_up when v(clk)=half rise=$&k
+  meas tran t_c when v(lclkc)=half fall=last to=$&t_up
+  let t_end = t_up + 2n
+  meas tran q integ i(vdd) from=$&t_c to=$&t_end
+  let return_charge = return_charge*(return_charge ge -q) - q*(-q gt return_charge)
+  let k = k + 1
+end
+let conversion_charge_fc = conversion_charge*1e15
+let return_charge_fc = return_charge*1e15
+echo "conversion_charge_fc = $&conversion_charge_fc"
+echo "return_charge_fc = $&return_charge_fc"
 echo "logic end"
 .endc
 .end

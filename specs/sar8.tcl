@@ -49,3 +49,17 @@ output_load_ff            10
 
 # wiring on every internal net of the logic until it has a layout
 logic_wiring_ff           1.5
+
+# the package between the supply and vdd, and the droop of vdd from the sampling
+# instant to any decision of the same conversion that the decoupling is sized for
+package_l_nh              1
+package_r_ohm             0.5
+droop_mv                  2.4
+
+# charge from vdd per conversion: the logic bench's largest conversion (from its
+# falling clk to the next, 7154 fC at ff_cold) and its largest return to tracking
+# (2065 fC at ss_hot), with the drivers' lumped loads; and the comparator extracted
+# with wiring resistance, 119 fJ a comparison at most (99 fC)
+conversion_charge_fc      7160
+return_charge_fc          2070
+comparator_charge_fc      100

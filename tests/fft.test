@@ -522,6 +522,68 @@ namespace eval ::fft_test {
         failure aursar::fft::noise_check [scaled_noise 1.0] 0
     } -result {the target rms 0.0 is not positive}
 
+    # the noise read in the decks against the values drawn for them
+    variable drawn {{0 1.0e-4 -2.0e-4} {1 3.0e-4 5.0e-5}}
+
+    test match-clean {values as drawn, in another order, pass} -body {
+        aursar::fft::noise_match {{1 3.05e-4 5.0e-5} {0 1.0e-4 -2.0e-4}} $drawn
+    } -result {}
+
+    test match-past {a value 2 % and 1 uV past its drawn value fails} -body {
+        failure aursar::fft::noise_match {{0 1.0e-4 -2.0e-4} {1 3.07e-4 5.0e-5}} $drawn
+    } -result {sample 1: noise on p is 3.07e-4 V where 3.0e-4 V was drawn}
+
+    test match-n-side {a wrong value on the n side fails} -body {
+        failure aursar::fft::noise_match {{0 1.0e-4 2.0e-4} {1 3.0e-4 5.0e-5}} $drawn
+    } -result {sample 0: noise on n is 2.0e-4 V where -2.0e-4 V was drawn}
+
+    test match-missing {a missing record fails} -body {
+        failure aursar::fft::noise_match {{0 1.0e-4 -2.0e-4}} $drawn
+    } -result {1 noise records where 2 were drawn}
+
+    test match-unknown {a record of a sample not drawn fails} -body {
+        failure aursar::fft::noise_match {{0 1.0e-4 -2.0e-4} {2 3.0e-4 5.0e-5}} $drawn
+    } -result {noise of sample 2, which was not drawn}
+
+    test match-garbled {a value that is not a number fails} -body {
+        failure aursar::fft::noise_match {{0 1.0e-4 -2.0e-4} {1 x 5.0e-5}} $drawn
+    } -result {sample 1: noise on p is x V where 3.0e-4 V was drawn}
+
+    # what signoff sim prints for the fft bench, read by the SNDR check
+    variable printed "fft ss_hot: fs_msps=50, sndr_db=43.99, sfdr_db=52.1, enob=7.01, power_mw=0.52, droop_mv=1.4\nrow sndr, missed on the schematic\n"
+
+    test figure-read {the figure of the corner is read} -body {
+        aursar::fft::sim_figure $printed fft ss_hot sndr_db
+    } -result 43.99
+
+    test figure-other-corner {a corner that did not run fails} -body {
+        failure aursar::fft::sim_figure $printed fft tt sndr_db
+    } -result {0 lines of figures of fft at tt, where one was due}
+
+    test figure-missing {a figure that was not printed fails} -body {
+        failure aursar::fft::sim_figure "fft ss_hot: fs_msps=50, power_mw=0.52\n" fft ss_hot sndr_db
+    } -result {fft at ss_hot printed sndr_db 0 times, where once was due}
+
+    test figure-twice {a corner printed twice fails} -body {
+        failure aursar::fft::sim_figure "$printed$printed" fft ss_hot sndr_db
+    } -result {2 lines of figures of fft at ss_hot, where one was due}
+
+    test figure-garbled {a figure that is not a number fails} -body {
+        failure aursar::fft::sim_figure "fft ss_hot: sndr_db=4x.1, power_mw=0.52\n" fft ss_hot sndr_db
+    } -result {fft at ss_hot printed sndr_db=4x.1, which is not a number}
+
+    test verdict-below {SNDR just below 44 dB is below} -body {
+        aursar::fft::sndr_verdict 43.99 44 ss_hot
+    } -result {1 {SNDR 43.99 dB at ss_hot, below 44 dB}}
+
+    test verdict-at {SNDR of exactly 44 dB holds} -body {
+        aursar::fft::sndr_verdict 44.0 44 ss_hot
+    } -result {0 {SNDR 44.00 dB at ss_hot, at or above 44 dB}}
+
+    test verdict-above {SNDR just above 44 dB holds} -body {
+        aursar::fft::sndr_verdict 44.01 44 ss_hot
+    } -result {0 {SNDR 44.01 dB at ss_hot, at or above 44 dB}}
+
     cleanupTests
 }
 namespace delete ::fft_test

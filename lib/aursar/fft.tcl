@@ -451,4 +451,55 @@ proc aursar::fft::ideal_codes {count bin amplitude_dbfs bits {phase 0.0}} {
     return $codes
 }
 
+# the noise read at each sampling instant against the values drawn for it: every
+# sample of both lists once, each value within 2 % and 1 uV
+proc aursar::fft::noise_match {measured expected} {
+    set drawn [dict create]
+    foreach entry $expected {
+        lassign $entry k p n
+        dict set drawn $k [list $p $n]
+    }
+    if {[llength $measured] != [dict size $drawn]} {
+        error "[llength $measured] noise records where [dict size $drawn] were drawn"
+    }
+    foreach entry $measured {
+        lassign $entry k p n
+        if {![dict exists $drawn $k]} {
+            error "noise of sample $k, which was not drawn"
+        }
+        foreach value [list $p $n] want [dict get $drawn $k] side {p n} {
+            if {![string is double -strict $value] || abs($value - $want) > 0.02 * abs($want) + 1e-6} {
+                error "sample $k: noise on $side is $value V where $want V was drawn"
+            }
+        }
+        dict unset drawn $k
+    }
+}
+
+# one figure of one corner from what `signoff sim` printed for a bench: the line
+# "BENCH CORNER: name=value, ..." must appear exactly once and hold the figure once
+proc aursar::fft::sim_figure {text bench corner name} {
+    set lines [regexp -all -inline -line "^$bench $corner: .*\$" $text]
+    if {[llength $lines] != 1} {
+        error "[llength $lines] lines of figures of $bench at $corner, where one was due"
+    }
+    set found [regexp -all -inline "(?:: |, )$name=(\[^,\\s\]*)" [lindex $lines 0]]
+    if {[llength $found] != 2} {
+        error "$bench at $corner printed $name [expr {[llength $found] / 2}] times, where once was due"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "$bench at $corner printed $name=$value, which is not a number"
+    }
+    return $value
+}
+
+# the verdict of the SNDR check: the figure against the least SNDR allowed
+proc aursar::fft::sndr_verdict {sndr least corner} {
+    if {$sndr < $least} {
+        return [list 1 [format "SNDR %.2f dB at %s, below %g dB" $sndr $corner $least]]
+    }
+    return [list 0 [format "SNDR %.2f dB at %s, at or above %g dB" $sndr $corner $least]]
+}
+
 package provide aursar::fft 0.1

@@ -30,6 +30,12 @@ namespace eval aursar::spec {
         dac_settling_lsb          {number 0.01 1}
         output_load_ff            {number 0 1000}
         logic_wiring_ff           {number 0 100}
+        package_l_nh              {number 0 100}
+        package_r_ohm             {number 0 100}
+        droop_mv                  {number 0.01 100}
+        conversion_charge_fc      {number 1 1000000}
+        return_charge_fc          {number 0 1000000}
+        comparator_charge_fc      {number 0 100000}
     }
 }
 

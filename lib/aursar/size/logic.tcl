@@ -217,6 +217,10 @@ proc aursar::size::logic {spec folder comparator drivers cell} {
     # the output register's clock, d[7:0] and done into the receiver
     set register_gates [expr {$decisions * 2.0 * [gate_input $model 1 1 1]}]
     dict set result register_scale [expr {max(1.0, $register_gates / (4.0 * $cin))}]
+
+    # clk inputs: the transfer and start chains, the clear and switch clock nands and
+    # the register's clock buffer
+    dict set result clk_load_f [expr {(2.0 + [dict get $result register_scale]) * $cin + 2.0 * [gate_input $model 1 2 1]}]
     set load [expr {[dict get $spec output_load_ff] * 1e-15}]
     dict set result output [taper $model $load 1]
     dict set result done_scale [format %.2f [expr {max(1.0, $load / (4.0 * $cin))}]]

@@ -1,0 +1,69 @@
+# sar8 converter
+
+sar8 is the whole converter: both sampling switches (sar8_switch), the two arrays with their drivers, Catt and its trim (sar8_dac), the comparator (sar8_comparator), the logic (sar8_logic), a clock input buffer and the decoupling of vdd. `aursar schematics specs/sar8.tcl` writes its schematic and symbol into xschem/sar8 from build/size/sar8.tcl, with every sub-cell as an instance of its own symbol, and a wiring estimate of the logic for an instance named xadc (xschem/sar8/sar8_wiring.spice), which the benches of the top level include. The cell holds no ideal element. It has no layout yet.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | input | differential input, common mode 0.6 V |
+| clk | input | sample clock, high to track and low to convert |
+| trim2, trim1, trim0 | input | Catt trim code, static |
+| d7 to d0 | output | offset-binary code of the last conversion, transferred on the rising edge of clk |
+| done | output | high once the last bit of the current conversion is decided |
+| vdd, vss | supply | 1.2 V and ground, also the references of the arrays |
+
+## Nets
+
+| Net | From | To |
+|---|---|---|
+| clkin | clock input buffer | clk of the logic |
+| clks | logic | clk of both sampling switches |
+| topp, topn | sampling switches, array | comparator inputs |
+| clkc | logic | comparator clock |
+| outp, outn | comparator | logic |
+| ph6 to n0 | logic | driver inputs of the array |
+
+The clock input buffer is a non-inverting taper of two inverters (1 and 3.07 units of the logic's unit inverter) into the 12.5 fF of the logic's clk inputs and their wiring. The logic's own clock of the switches (clks) keeps the order transfer, clear, CMOS switch, boosted gate at the rising edge of clk (doc/logic.md, Operation).
+
+## Decoupling
+
+vdd is also the reference of both arrays, so a change of vdd between the sampling instant and a decision moves that decision by up to 127 dV/vdd LSB. The decoupling holds that change (the droop) below droop_mv (2.4 mV) behind the package, a series inductance of 1 nH and 0.5 Ohm from the supply (package_l_nh, package_r_ohm). It is one nmos of length 1 um with its gate on vdd and its source, drain and bulk on vss, drawn as m parallel devices of 10 um in five fingers.
+
+`aursar size` sizes it from the charge that the converter draws from vdd. The logic bench measures the largest charge of one conversion, from its falling clk to the next (conversion_charge_fc), and the largest charge of the return to tracking, from the last falling clkc of a conversion to 2 ns after the rising clk (return_charge_fc). The comparator adds its charge per comparison (comparator_charge_fc, from the 119 fJ of the extracted comparator, doc/comparator.md). The tool spreads the conversion's charge less the return over the eight decisions, adds the comparator to each, and places the decisions at the times of its loop timing model at tt, ss_hot and ff_cold. It then solves the package and the decoupling exactly between these charges over ten periods, reads vdd at every decision against vdd at the sampling instant of the same conversion, and takes the least capacitance on a grid of 5 pF whose droop, and the droop with the capacitance a tenth lower and a tenth higher, stays below droop_mv at every corner. The droop is not monotonic in the capacitance, because the package's resonance moves across the harmonics of the sample rate, so the grid is searched from below. The capacitance per area is that of the tables at the least dense corner (12.3 fF/um2).
+
+| Quantity | Value |
+|---|---|
+| conversion_charge_fc, return_charge_fc, comparator_charge_fc | 7160, 2070 and 100 fC |
+| charge of one decision | 736 fC |
+| decoupling | 215 pF, 1746 devices of 10 um by 1 um, 17460 um2 of gate |
+| droop predicted by the tool | 2.38 mV at ss_hot, the worst corner |
+| core area estimate | 28081 um2, of which the decoupling takes 22698 um2 |
+
+The core area estimate counts the arrays on a grid of units with a ring of dummy units, Catt and the trim bank, the decoupling's gate area with 30 % for its contacts, and 4 um2 for every other device. It stands until the converter is laid out.
+
+## Benches of the top level
+
+| Bench | Method | Figures |
+|---|---|---|
+| fft | a coherent 64-point FFT, input bin 31 at -1 dBFS of the full scale that the trim code gives, 50 MS/s, vdd through the package, noise added at the input | fs_msps, sndr_db, sfdr_db, enob, power_mw, droop_mv |
+| fft_fast | the same at 100 MS/s, stopped after the first conversion when that one misses its rising edge of clk | fs_msps |
+| tracking_top | the tracking bench on the whole converter, the logic converting every sample | error_lsb, stress_v |
+
+### fft
+
+The fft bench is a command (benches/fft.tcl). It splits the 64 samples into eight segments of eight. Each segment is an ngspice deck of its own (benches/fft.sp) that starts with a tracking phase and converts the sample before its first as a warm-up, then its eight samples. The segments run as parallel workers of one thread each, in folders of their own under the run's folder, and the command joins their logs (lib/aursar/fft.tcl). The input sine of each deck is phased so that every sample lies where it lies in the whole run, and the first segment's warm-up converts the last sample of the run, which a coherent record repeats.
+
+The codes are read only at the falling edges of clk, a period after their sampling. A conversion counts as complete when done is low at its falling clk and high 20 ps before the next rising clk. fs_msps is the rate only when every conversion of every deck after the first tracking phase completed, warm-ups included, and 0 otherwise. power_mw is the energy drawn from the supply source, ahead of the package, over the periods of the 64 samples, divided by their time. droop_mv is the largest change of vdd behind the package between the falling edge of clks of a conversion and each falling clkc of the same conversion. The project row droop holds it to 2.4 mV.
+
+A transient run has no device noise. The deck therefore adds one value per sample and side at the input, held from the rising clk before that sample through its sampling. The values are drawn by the command from a generator of its own, by the sample's index in the whole run, so that a sample has the same value in whichever segment it falls. ngspice's trrandom source draws its values from the start of each deck and cannot give one sample the same value in two decks, so it is not used here. Each value is a unit normal value times the noise of one side, sqrt(sigma_c^2/2 + kT/Cs), where sigma_c is the comparator's input-referred noise and Cs the sampled capacitance of the sizes. The signed-off comparator holds no noise source, so the deck sizes sigma_c itself, as the comparator noise bench does. A copy of the comparator at its static integration point gives the input-referred density by .noise, a second copy clocked once gives the integration time, and sigma_c is the square root of the density over twice that time. Both copies have a supply of their own, so the converter's power and droop leave them out. The command checks every injected value against the value drawn for it (within 2 % and 1 uV) and, over a whole run, the rms of the differences against its target (within 25 %).
+
+fft_fast runs one deck of the first conversion at 100 MS/s. When that conversion misses its rising edge of clk it prints fs_msps = 0 and stops. Otherwise every segment runs as in fft.
+
+tests/fft_split.test runs the first sixteen samples at tt as two segments (bench fft_split) and as one deck of sixteen samples (bench fft_whole), side by side, and requires the same codes. Neither bench has a row, so `signoff run` does not run them.
+
+### tracking_top
+
+tracking_top is the tracking bench (doc/frontend.md, Benches) with sar8 in place of the switches, the array and the comparator, so the logic converts every sample and the clear and the return of the drivers come before the switches close, as they do in use. The whole converter cannot take the tracking bench's step of 5 ps, so its maximum step is 20 ps, and its stress figure holds the peaks of that step. The project rows tracking_top and switch_stress_top hold it to the limits of the tracking and switch stress rows.
+
+## Figures
