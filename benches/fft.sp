@@ -16,10 +16,10 @@
 Vsupply supply 0 {vdd}
 Rpackage supply package {package_r}
 Lpackage package vddc {package_l}
-* 10 fF gives the node between the resistance and the inductance a state of its
-* own, without which the step control failed there at ff_cold; against the
-* decoupling of the converter it changes nothing
-Cpackage package 0 10f
+* 1 pF on the pin gives the node between the resistance and the inductance a state
+* of its own; without it, and with 10 fF, the step control failed on that node in
+* one segment at ff_cold. Against the decoupling of the converter it is small.
+Cpackage package 0 1p
 
 * clk starts high, so the deck begins with a tracking phase
 Vclk clk 0 pulse({vdd} 0 {period/2} 50p 50p {period/2-50p} {period})
@@ -47,6 +47,11 @@ Cd2 d2 0 {output_load}
 Cd1 d1 0 {output_load}
 Cd0 d0 0 {output_load}
 Cdone done 0 {output_load}
+
+* the masters of the output register hold their last bit while clk is high, a loop
+* with two solutions that the operating point of the whole converter can fail on;
+* a nodeset picks one
+.nodeset v(xadc.xlogic.reg0_m1)=0 v(xadc.xlogic.reg1_m1)=0 v(xadc.xlogic.reg2_m1)=0 v(xadc.xlogic.reg3_m1)=0 v(xadc.xlogic.reg4_m1)=0 v(xadc.xlogic.reg5_m1)=0 v(xadc.xlogic.reg6_m1)=0 v(xadc.xlogic.reg7_m1)=0
 
 .control
 set num_threads=1

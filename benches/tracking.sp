@@ -83,21 +83,21 @@ let d = abs(v(topp)-v(vinp))
 meas tran pair max d from=40n
 echo "switch p vout to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xswp.clkd)-v(vinp))
+let d = abs(v(xswp.cmosn)-v(vinp))
 meas tran pair max d from=40n
-echo "switch p clkd to vin: $&pair V"
+echo "switch p cmosn to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xswp.clkd)-v(topp))
+let d = abs(v(xswp.cmosn)-v(topp))
 meas tran pair max d from=40n
-echo "switch p clkd to vout: $&pair V"
+echo "switch p cmosn to vout: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xswp.clkb)-v(vinp))
+let d = abs(v(xswp.cmosp)-v(vinp))
 meas tran pair max d from=40n
-echo "switch p clkb to vin: $&pair V"
+echo "switch p cmosp to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xswp.clkb)-v(topp))
+let d = abs(v(xswp.cmosp)-v(topp))
 meas tran pair max d from=40n
-echo "switch p clkb to vout: $&pair V"
+echo "switch p cmosp to vout: $&pair V"
 let stress_v = worse(stress_v, pair)
 let d = abs(v(xswp.gate)-v(xswp.ctop))
 meas tran pair max d from=40n
@@ -183,21 +183,21 @@ let d = abs(v(topn)-v(vinn))
 meas tran pair max d from=40n
 echo "switch n vout to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xswn.clkd)-v(vinn))
+let d = abs(v(xswn.cmosn)-v(vinn))
 meas tran pair max d from=40n
-echo "switch n clkd to vin: $&pair V"
+echo "switch n cmosn to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xswn.clkd)-v(topn))
+let d = abs(v(xswn.cmosn)-v(topn))
 meas tran pair max d from=40n
-echo "switch n clkd to vout: $&pair V"
+echo "switch n cmosn to vout: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xswn.clkb)-v(vinn))
+let d = abs(v(xswn.cmosp)-v(vinn))
 meas tran pair max d from=40n
-echo "switch n clkb to vin: $&pair V"
+echo "switch n cmosp to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xswn.clkb)-v(topn))
+let d = abs(v(xswn.cmosp)-v(topn))
 meas tran pair max d from=40n
-echo "switch n clkb to vout: $&pair V"
+echo "switch n cmosp to vout: $&pair V"
 let stress_v = worse(stress_v, pair)
 let d = abs(v(xswn.gate)-v(xswn.ctop))
 meas tran pair max d from=40n

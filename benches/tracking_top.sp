@@ -36,6 +36,11 @@ Cd1 d1 0 {output_load}
 Cd0 d0 0 {output_load}
 Cdone done 0 {output_load}
 
+* the masters of the output register hold their last bit while clk is high, a loop
+* with two solutions that the operating point of the whole converter can fail on;
+* a nodeset picks one
+.nodeset v(xadc.xlogic.reg0_m1)=0 v(xadc.xlogic.reg1_m1)=0 v(xadc.xlogic.reg2_m1)=0 v(xadc.xlogic.reg3_m1)=0 v(xadc.xlogic.reg4_m1)=0 v(xadc.xlogic.reg5_m1)=0 v(xadc.xlogic.reg6_m1)=0 v(xadc.xlogic.reg7_m1)=0
+
 .control
 set num_threads=1
 * the whole converter cannot take the 5 ps step of the tracking bench, so the peaks
@@ -90,21 +95,21 @@ let d = abs(v(xadc.topp)-v(vinp))
 meas tran pair max d from=40n
 echo "switch p vout to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xadc.xswp.clkd)-v(vinp))
+let d = abs(v(xadc.xswp.cmosn)-v(vinp))
 meas tran pair max d from=40n
-echo "switch p clkd to vin: $&pair V"
+echo "switch p cmosn to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xadc.xswp.clkd)-v(xadc.topp))
+let d = abs(v(xadc.xswp.cmosn)-v(xadc.topp))
 meas tran pair max d from=40n
-echo "switch p clkd to vout: $&pair V"
+echo "switch p cmosn to vout: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xadc.xswp.clkb)-v(vinp))
+let d = abs(v(xadc.xswp.cmosp)-v(vinp))
 meas tran pair max d from=40n
-echo "switch p clkb to vin: $&pair V"
+echo "switch p cmosp to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xadc.xswp.clkb)-v(xadc.topp))
+let d = abs(v(xadc.xswp.cmosp)-v(xadc.topp))
 meas tran pair max d from=40n
-echo "switch p clkb to vout: $&pair V"
+echo "switch p cmosp to vout: $&pair V"
 let stress_v = worse(stress_v, pair)
 let d = abs(v(xadc.xswp.gate)-v(xadc.xswp.ctop))
 meas tran pair max d from=40n
@@ -190,21 +195,21 @@ let d = abs(v(xadc.topn)-v(vinn))
 meas tran pair max d from=40n
 echo "switch n vout to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xadc.xswn.clkd)-v(vinn))
+let d = abs(v(xadc.xswn.cmosn)-v(vinn))
 meas tran pair max d from=40n
-echo "switch n clkd to vin: $&pair V"
+echo "switch n cmosn to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xadc.xswn.clkd)-v(xadc.topn))
+let d = abs(v(xadc.xswn.cmosn)-v(xadc.topn))
 meas tran pair max d from=40n
-echo "switch n clkd to vout: $&pair V"
+echo "switch n cmosn to vout: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xadc.xswn.clkb)-v(vinn))
+let d = abs(v(xadc.xswn.cmosp)-v(vinn))
 meas tran pair max d from=40n
-echo "switch n clkb to vin: $&pair V"
+echo "switch n cmosp to vin: $&pair V"
 let stress_v = worse(stress_v, pair)
-let d = abs(v(xadc.xswn.clkb)-v(xadc.topn))
+let d = abs(v(xadc.xswn.cmosp)-v(xadc.topn))
 meas tran pair max d from=40n
-echo "switch n clkb to vout: $&pair V"
+echo "switch n cmosp to vout: $&pair V"
 let stress_v = worse(stress_v, pair)
 let d = abs(v(xadc.xswn.gate)-v(xadc.xswn.ctop))
 meas tran pair max d from=40n

@@ -325,71 +325,135 @@ N 220 510 240 510 {lab=vss}
 C {lab_pin.sym} 240 510 0 1 {name=l_MBN_79 lab=vss}
 N 220 480 240 480 {lab=vss}
 C {lab_pin.sym} 240 480 0 1 {name=l_MBN_80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=MSW
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=MCGN1
 l=0.13u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 420 450 440 450 {lab=vout}
-C {lab_pin.sym} 440 450 0 1 {name=l_MSW_81 lab=vout}
-N 380 480 360 480 {lab=gate}
-C {lab_pin.sym} 360 480 0 0 {name=l_MSW_82 lab=gate}
-N 420 510 440 510 {lab=vin}
-C {lab_pin.sym} 440 510 0 1 {name=l_MSW_83 lab=vin}
+N 420 450 440 450 {lab=cmosn}
+C {lab_pin.sym} 440 450 0 1 {name=l_MCGN1_81 lab=cmosn}
+N 380 480 360 480 {lab=clkb}
+C {lab_pin.sym} 360 480 0 0 {name=l_MCGN1_82 lab=clkb}
+N 420 510 440 510 {lab=vss}
+C {lab_pin.sym} 440 510 0 1 {name=l_MCGN1_83 lab=vss}
 N 420 480 440 480 {lab=vss}
-C {lab_pin.sym} 440 480 0 1 {name=l_MSW_84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=MCN
+C {lab_pin.sym} 440 480 0 1 {name=l_MCGN1_84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=MCGN2
 l=0.13u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 620 450 640 450 {lab=vout}
-C {lab_pin.sym} 640 450 0 1 {name=l_MCN_85 lab=vout}
-N 580 480 560 480 {lab=clkd}
-C {lab_pin.sym} 560 480 0 0 {name=l_MCN_86 lab=clkd}
-N 620 510 640 510 {lab=vin}
-C {lab_pin.sym} 640 510 0 1 {name=l_MCN_87 lab=vin}
+N 620 450 640 450 {lab=cmosn}
+C {lab_pin.sym} 640 450 0 1 {name=l_MCGN2_85 lab=cmosn}
+N 580 480 560 480 {lab=boost}
+C {lab_pin.sym} 560 480 0 0 {name=l_MCGN2_86 lab=boost}
+N 620 510 640 510 {lab=vss}
+C {lab_pin.sym} 640 510 0 1 {name=l_MCGN2_87 lab=vss}
 N 620 480 640 480 {lab=vss}
-C {lab_pin.sym} 640 480 0 1 {name=l_MCN_88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=MCP
+C {lab_pin.sym} 640 480 0 1 {name=l_MCGN2_88 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=MCGP1
 l=0.13u
-w=2u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 820 510 840 510 {lab=vout}
-C {lab_pin.sym} 840 510 0 1 {name=l_MCP_89 lab=vout}
+N 820 510 840 510 {lab=cmosm}
+C {lab_pin.sym} 840 510 0 1 {name=l_MCGP1_89 lab=cmosm}
 N 780 480 760 480 {lab=clkb}
-C {lab_pin.sym} 760 480 0 0 {name=l_MCP_90 lab=clkb}
-N 820 450 840 450 {lab=vin}
-C {lab_pin.sym} 840 450 0 1 {name=l_MCP_91 lab=vin}
+C {lab_pin.sym} 760 480 0 0 {name=l_MCGP1_90 lab=clkb}
+N 820 450 840 450 {lab=vdd}
+C {lab_pin.sym} 840 450 0 1 {name=l_MCGP1_91 lab=vdd}
 N 820 480 840 480 {lab=vdd}
-C {lab_pin.sym} 840 480 0 1 {name=l_MCP_92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 480 0 0 {name=MCHG
+C {lab_pin.sym} 840 480 0 1 {name=l_MCGP1_92 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 480 0 0 {name=MCGP2
 l=0.13u
-w=1u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1020 510 1040 510 {lab=vdd}
-C {lab_pin.sym} 1040 510 0 1 {name=l_MCHG_93 lab=vdd}
-N 980 480 960 480 {lab=gate}
-C {lab_pin.sym} 960 480 0 0 {name=l_MCHG_94 lab=gate}
-N 1020 450 1040 450 {lab=ctop}
-C {lab_pin.sym} 1040 450 0 1 {name=l_MCHG_95 lab=ctop}
-N 1020 480 1040 480 {lab=ctop}
-C {lab_pin.sym} 1040 480 0 1 {name=l_MCHG_96 lab=ctop}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MPASS
+N 1020 510 1040 510 {lab=cmosn}
+C {lab_pin.sym} 1040 510 0 1 {name=l_MCGP2_93 lab=cmosn}
+N 980 480 960 480 {lab=boost}
+C {lab_pin.sym} 960 480 0 0 {name=l_MCGP2_94 lab=boost}
+N 1020 450 1040 450 {lab=cmosm}
+C {lab_pin.sym} 1040 450 0 1 {name=l_MCGP2_95 lab=cmosm}
+N 1020 480 1040 480 {lab=vdd}
+C {lab_pin.sym} 1040 480 0 1 {name=l_MCGP2_96 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MCIP
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 20 670 40 670 {lab=cmosp}
+C {lab_pin.sym} 40 670 0 1 {name=l_MCIP_97 lab=cmosp}
+N -20 640 -40 640 {lab=cmosn}
+C {lab_pin.sym} -40 640 0 0 {name=l_MCIP_98 lab=cmosn}
+N 20 610 40 610 {lab=vdd}
+C {lab_pin.sym} 40 610 0 1 {name=l_MCIP_99 lab=vdd}
+N 20 640 40 640 {lab=vdd}
+C {lab_pin.sym} 40 640 0 1 {name=l_MCIP_100 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MCIN
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 220 610 240 610 {lab=cmosp}
+C {lab_pin.sym} 240 610 0 1 {name=l_MCIN_101 lab=cmosp}
+N 180 640 160 640 {lab=cmosn}
+C {lab_pin.sym} 160 640 0 0 {name=l_MCIN_102 lab=cmosn}
+N 220 670 240 670 {lab=vss}
+C {lab_pin.sym} 240 670 0 1 {name=l_MCIN_103 lab=vss}
+N 220 640 240 640 {lab=vss}
+C {lab_pin.sym} 240 640 0 1 {name=l_MCIN_104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=MSW
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 420 610 440 610 {lab=vout}
+C {lab_pin.sym} 440 610 0 1 {name=l_MSW_105 lab=vout}
+N 380 640 360 640 {lab=gate}
+C {lab_pin.sym} 360 640 0 0 {name=l_MSW_106 lab=gate}
+N 420 670 440 670 {lab=vin}
+C {lab_pin.sym} 440 670 0 1 {name=l_MSW_107 lab=vin}
+N 420 640 440 640 {lab=vss}
+C {lab_pin.sym} 440 640 0 1 {name=l_MSW_108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=MCN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 620 610 640 610 {lab=vout}
+C {lab_pin.sym} 640 610 0 1 {name=l_MCN_109 lab=vout}
+N 580 640 560 640 {lab=cmosn}
+C {lab_pin.sym} 560 640 0 0 {name=l_MCN_110 lab=cmosn}
+N 620 670 640 670 {lab=vin}
+C {lab_pin.sym} 640 670 0 1 {name=l_MCN_111 lab=vin}
+N 620 640 640 640 {lab=vss}
+C {lab_pin.sym} 640 640 0 1 {name=l_MCN_112 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 640 0 0 {name=MCP
 l=0.13u
 w=2u
 ng=1
@@ -397,15 +461,47 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 20 670 40 670 {lab=gate}
-C {lab_pin.sym} 40 670 0 1 {name=l_MPASS_97 lab=gate}
-N -20 640 -40 640 {lab=pgate}
-C {lab_pin.sym} -40 640 0 0 {name=l_MPASS_98 lab=pgate}
-N 20 610 40 610 {lab=ctop}
-C {lab_pin.sym} 40 610 0 1 {name=l_MPASS_99 lab=ctop}
-N 20 640 40 640 {lab=ctop}
-C {lab_pin.sym} 40 640 0 1 {name=l_MPASS_100 lab=ctop}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 640 0 0 {name=MPULL
+N 820 670 840 670 {lab=vout}
+C {lab_pin.sym} 840 670 0 1 {name=l_MCP_113 lab=vout}
+N 780 640 760 640 {lab=cmosp}
+C {lab_pin.sym} 760 640 0 0 {name=l_MCP_114 lab=cmosp}
+N 820 610 840 610 {lab=vin}
+C {lab_pin.sym} 840 610 0 1 {name=l_MCP_115 lab=vin}
+N 820 640 840 640 {lab=vdd}
+C {lab_pin.sym} 840 640 0 1 {name=l_MCP_116 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 640 0 0 {name=MCHG
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1020 670 1040 670 {lab=vdd}
+C {lab_pin.sym} 1040 670 0 1 {name=l_MCHG_117 lab=vdd}
+N 980 640 960 640 {lab=gate}
+C {lab_pin.sym} 960 640 0 0 {name=l_MCHG_118 lab=gate}
+N 1020 610 1040 610 {lab=ctop}
+C {lab_pin.sym} 1040 610 0 1 {name=l_MCHG_119 lab=ctop}
+N 1020 640 1040 640 {lab=ctop}
+C {lab_pin.sym} 1040 640 0 1 {name=l_MCHG_120 lab=ctop}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPASS
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 20 830 40 830 {lab=gate}
+C {lab_pin.sym} 40 830 0 1 {name=l_MPASS_121 lab=gate}
+N -20 800 -40 800 {lab=pgate}
+C {lab_pin.sym} -40 800 0 0 {name=l_MPASS_122 lab=pgate}
+N 20 770 40 770 {lab=ctop}
+C {lab_pin.sym} 40 770 0 1 {name=l_MPASS_123 lab=ctop}
+N 20 800 40 800 {lab=ctop}
+C {lab_pin.sym} 40 800 0 1 {name=l_MPASS_124 lab=ctop}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MPULL
 l=0.13u
 w=0.5u
 ng=1
@@ -413,15 +509,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 220 670 240 670 {lab=pgate}
-C {lab_pin.sym} 240 670 0 1 {name=l_MPULL_101 lab=pgate}
-N 180 640 160 640 {lab=gate}
-C {lab_pin.sym} 160 640 0 0 {name=l_MPULL_102 lab=gate}
-N 220 610 240 610 {lab=ctop}
-C {lab_pin.sym} 240 610 0 1 {name=l_MPULL_103 lab=ctop}
-N 220 640 240 640 {lab=ctop}
-C {lab_pin.sym} 240 640 0 1 {name=l_MPULL_104 lab=ctop}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=MFOL
+N 220 830 240 830 {lab=pgate}
+C {lab_pin.sym} 240 830 0 1 {name=l_MPULL_125 lab=pgate}
+N 180 800 160 800 {lab=gate}
+C {lab_pin.sym} 160 800 0 0 {name=l_MPULL_126 lab=gate}
+N 220 770 240 770 {lab=ctop}
+C {lab_pin.sym} 240 770 0 1 {name=l_MPULL_127 lab=ctop}
+N 220 800 240 800 {lab=ctop}
+C {lab_pin.sym} 240 800 0 1 {name=l_MPULL_128 lab=ctop}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MFOL
 l=0.13u
 w=0.5u
 ng=1
@@ -429,15 +525,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 420 610 440 610 {lab=pgate}
-C {lab_pin.sym} 440 610 0 1 {name=l_MFOL_105 lab=pgate}
-N 380 640 360 640 {lab=gate}
-C {lab_pin.sym} 360 640 0 0 {name=l_MFOL_106 lab=gate}
-N 420 670 440 670 {lab=cbot}
-C {lab_pin.sym} 440 670 0 1 {name=l_MFOL_107 lab=cbot}
-N 420 640 440 640 {lab=vss}
-C {lab_pin.sym} 440 640 0 1 {name=l_MFOL_108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=MSTA
+N 420 770 440 770 {lab=pgate}
+C {lab_pin.sym} 440 770 0 1 {name=l_MFOL_129 lab=pgate}
+N 380 800 360 800 {lab=gate}
+C {lab_pin.sym} 360 800 0 0 {name=l_MFOL_130 lab=gate}
+N 420 830 440 830 {lab=cbot}
+C {lab_pin.sym} 440 830 0 1 {name=l_MFOL_131 lab=cbot}
+N 420 800 440 800 {lab=vss}
+C {lab_pin.sym} 440 800 0 1 {name=l_MFOL_132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MSTA
 l=0.13u
 w=1u
 ng=1
@@ -445,15 +541,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 620 610 640 610 {lab=pgate}
-C {lab_pin.sym} 640 610 0 1 {name=l_MSTA_109 lab=pgate}
-N 580 640 560 640 {lab=boost}
-C {lab_pin.sym} 560 640 0 0 {name=l_MSTA_110 lab=boost}
-N 620 670 640 670 {lab=cbot}
-C {lab_pin.sym} 640 670 0 1 {name=l_MSTA_111 lab=cbot}
-N 620 640 640 640 {lab=vss}
-C {lab_pin.sym} 640 640 0 1 {name=l_MSTA_112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 640 0 0 {name=MIN
+N 620 770 640 770 {lab=pgate}
+C {lab_pin.sym} 640 770 0 1 {name=l_MSTA_133 lab=pgate}
+N 580 800 560 800 {lab=boost}
+C {lab_pin.sym} 560 800 0 0 {name=l_MSTA_134 lab=boost}
+N 620 830 640 830 {lab=cbot}
+C {lab_pin.sym} 640 830 0 1 {name=l_MSTA_135 lab=cbot}
+N 620 800 640 800 {lab=vss}
+C {lab_pin.sym} 640 800 0 1 {name=l_MSTA_136 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MIN
 l=0.13u
 w=1u
 ng=1
@@ -461,15 +557,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 820 610 840 610 {lab=cbot}
-C {lab_pin.sym} 840 610 0 1 {name=l_MIN_113 lab=cbot}
-N 780 640 760 640 {lab=gate}
-C {lab_pin.sym} 760 640 0 0 {name=l_MIN_114 lab=gate}
-N 820 670 840 670 {lab=vin}
-C {lab_pin.sym} 840 670 0 1 {name=l_MIN_115 lab=vin}
-N 820 640 840 640 {lab=vss}
-C {lab_pin.sym} 840 640 0 1 {name=l_MIN_116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=MBOT
+N 820 770 840 770 {lab=cbot}
+C {lab_pin.sym} 840 770 0 1 {name=l_MIN_137 lab=cbot}
+N 780 800 760 800 {lab=gate}
+C {lab_pin.sym} 760 800 0 0 {name=l_MIN_138 lab=gate}
+N 820 830 840 830 {lab=vin}
+C {lab_pin.sym} 840 830 0 1 {name=l_MIN_139 lab=vin}
+N 820 800 840 800 {lab=vss}
+C {lab_pin.sym} 840 800 0 1 {name=l_MIN_140 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MBOT
 l=0.13u
 w=4u
 ng=1
@@ -477,15 +573,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1020 610 1040 610 {lab=cbot}
-C {lab_pin.sym} 1040 610 0 1 {name=l_MBOT_117 lab=cbot}
-N 980 640 960 640 {lab=boostb}
-C {lab_pin.sym} 960 640 0 0 {name=l_MBOT_118 lab=boostb}
-N 1020 670 1040 670 {lab=vss}
-C {lab_pin.sym} 1040 670 0 1 {name=l_MBOT_119 lab=vss}
-N 1020 640 1040 640 {lab=vss}
-C {lab_pin.sym} 1040 640 0 1 {name=l_MBOT_120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MCAS
+N 1020 770 1040 770 {lab=cbot}
+C {lab_pin.sym} 1040 770 0 1 {name=l_MBOT_141 lab=cbot}
+N 980 800 960 800 {lab=boostb}
+C {lab_pin.sym} 960 800 0 0 {name=l_MBOT_142 lab=boostb}
+N 1020 830 1040 830 {lab=vss}
+C {lab_pin.sym} 1040 830 0 1 {name=l_MBOT_143 lab=vss}
+N 1020 800 1040 800 {lab=vss}
+C {lab_pin.sym} 1040 800 0 1 {name=l_MBOT_144 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MCAS
 l=0.13u
 w=1u
 ng=1
@@ -493,15 +589,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 20 770 40 770 {lab=gate}
-C {lab_pin.sym} 40 770 0 1 {name=l_MCAS_121 lab=gate}
-N -20 800 -40 800 {lab=vdd}
-C {lab_pin.sym} -40 800 0 0 {name=l_MCAS_122 lab=vdd}
-N 20 830 40 830 {lab=cascode}
-C {lab_pin.sym} 40 830 0 1 {name=l_MCAS_123 lab=cascode}
-N 20 800 40 800 {lab=vss}
-C {lab_pin.sym} 40 800 0 1 {name=l_MCAS_124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MDIS
+N 20 930 40 930 {lab=gate}
+C {lab_pin.sym} 40 930 0 1 {name=l_MCAS_145 lab=gate}
+N -20 960 -40 960 {lab=vdd}
+C {lab_pin.sym} -40 960 0 0 {name=l_MCAS_146 lab=vdd}
+N 20 990 40 990 {lab=cascode}
+C {lab_pin.sym} 40 990 0 1 {name=l_MCAS_147 lab=cascode}
+N 20 960 40 960 {lab=vss}
+C {lab_pin.sym} 40 960 0 1 {name=l_MCAS_148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 960 0 0 {name=MDIS
 l=0.13u
 w=0.5u
 ng=1
@@ -509,15 +605,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 220 770 240 770 {lab=cascode}
-C {lab_pin.sym} 240 770 0 1 {name=l_MDIS_125 lab=cascode}
-N 180 800 160 800 {lab=boostb}
-C {lab_pin.sym} 160 800 0 0 {name=l_MDIS_126 lab=boostb}
-N 220 830 240 830 {lab=vss}
-C {lab_pin.sym} 240 830 0 1 {name=l_MDIS_127 lab=vss}
-N 220 800 240 800 {lab=vss}
-C {lab_pin.sym} 240 800 0 1 {name=l_MDIS_128 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MHLD
+N 220 930 240 930 {lab=cascode}
+C {lab_pin.sym} 240 930 0 1 {name=l_MDIS_149 lab=cascode}
+N 180 960 160 960 {lab=boostb}
+C {lab_pin.sym} 160 960 0 0 {name=l_MDIS_150 lab=boostb}
+N 220 990 240 990 {lab=vss}
+C {lab_pin.sym} 240 990 0 1 {name=l_MDIS_151 lab=vss}
+N 220 960 240 960 {lab=vss}
+C {lab_pin.sym} 240 960 0 1 {name=l_MDIS_152 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 960 0 0 {name=MHLD
 l=0.13u
 w=1u
 ng=1
@@ -525,14 +621,14 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 420 830 440 830 {lab=cascode}
-C {lab_pin.sym} 440 830 0 1 {name=l_MHLD_129 lab=cascode}
-N 380 800 360 800 {lab=boostb}
-C {lab_pin.sym} 360 800 0 0 {name=l_MHLD_130 lab=boostb}
-N 420 770 440 770 {lab=vdd}
-C {lab_pin.sym} 440 770 0 1 {name=l_MHLD_131 lab=vdd}
-N 420 800 440 800 {lab=vdd}
-C {lab_pin.sym} 440 800 0 1 {name=l_MHLD_132 lab=vdd}
+N 420 990 440 990 {lab=cascode}
+C {lab_pin.sym} 440 990 0 1 {name=l_MHLD_153 lab=cascode}
+N 380 960 360 960 {lab=boostb}
+C {lab_pin.sym} 360 960 0 0 {name=l_MHLD_154 lab=boostb}
+N 420 930 440 930 {lab=vdd}
+C {lab_pin.sym} 440 930 0 1 {name=l_MHLD_155 lab=vdd}
+N 420 960 440 960 {lab=vdd}
+C {lab_pin.sym} 440 960 0 1 {name=l_MHLD_156 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} -150 0 0 0 {name=CBOOT
 model=cap_cmim
 w=11.495u
@@ -541,9 +637,9 @@ m=1
 spiceprefix=X
 }
 N -150 -30 -150 -50 {lab=ctop}
-C {lab_pin.sym} -150 -50 3 0 {name=l_CBOOT_133 lab=ctop}
+C {lab_pin.sym} -150 -50 3 0 {name=l_CBOOT_157 lab=ctop}
 N -150 30 -150 50 {lab=cbot}
-C {lab_pin.sym} -150 50 1 0 {name=l_CBOOT_134 lab=cbot}
+C {lab_pin.sym} -150 50 1 0 {name=l_CBOOT_158 lab=cbot}
 C {ipin.sym} -300 0 0 0 {name=p_vin lab=vin}
 C {ipin.sym} -300 30 0 0 {name=p_clk lab=clk}
 C {iopin.sym} -300 60 0 0 {name=p_vout lab=vout}

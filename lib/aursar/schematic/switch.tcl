@@ -42,11 +42,20 @@ proc aursar::schematic::switch_devices {sizes} {
         MBP pmos boost boostb vdd vdd $release_pmos_w_um $l 1 \
         MBN nmos boost boostb vss vss $release_nmos_w_um $l 1
 
-    # main device and the CMOS switch in parallel
+    # main device and the CMOS switch in parallel. The CMOS switch closes with clk and
+    # opens once the boosted gate is released, so at the sampling edge only the
+    # boosted device is on: a plain switch left on until then tracks with an
+    # input-dependent resistance and made a third harmonic of -44.6 dBc at tt.
     lappend devices \
+        MCGN1 nmos cmosn clkb vss vss $clock_nmos_w_um $l 1 \
+        MCGN2 nmos cmosn boost vss vss $clock_nmos_w_um $l 1 \
+        MCGP1 pmos cmosm clkb vdd vdd [expr {2 * $clock_pmos_w_um}] $l 1 \
+        MCGP2 pmos cmosn boost cmosm vdd [expr {2 * $clock_pmos_w_um}] $l 1 \
+        MCIP pmos cmosp cmosn vdd vdd $clock_pmos_w_um $l 1 \
+        MCIN nmos cmosp cmosn vss vss $clock_nmos_w_um $l 1 \
         MSW nmos vout gate vin vss $switch_w_um $switch_l_um $switch_ng \
-        MCN nmos vout clkd vin vss $cmos_nmos_w_um $l 1 \
-        MCP pmos vout clkb vin vdd $cmos_pmos_w_um $l 1
+        MCN nmos vout cmosn vin vss $cmos_nmos_w_um $l 1 \
+        MCP pmos vout cmosp vin vdd $cmos_pmos_w_um $l 1
 
     # bootstrap loop; the pmos devices on ctop sit in a well tied to ctop, which
     # never falls below vdd

@@ -10,13 +10,14 @@ aursar is a Tcl sizing tool for high-speed SAR ADCs on IHP SG13G2, built around 
 | `make test` | builds the netlists and layouts and runs the test suites under tests/ |
 | `make tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner in build/tables |
 | `make size` | derives the sizes of sar8 from specs/sar8.tcl and the tables into build/size/sar8.tcl and build/size/sar8.param |
-| `make schematics` | writes the schematics and symbols of the comparator, the sampling switch, the array and the logic into xschem/ |
+| `make schematics` | writes the schematics and symbols of the comparator, the sampling switch, the array, the logic and the whole converter into xschem/ |
 | `make netlists` | writes the simulation netlist and the CDL of each schematic through xschem into build/netlist |
 | `make predictions` | holds the tool's tracking time constant, kT/C noise, beta and gate delay to ngspice |
 | `make lvs-klayout` | compares the comparator with the kit's own KLayout LVS deck |
 | `make guard-ring-check` | checks the comparator's substrate guard ring |
+| `make fft-check` | runs the fft bench on the schematic at ss_hot and says whether SNDR lies below the 44 dB of the specification |
 
-`make test` ends with a line of the form `N passed, N failed`.
+`make test` ends with a line of the form `N passed, N failed`. Its test files run four at a time, and tests/fft_split.test alone runs two simulations of the whole converter of about ten minutes each.
 
 ## Tools
 
