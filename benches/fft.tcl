@@ -90,6 +90,8 @@ foreach path [list $header $netlist] {
 # the input at -1 dBFS of the full scale that the trim code gives (a differential
 # peak of beta vdd), bin 31 of 64
 set trim_code [dict get $sizes trim_code]
+aursar::sizes::need $sizes switch_vgs_v
+set vgs [dict get $sizes switch_vgs_v]
 aursar::sizes::need $sizes beta_trim_$trim_code cs_ff
 set beta [dict get $sizes beta_trim_$trim_code]
 set period [expr {1e-6 / $rate}]
@@ -122,7 +124,7 @@ proc deck_folder {name source} {
 # one segment deck: a tracking phase and a warm-up conversion on the sample before
 # its first (the last sample of the run for the first segment), then its samples
 proc write_deck {name start size stop} {
-    global points bin period fin amplitude spec side_v unitp unitn
+    global points bin period fin amplitude spec side_v unitp unitn vgs
     set run [deck_folder $name fft.sp]
 
     set warm [expr {($start - 1 + $points) % $points}]
@@ -136,6 +138,18 @@ proc write_deck {name start size stop} {
     append text ".param period=$period samples=$size first=$start stop_at_miss=$stop\n"
     append text ".param fin=$fin amplitude=$amplitude phase=$phase vcm=[dict get $spec vcm_v] side_v=$side_v\n"
     append text ".param package_r=[dict get $spec package_r_ohm] package_l=[expr {[dict get $spec package_l_nh] * 1e-9}]\n"
+    # the boot capacitors hold no charge at the operating point, so a nodeset puts
+    # each top plate and boot capacitor's bottom plate at its input and each boosted
+    # gate a gate drive above it, or the operating point of the whole converter can
+    # fail at ff_cold
+    set offset [expr {$amplitude / 2.0 * sin($phase * acos(-1.0) / 180.0)}]
+    foreach side {p n} sign {1 -1} {
+        set input [expr {[dict get $spec vcm_v] + $sign * $offset}]
+        set boosted [format %.4f [expr {$input + $vgs}]]
+        set input [format %.4f $input]
+        append text ".nodeset v(xadc.xsw$side.ctop)=$boosted v(xadc.xsw$side.gate)=$boosted"
+        append text " v(xadc.xsw$side.cbot)=$input v(xadc.top$side)=$input\n"
+    }
     append text "Vunitp unitp 0 pwl([held_values [lmap g $indices {lindex $unitp $g}] $period])\n"
     append text "Vunitn unitn 0 pwl([held_values [lmap g $indices {lindex $unitn $g}] $period])\n"
     set channel [open [file join $run segment.spice] w]
@@ -153,7 +167,7 @@ proc run_decks {decks} {
     while {[llength $pending] > 0 || [llength $running] > 0} {
         while {[llength $pending] > 0 && [llength $running] < $jobs} {
             set pending [lassign $pending run]
-            exec sh -c "cd '$run' && ngspice -b run.sp > run.log 2>&1; echo \$? > status" &
+            exec sh -c "cd '$run' && /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b run.sp > run.log 2>&1; echo \$? > status" &
             lappend running $run
         }
         after 2000
@@ -173,6 +187,19 @@ proc run_decks {decks} {
     if {[llength $failed] > 0} {
         fail "ngspice failed in [join $failed {, }]"
     }
+}
+
+# the processor time of the decks, user and system, in seconds
+proc cpu_seconds {decks} {
+    set total 0.0
+    foreach run $decks {
+        set text [string trim [read [set channel [open [file join $run cpu.txt]]]][close $channel]]
+        if {![regexp {^([0-9.]+) ([0-9.]+)$} [lindex [split $text \n] end] -> user system]} {
+            fail "[file tail $run] has no processor time"
+        }
+        set total [expr {$total + $user + $system}]
+    }
+    return $total
 }
 
 # the logs of the decks; a warm-up that missed its edge counts against the rate
@@ -236,6 +263,8 @@ for {set start $first} {$start < $first + $count} {incr start $segment_size} {
 }
 run_decks $decks
 lassign [read_decks $decks 1] logs warmups
+
+puts [format "processor time of the decks: %.0f s for the noise deck and %.0f s for %d segments" [cpu_seconds [list [file join $folder noise]]] [cpu_seconds $decks] [llength $decks]]
 
 set joined [aursar::fft::join $logs $count]
 set codes [dict get $joined codes]

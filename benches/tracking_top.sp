@@ -36,6 +36,14 @@ Cd1 d1 0 {output_load}
 Cd0 d0 0 {output_load}
 Cdone done 0 {output_load}
 
+* the boot capacitors hold no charge at the operating point, so a nodeset puts each
+* top plate and boot capacitor's bottom plate at its input and each boosted gate a
+* gate drive above it, or the operating point of the whole converter can fail
+.nodeset v(xadc.xswp.ctop)={vcm+swing+switch_vgs} v(xadc.xswp.gate)={vcm+swing+switch_vgs}
+.nodeset v(xadc.xswp.cbot)={vcm+swing} v(xadc.topp)={vcm+swing}
+.nodeset v(xadc.xswn.ctop)={vcm-swing+switch_vgs} v(xadc.xswn.gate)={vcm-swing+switch_vgs}
+.nodeset v(xadc.xswn.cbot)={vcm-swing} v(xadc.topn)={vcm-swing}
+
 * the masters of the output register hold their last bit while clk is high, a loop
 * with two solutions that the operating point of the whole converter can fail on;
 * a nodeset picks one
@@ -55,15 +63,20 @@ meas tran boost_rise when v(xadc.xswp.boost)=0.6 rise=2
 let boost_delay_ps = (boost_rise - clock_rise)*1e12
 echo "boost_delay_ps = $&boost_delay_ps"
 
-* sampled difference against the input, half a nanosecond after each sampling edge
-* from the third sample on, and just before each edge
+* sampled difference against the input from the third sample on, where the
+* comparator first reads it, 10 ps before the first rising clkc of the conversion,
+* and just before each sampling edge. The tracking bench reads it half a nanosecond
+* after the edge; at ff_cold the first clkc rises about then (0.39 ns after clk on
+* the logic bench, and the clock input buffer here), and that read gave 3.19 LSB.
 let top_diff = v(xadc.topp) - v(xadc.topn)
 let input_diff = v(vinp) - v(vinn)
 let error_lsb = 0
 let settle_lsb = 0
 let n = 2
 while n < 8
-  let t_held = n*20n + 10n + 0.5n
+  let t_edge = n*20n + 10n
+  meas tran t_clkc when v(xadc.clkc)=0.6 rise=1 from=$&t_edge
+  let t_held = t_clkc - 10p
   let t_before = n*20n + 10n - 0.1n
   meas tran held_top find top_diff at=$&t_held
   meas tran held_input find input_diff at=$&t_held

@@ -172,6 +172,7 @@ proc aursar::size::format_params {spec derived} {
     set out "* written by aursar size (lib/aursar/size/) from the specification and the tables\n"
     append out ".param trim_code=[dict get $derived attenuation code]\n"
     append out ".param lsb_v=[format %.6g [dict get $derived basics lsb_v]]\n"
+    append out ".param switch_vgs=[format %.4f [dict get $derived switch switch_vgs_v]]\n"
     append out ".param dac_settling_s=[format %.6g [expr {[dict get $spec dac_settling_ps] * 1e-12}]]\n"
     dict for {k driver} [dict get $derived drivers] {
         append out ".param driver_${k}_nmos_w=[dict get $driver nmos_w_um]u driver_${k}_nmos_ng=[dict get $driver nmos_ng]"

@@ -4,7 +4,9 @@ The front end of sar8 is the pair of bootstrapped sampling switches (sar8_switch
 
 ## Sampling switch
 
-While clk is high the switch tracks. A CMOS switch (MCN, MCP), whose gates follow the plain clock through two inverters (clkd) and one (clkb), closes first and pulls the top plate towards the new input. Five delay stages of L = 1 um then hold the release of the boosted gate back by 2.1 to 3.6 ns, so that the boosted gate rises when the top plate is already near the input. When clk falls, the nand of clkd and the last delay stage releases at once, the boosted gate is discharged and both paths open together.
+While clk is high the switch tracks. A CMOS switch (MCN, MCP) closes first and pulls the top plate towards the new input. Five delay stages of L = 1 um then hold the release of the boosted gate back by 2.1 to 3.6 ns, so that the boosted gate rises when the top plate is already near the input. The CMOS switch opens as the boosted gate is released, so for the rest of tracking and at the sampling edge only the boosted device is on. Its gates come from a nor of clkb and boost (cmosn) and an inverter (cmosp). When clk falls, the nand of clkd and the last delay stage releases at once and the boosted gate is discharged.
+
+A first version kept the CMOS switch on through the whole of tracking, with its gates on clkd and clkb. Its resistance follows the input, so the top plate lagged the input by a signal-dependent amount, and the first fft of the converter read a third harmonic of -46 dBc at tt (SFDR 46.0 dB). Scratch runs of both switches with the array, sampling a bin-31 sine at 50 MS/s at tt, gave a third harmonic of the held samples of -44.6 dBc with the CMOS switch on through tracking, -55.3 dBc without it, and -55.3 dBc with it on for the first 3 ns of tracking only. The remaining -55 dBc comes from the slow release of the boosted gate through the weak discharge device, whose turn-off instant moved over 375 ps with the input in those runs. Those runs are not kept in the repository.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -18,7 +20,8 @@ The bootstrap loop charges the boot capacitor CBOOT (a cap_cmim of 11.495 um squ
 | Device | Type | W (um) | Connection (drain, gate, source) | Function |
 |---|---|---|---|---|
 | MSW | nmos | 1.00 | vout, gate, vin | main device, sized by the tool |
-| MCN, MCP | nmos, pmos | 1.0, 2.0 | vout, clkd or clkb, vin | CMOS switch |
+| MCN, MCP | nmos, pmos | 1.0, 2.0 | vout, cmosn or cmosp, vin | CMOS switch |
+| MCGN1, MCGN2, MCGP1, MCGP2, MCIN, MCIP | | 0.6/2.4 and 0.6/1.2 | cmosn, cmosp | nor of clkb and boost, and its inverter, which open the CMOS switch at the release |
 | MCHG | pmos | 1.0 | vdd, gate, ctop | charges CBOOT during hold |
 | MPASS | pmos | 2.0 | gate, pgate, ctop | passes ctop to the gate while tracking |
 | MPULL | pmos | 0.5 | pgate, gate, ctop | holds MPASS off during hold |
@@ -73,12 +76,14 @@ The tracking error is the difference between the held top-plate difference, 0.5 
 
 The behavioural SAR loop (lib/aursar/sarloop.tcl) switches the halves as the logic will. After a decision with topp higher, the top-plate difference changes by the p side's h weight and the n side's l weight of the next bit, and for bit 0 only the higher side moves. Each code transition is found exactly from the residue at the decision where the code and the code below part. DNL is taken over codes 1 to 254 and INL by the endpoint fit.
 
+The tracking figures below (the first four rows) come from `signoff sim signoff/sar8.toml tracking --schematic --corner tt,ss_hot,ff_cold` on commit 77acf8e, with the CMOS switch opening at the release of the boosted gate. With the CMOS switch on through the whole of tracking the tracking error was 0.007 to 0.025 LSB. The held error now carries the charge injection of the boosted device alone. The largest difference of the boosted gate to the top plate rose by 14 mV at ss_hot, to 1.212 V, above the 1.2 V of the stress row, which the cascode node of the gate discharge already misses. The other rows come from the runs of the array's benches, which this change does not touch.
+
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tracking error (LSB) | 0.007 | 0.013 | 0.025 |
-| largest switch terminal difference (V) | 1.253 | 1.248 | 1.252 |
-| boosted gate to top plate at its largest (V) | 1.186 | 1.198 | 1.152 |
-| delay of the boosted gate (ns) | 2.66 | 3.62 | 2.06 |
+| tracking error (LSB) | 0.143 | 0.141 | 0.157 |
+| largest switch terminal difference (V) | 1.254 | 1.249 | 1.253 |
+| boosted gate to top plate at its largest (V) | 1.200 | 1.212 | 1.165 |
+| delay of the boosted gate (ns) | 2.69 | 3.65 | 2.08 |
 | beta at trim code 0 and 7 | 0.775, 0.676 | 0.776, 0.676 | 0.773, 0.675 |
 | largest difference of beta from the tool (%) | 1.38 | 1.49 | 1.27 |
 | bit 6 step (LSB) | 68.1 | 68.3 | 68.0 |
@@ -102,4 +107,4 @@ The switch_stress row is missed by about 50 mV. When clk falls, the rising relea
 
 A hold-back of a few FO4 stages, as first planned, does not let a CMOS switch of this size bring the top plate near the input. A larger CMOS switch makes the held error grow with its signal-dependent charge injection. In a trial with the NMOS gate of the CMOS switch on the first delay stage, a CMOS switch of 4 um and 8 um held 0.97 LSB of error. The hold-back of 2.1 to 3.6 ns costs tracking time, which the 10 ns of 50 MS/s can give but the 5 ns of the 100 MS/s target cannot.
 
-With the boosted main device alone at a quarter of its width, the CMOS switch still tracks the top plate to 0.007 LSB in the 10 ns of 50 MS/s, so the tracking row cannot catch that fault. With the CMOS switch at a quarter as well, the tracking error reaches 0.72 LSB at tt and the fault is caught. Both entries stand in the sign-off configuration, and the first is listed in signoff/pending.
+With the CMOS switch on through the whole of tracking, the boosted main device alone at a quarter of its width still tracked the top plate to 0.007 LSB in the 10 ns of 50 MS/s, so the tracking row could not catch that fault. Now that the CMOS switch opens at the release of the boosted gate, the same fault leaves 3.26 LSB at ss_hot, 0.89 LSB at tt and 0.22 LSB at ff_cold (`signoff sim signoff/sar8.toml tracking --schematic --corner tt,ss_hot,ff_cold` on a copy with the patch of switch_main_quarter_tracking, commit 77acf8e), and the tracking row catches it. With the CMOS switch at a quarter as well, the fault switch_quarter_tracking is caught too.
