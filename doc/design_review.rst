@@ -19,7 +19,7 @@ First review
      - With top-plate sampling each track starts from the previous sample, so incomplete tracking acts as a linear filter. A switch of a quarter of its width loses only 1.3 dB of a single tone at tt and 2.9 dB at ss and 125 C, so a design at 47 dB still reads above 44 dB while every sample carries about 10 LSB of settling error.
      - high
      - A tracking bench with alternating samples of plus and minus 0.9 of full scale at 50 MS/s, and a project row of 0.5 LSB. The quarter-width fault has two entries, one for the tracking row and one for the SNDR row, which stays as a listed miss if it holds.
-     - The tracking bench (benches/tracking.sp) on both sampling switches with the array and the comparator as their load, which signoff holds to the tracking row of 0.5 LSB at tt, ss_hot and ff_cold on the schematic until the cells have layouts (doc/frontend.md). The fault switch_quarter_tracking, with the main device and the CMOS switch at a quarter of their widths, is caught by that row. The fault switch_main_quarter_tracking, with the main device alone at a quarter, is not, because the CMOS switch still tracks in the 10 ns of 50 MS/s, and it stands in signoff/pending as a miss. The SNDR entry comes with the fft bench.
+     - The tracking bench (benches/tracking.sp) on both sampling switches with the array and the comparator as their load, which signoff holds to the tracking row of 0.5 LSB at tt, ss_hot and ff_cold on the schematic until the cells have layouts (doc/frontend.md). The fault switch_quarter_tracking, with the main device and the CMOS switch at a quarter of their widths, is caught by that row. Since the CMOS switch opens at the release of the boosted gate, the fault switch_main_quarter_tracking, with the main device alone at a quarter, is caught as well (3.26 LSB at ss_hot). The SNDR entry switch_quarter_sndr runs the fft on the schematic at ss_hot through `make fft-check`, and with both devices at a quarter the fft read 25.16 dB there against 46.59 dB for the clean schematic (doc/converter.md).
    * - R2
      - A 1.14 um square MIM has 1.2996 um2, below the 1.30 um2 of rule MIM.f, and the matching bound counted 64 units where the mid-scale code depends on 127.
      - high
@@ -29,7 +29,7 @@ First review
      - The fft bench has no device noise, no clock jitter and an ideal supply. With the comparator at its 0.3 LSB limit and -47 dBc of distortion the true SNDR is 43.3 dB while the bench reports 44.8 dB.
      - high
      - The fft bench adds repeatable random sources for the comparator noise and for the sampled kT/C noise, and feeds vdd through a package model of 1 nH and 0.5 Ohm. The block holds decoupling for 2.4 mV of droop.
-     - Not built yet. The comparator noise that the fft bench will inject is measured by the comparator noise bench, whose injected source is compared with .noise on every run (see R6).
+     - The fft bench (benches/fft.tcl) adds one repeatable value per sample and side at the input, the comparator noise sized from .noise at the static integration point and the integration time in a deck of its own, and the kT/C noise of the sampled capacitance, and feeds vdd through the package model of 1 nH and 0.5 Ohm. The command checks every injected value against the value drawn for it and the rms of a whole run against its target. At tt the noise deck sizes the comparator noise at 336.5 uV on the schematic, against 380.8 uV from the comparator noise bench, which also holds the latch (doc/converter.md). ngspice's trrandom is not used, because it cannot give one sample the same value in two segments.
    * - R4
      - Six FFT runs, a ramp of 256 conversions at three corners, the switch fault and the layout faults need about 123 core-minutes, over 60 minutes on two cores.
      - high
@@ -77,7 +77,7 @@ Second review
      - On the tracking bench's own input the last sample can leave a top plate at 0.24 V while the input is now 0.96 V. A bootstrapped gate at about 1.96 V then sees 1.72 V to the top plate for about 1 ns, every such step, and no row measures terminal voltages.
      - high
      - The sampling switch is to bring the top plate near the input through a small CMOS switch before the boosted gate rises, and the tracking bench is to hold every switch terminal difference to vdd in a row of its own.
-     - The sampling switch has the CMOS switch and holds the boosted gate back by five delay stages (2.1 to 3.6 ns), and the tracking bench reports stress_v against the row switch_stress of 1.2 V. The boosted gate now stays within 1.2 V of the top plate, but the row is missed by about 50 mV on other nodes of the switch, and stands in signoff/pending with three recorded attempts (doc/frontend.md). The run on the whole top comes with sar8.
+     - The sampling switch has the CMOS switch and holds the boosted gate back by five delay stages (2.1 to 3.6 ns), and the tracking bench reports stress_v against the row switch_stress of 1.2 V. The row is missed by about 50 mV on the cascode node of the gate discharge, and stands in signoff/pending with three recorded attempts (doc/frontend.md). The bench tracking_top runs the same inputs on the whole converter with the logic converting every sample, and its row switch_stress_top reads 1.247 to 1.249 V, no more than the tracking bench, and stands in signoff/pending with the same reason.
    * - S2
      - The port table updates d[7:0] on the rising edge of clk, while the conversion text updates it when done rises. At 100 MS/s done can rise 0.2 ns before the capturing edge, so a receiver can take mixed bits, and no bench notices.
      - medium
@@ -105,12 +105,12 @@ Review of the logic and the top level
      - The registers were cleared after the output transfer, which could land after the boosted gate had risen. The bottom plates then move a top plate by up to 0.36 V under a closed switch, and 1.36 to 1.6 V appears across the oxide, the stress of S1 again.
      - high
      - The order at the rising edge is transfer, clear, CMOS switch, boosted gate, at a cost of about 0.3 ns of tracking.
-     - In part. sar8_logic drives the sampling switches from its own switch clock, which rises only a delay after the clear that the tool sizes from the return of bit 6 (doc/logic.md). The tracking bench with the switch_stress row on the whole top comes with sar8 and is not built yet.
+     - sar8_logic drives the sampling switches from its own switch clock, which rises only a delay after the clear that the tool sizes from the return of bit 6 (doc/logic.md). The bench tracking_top runs the tracking inputs on the whole converter, where the switches close after the clear and the return of the drivers, and reads a largest terminal difference of 1.247 to 1.249 V at tt, ss_hot and ff_cold, the same as the tracking bench without the logic, so the 0.36 V of a late clear does not appear. Its row switch_stress_top misses by the same 50 mV as switch_stress (signoff/pending).
    * - L3
      - The clear was a pulse from a rising edge of clk, so the first conversion after power-up starts from the operating point, with the pointer latches at mid-supply. done may never rise, fs_msps reads 0 and the rate row fails on a correct design.
      - medium
      - The clear is a level held from the end of the transfer until clk falls, and every sar8 deck starts with a tracking phase.
-     - The clear of sar8_logic is a level from clk and clk delayed, so it holds at the operating point while clk is high. The logic bench starts with a tracking phase, and its first conversion reads right at every corner. The fft bench comes with sar8.
+     - The clear of sar8_logic is a level from clk and clk delayed, so it holds at the operating point while clk is high. The logic bench starts with a tracking phase, and its first conversion reads right at every corner. Every segment deck of the fft bench starts with a tracking phase and a warm-up conversion, and the warm-up conversions completed at every corner (doc/converter.md).
    * - L4
      - Undecided bits read 0. A metastable second decision then reads 63 or 64 LSB low, and one such code in 64 brings SNDR to about 20 dB.
      - medium
@@ -148,7 +148,7 @@ Review of the built schematics
      - The decoupling was taken as a few tens of pF, while the package model and the conversion's charge need about 150 pF for 2.4 mV of droop.
      - high
      - The tool sizes the decoupling from the measured charge per conversion and draws it as MOS capacitance in the core area.
-     - Not built yet. The decoupling, the droop row and the fft bench come with the top cell sar8.
+     - aursar size sizes the decoupling from the logic bench's charge per conversion and the comparator's charge per comparison behind the package model, at 215 pF of thin-oxide nmos (17460 um2 of gate), and counts it in its core area estimate of 28081 um2. The fft bench reads the droop between each sampling instant and each decision of the same conversion, which the project row droop holds to 2.4 mV. On the schematic it reads 1.57 to 2.31 mV against 2.38 mV predicted by the tool (doc/converter.md).
    * - T4
      - A fault that shortened the settling delay of bit 6 of the first logic from four stages to two passed every bench.
      - medium
@@ -168,7 +168,7 @@ Review of the built schematics
      - A 64-point FFT of the whole converter takes about 23 minutes of one core at tt on the schematic, and six such runs with the quarter-width entry on SNDR do not fit the CI budget.
      - high
      - A smaller and faster logic, gear with KLU after a reference run, fft_fast stopped at its first missed edge, the SNDR fault at ss and 125 C alone, and a budget of 60 minutes on 8 cores.
-     - In part. The second logic has fewer devices than the first (the sizes file gives logic_devices). The fft bench and its cost come with the top cell sar8.
+     - The second logic has fewer devices than the first (the sizes file gives logic_devices). The fft bench runs as eight parallel segment decks of one thread each, fft_fast stops after the first conversion at 100 MS/s, the SNDR fault runs at ss_hot alone, and every deck uses gear integration. KLU is not used, because ngspice 45 refuses .noise with it and [spice] options apply to every simulation. doc/ci_budget.md gives the measured cost.
    * - T8
      - The tables hold one width, so the tool's gate delays come out fast for narrow devices.
      - low
@@ -206,7 +206,7 @@ Review of the second logic and the CI budget
      - The fft at three corners after extraction takes 104 to 173 core-minutes alone, over the budget of the plan.
      - high
      - Parallel segment decks joined by a command, fft_fast stopped at its first missed edge, the SNDR fault once on the schematic, and 60 minutes on 8 cores within 200 core-minutes.
-     - Not built yet. The fft bench comes with the top cell sar8. doc/ci_budget.md counts the present runs.
+     - The fft bench splits its 64 samples into eight segments of eight, each with a tracking phase and a warm-up conversion, run as parallel workers of one thread and joined by its command; tests/fft_split.test compares two segments with one deck over the same sixteen samples. doc/ci_budget.md gives the CI's measured time and core-minutes, and says where they exceed the plan.
    * - U5
      - A bit 5 path one gate too slow leaves about 3 LSB at the next rising clkc, while every logic bench code still reads right.
      - medium

@@ -33,6 +33,17 @@ CACE is not used yet, because no cell has a datasheet. The benches are plain ngs
 | sar8_switch | xschem/sar8_switch, from the tool's sizes | not yet | no; its schematic meets the tracking row and misses the switch-stress row by about 50 mV |
 | sar8_dac | xschem/sar8_dac, from the tool's sizes | not yet | no; its schematic meets the dnl and inl rows over 40 samples, the settling row and the beta prediction row |
 | sar8_logic | xschem/sar8_logic, from the tool's sizes (the second logic) | not yet | no; its schematic meets the logic, settling and conversion_prediction rows at tt and ff_cold, and at ss_hot the settling and conversion_prediction rows; at ss_hot two conversions of the logic bench with a slow or forced decision do not finish in 10 ns, and the loop bench misses its rows there (signoff/pending) |
-| sar8 | not yet | not yet | no |
+| sar8 | xschem/sar8, from the tool's sizes, with the decoupling | not yet | no; its schematic meets the sndr, power, droop and tracking_top rows at tt, ss_hot and ff_cold and the sample_rate row at tt and ff_cold; at ss_hot two conversions of the fft run finish late, and the switch stress on the whole converter misses by about 50 mV as on the switch alone (signoff/pending) |
 
-The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, the comparator in doc/comparator.md, the sampling switch and the array with their benches in doc/frontend.md, the logic with its bench and the timing budget in doc/logic.md, and the loop bench in doc/loop.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.
+The first figures of the whole converter on the schematic, from the fft bench of the CI run of commit a29ef8d, are given in the table below (doc/converter.md gives the method and the other figures).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fs_msps | FSTT | FSSS | FSFF |
+| sndr_db | SNTT | SNSS | SNFF |
+| sfdr_db | SFTT | SFSS | SFFF |
+| enob | ENTT | ENSS | ENFF |
+| power_mw | PWTT | PWSS | PWFF |
+| droop_mv | DRTT | DRSS | DRFF |
+
+The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, the comparator in doc/comparator.md, the sampling switch and the array with their benches in doc/frontend.md, the logic with its bench and the timing budget in doc/logic.md, the loop bench in doc/loop.md, and the whole converter with its decoupling and the fft bench in doc/converter.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.

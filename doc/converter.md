@@ -56,14 +56,16 @@ The fft bench is a command (benches/fft.tcl). It splits the 64 samples into eigh
 
 The codes are read only at the falling edges of clk, a period after their sampling. A conversion counts as complete when done is low at its falling clk and high 20 ps before the next rising clk. fs_msps is the rate only when every conversion of every deck after the first tracking phase completed, warm-ups included, and 0 otherwise. power_mw is the energy drawn from the supply source, ahead of the package, over the periods of the 64 samples, divided by their time. droop_mv is the largest change of vdd behind the package between the falling edge of clks of a conversion and each falling clkc of the same conversion. The project row droop holds it to 2.4 mV.
 
-A transient run has no device noise. The deck therefore adds one value per sample and side at the input, held from the rising clk before that sample through its sampling. The values are drawn by the command from a generator of its own, by the sample's index in the whole run, so that a sample has the same value in whichever segment it falls. ngspice's trrandom source draws its values from the start of each deck and cannot give one sample the same value in two decks, so it is not used here. Each value is a unit normal value times the noise of one side, sqrt(sigma_c^2/2 + kT/Cs), where sigma_c is the comparator's input-referred noise and Cs the sampled capacitance of the sizes. The signed-off comparator holds no noise source, so the deck sizes sigma_c itself, as the comparator noise bench does. A copy of the comparator at its static integration point gives the input-referred density by .noise, a second copy clocked once gives the integration time, and sigma_c is the square root of the density over twice that time. Both copies have a supply of their own, so the converter's power and droop leave them out. The command checks every injected value against the value drawn for it (within 2 % and 1 uV) and, over a whole run, the rms of the differences against its target (within 25 %).
+A transient run has no device noise. The deck therefore adds one value per sample and side at the input, held from the rising clk before that sample through its sampling. The values are drawn by the command from a generator of its own, by the sample's index in the whole run, so that a sample has the same value in whichever segment it falls. ngspice's trrandom source draws its values from the start of each deck and cannot give one sample the same value in two decks, so it is not used here. Each value is a unit normal value times the noise of one side, sqrt(sigma_c^2/2 + kT/Cs), where sigma_c is the comparator's input-referred noise and Cs the sampled capacitance of the sizes. The signed-off comparator holds no noise source, so sigma_c is sized by the bench, as the comparator noise bench does it. A small deck of the command's own (benches/fft_noise.sp), run once for each corner before the segments, holds two copies of the comparator from the same netlist. The copy at its static integration point gives the input-referred density by .noise, the copy clocked once gives the integration time, and sigma_c is the square root of the density over twice that time. This step sits in a deck of its own rather than in every segment, because .noise and its operating point on the whole converter cost each segment two more operating points of about a thousand devices. The command checks every injected value against the value drawn for it (within 2 % and 1 uV) and, over a whole run, the rms of the differences against its target (within 25 %).
 
 fft_fast runs one deck of the first conversion at 100 MS/s. When that conversion misses its rising edge of clk it prints fs_msps = 0 and stops. Otherwise every segment runs as in fft.
 
 tests/fft_split.test runs the first sixteen samples at tt as two segments (bench fft_split) and as one deck of sixteen samples (bench fft_whole), side by side, and requires the same codes. Neither bench has a row, so `signoff run` does not run them.
 
+The operating point of the whole converter at the start of a deck is hard to find. The boot capacitors hold no charge at DC, and the masters of the output register hold their last bit while clk is high, a loop with two solutions. Without help the operating point failed in some segments at ff_cold. Each segment therefore holds a nodeset that puts each top plate and each boot capacitor's bottom plate at its input, each boosted gate a gate drive (switch_vgs_v) above it, and every register master at 0. Every node also has 1e12 Ohm to ground (option rshunt), so that source stepping can finish. The package pin has 1 pF to ground, which gives the node between its resistance and inductance a state of its own. With 10 fF there the step control failed on that node in one segment at ff_cold.
+
 ### tracking_top
 
-tracking_top is the tracking bench (doc/frontend.md, Benches) with sar8 in place of the switches, the array and the comparator, so the logic converts every sample and the clear and the return of the drivers come before the switches close, as they do in use. The whole converter cannot take the tracking bench's step of 5 ps, so its maximum step is 20 ps, and its stress figure holds the peaks of that step. The project rows tracking_top and switch_stress_top hold it to the limits of the tracking and switch stress rows.
+tracking_top is the tracking bench (doc/frontend.md, Benches) with sar8 in place of the switches, the array and the comparator, so the logic converts every sample and the clear and the return of the drivers come before the switches close, as they do in use. The whole converter cannot take the tracking bench's step of 5 ps, so its maximum step is 20 ps, and its stress figure holds the peaks of that step. The held sample is read 10 ps before the first rising clkc of each conversion, where the comparator first reads it. The tracking bench reads it half a nanosecond after the sampling edge, and on the whole converter at ff_cold that read gave 3.19 LSB, because the first clkc rises about then (0.39 ns after clk on the logic bench, and the clock input buffer adds to it). The project rows tracking_top and switch_stress_top hold the bench to the limits of the tracking and switch stress rows.
 
 ## Figures

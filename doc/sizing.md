@@ -26,6 +26,7 @@ A specification is a Tcl dict whose key names carry their units. Lines that star
 | fft_points, fin_bin, input_dbfs | 64, 31, -1 | the FFT test signal, which sets the input frequency of the distortion bound |
 | comparator_noise_lsb | 0.15 | design target of the comparator's input-referred noise |
 | comparator_integration_ps | 80 | integration share of the 300 ps decision at ss and 125 C |
+| comparator_decision_ps | 276 | the extracted comparator's decision of a 0.5 LSB input at ss and 125 C, which the logic is timed with |
 | comparator_wiring_x_ff, comparator_wiring_latch_ff | 5.5, 6.8 | wiring on xp and on latp from the last extraction of the comparator |
 | sampled_noise_lsb | 0.1 | bound on sqrt(2kT/Cs), differential |
 | matching_lsb | 0.08 | bound on the standard deviation of the mid-scale code width |
@@ -33,9 +34,14 @@ A specification is a Tcl dict whose key names carry their units. Lines that star
 | boot_cap_ff, boot_parasitic_ff | 200, 20 | bootstrap capacitor and its parasitics |
 | top_plate_wiring_ff, top_plate_wiring_max_ff | 30, 80 | top-plate wiring expected before layout, and the most that the Catt trim must absorb |
 | trim_bits | 3 | Catt trim bank |
-| dac_settling_ps | 200 | settling share of a bit cycle at ss and 125 C, in which bit 6 settles through its driver beside the comparator's reset |
+| dac_settling_ps | 120 | settling share of a bit cycle at ss and 125 C, in which bit 6 settles through its driver beside the comparator's reset |
 | dac_settling_lsb | 0.1 | error that the drivers are sized for within dac_settling_ps, below the 0.25 LSB of the settling row |
 | output_load_ff | 10 | load of the receiver on each of d[7:0] and done |
+| logic_wiring_ff | 1.5 | wiring on every net between gates of the logic until it has a layout |
+| package_l_nh, package_r_ohm | 1, 0.5 | the package between the supply and vdd |
+| droop_mv | 2.4 | the largest change of vdd from the sampling instant to a decision that the decoupling is sized for |
+| conversion_charge_fc, return_charge_fc | 7160, 2070 | the logic bench's largest charge from vdd of one conversion and of the return to tracking |
+| comparator_charge_fc | 100 | the comparator's charge from vdd per comparison |
 
 ## Tables
 
@@ -108,6 +114,10 @@ Every gate of the logic is drawn in multiples of a unit inverter of 0.30 um NMOS
 t = (Cload + s Cself) (vdd/2) (1/Ieff,n + 1/Ieff,p) / (2 s)
 
 for an inverter of s units. A tapered buffer takes the stage count of the required parity with the least delay. The driver buffers, the settling delay of each bit, the clkc buffer, the clear, the switch clock and the first clkc follow from these stage delays, the driver model above and the comparator's reset, and doc/logic.md gives each with its figures. The tool refuses a design in which clkc could rise again before the comparator's xp node has reset.
+
+### Top level
+
+The clock input buffer is a non-inverting taper from a unit inverter into the logic's clk inputs and their wiring. The decoupling is the least capacitance on a grid of 5 pF that holds the droop below droop_mv at every timing corner of the logic, with the capacitance a tenth lower and a tenth higher as well. The droop is solved exactly for the package's series resistance and inductance into the decoupling, between charges drawn at the decisions of the loop timing model (the conversion's charge less the return's, spread over the decisions, plus the comparator's) and at the return to tracking, over ten periods. It is drawn as nmos of length 1 um with the gate on vdd at the least capacitance per area of every corner in the tables. doc/converter.md gives the figures, and tests/top.test holds the droop to two hand figures (a package that gives nothing within a period, where the droop is the charge over C, and a stiff package, where it is nothing).
 
 ## Sizes file
 
