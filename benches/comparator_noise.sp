@@ -2,6 +2,7 @@ comparator noise: offset by bisection, .noise at the static integration point, s
 .lib cornerMOSlv.lib mos_tt
 .param vdd=1.2
 .param vcm=0.6
+.options method=gear
 
 * clocked comparator, low 1 ns to reset and high 1 ns to decide
 Vdd vdd 0 {vdd}

@@ -9,7 +9,7 @@ proc fail {message} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/fft.tcl ?-rate MSPS? ?-stop-at-miss? ?-samples COUNT? ?-segment N? ?-jobs N? ?-keep-going?"
+    puts stderr "usage: tclsh benches/fft.tcl ?-rate MSPS? ?-stop-at-miss? ?-samples COUNT? ?-segment N? ?-jobs N?"
     exit 2
 }
 
@@ -39,7 +39,7 @@ set stop_at_miss 0
 set first 0
 set count ""
 set segment_size 8
-set jobs [expr {[info exists ::env(FFT_JOBS)] ? $::env(FFT_JOBS) : 8}]
+set jobs 8
 set rest $argv
 while {[llength $rest] > 0} {
     set rest [lassign $rest option]
@@ -104,7 +104,6 @@ set ktc_v2 [expr {1.380649e-23 * $kelvin / ([dict get $sizes cs_ff] * 1e-15)}]
 # sample has the same value in whichever segment it falls
 set unitp [aursar::fft::gaussian [expr {2 * $seed}] $points]
 set unitn [aursar::fft::gaussian [expr {2 * $seed + 1}] $points]
-
 
 # a folder of its own for one deck, beside the kit's .spiceinit, from a template
 proc deck_folder {name source} {

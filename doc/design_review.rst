@@ -19,7 +19,7 @@ First review
      - With top-plate sampling each track starts from the previous sample, so incomplete tracking acts as a linear filter. A switch of a quarter of its width loses only 1.3 dB of a single tone at tt and 2.9 dB at ss and 125 C, so a design at 47 dB still reads above 44 dB while every sample carries about 10 LSB of settling error.
      - high
      - A tracking bench with alternating samples of plus and minus 0.9 of full scale at 50 MS/s, and a project row of 0.5 LSB. The quarter-width fault has two entries, one for the tracking row and one for the SNDR row, which stays as a listed miss if it holds.
-     - The tracking bench (benches/tracking.sp) on both sampling switches with the array and the comparator as their load, which signoff holds to the tracking row of 0.5 LSB at tt, ss_hot and ff_cold on the schematic until the cells have layouts (doc/frontend.md). The fault switch_quarter_tracking, with the main device and the CMOS switch at a quarter of their widths, is caught by that row. Since the CMOS switch opens at the release of the boosted gate, the fault switch_main_quarter_tracking, with the main device alone at a quarter, is caught as well (3.26 LSB at ss_hot). The SNDR entry switch_quarter_sndr runs the fft on the schematic at ss_hot through `make fft-check`, and with both devices at a quarter the fft read 25.16 dB there against 46.59 dB for the clean schematic (doc/converter.md).
+     - The tracking bench (benches/tracking.sp) on both sampling switches with the array and the comparator as their load, which signoff holds to the tracking row of 0.5 LSB at tt, ss_hot and ff_cold on the schematic until the cells have layouts (doc/frontend.md). The fault switch_quarter_tracking, with the main device and the CMOS switch at a quarter of their widths, is caught by that row. Since the CMOS switch opens at the release of the boosted gate, the fault switch_main_quarter_tracking, with the main device alone at a quarter, is caught as well (3.26 LSB at ss_hot). The SNDR entry switch_quarter_sndr runs the fft on the schematic at ss_hot through `make fft-check`, In the CI run of commit 2b1564c the faulty copy read 25.00 dB there and the clean copy 46.63 dB, so the entry is caught (doc/converter.md).
    * - R2
      - A 1.14 um square MIM has 1.2996 um2, below the 1.30 um2 of rule MIM.f, and the matching bound counted 64 units where the mid-scale code depends on 127.
      - high

@@ -4,6 +4,7 @@ sar8 attenuation of a 16-unit array with its top-plate devices, tt and 27 C
 .lib cornerCAP.lib cap_typ
 .temp 27
 .include params.spice
+.options method=gear
 
 * bias
 Vcm vcm 0 0.6

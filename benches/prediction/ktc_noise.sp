@@ -3,6 +3,7 @@ sar8 sampled kT/C noise of one tracking side, tt and 27 C
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 .include params.spice
+.options method=gear
 
 * switch on at the common mode, loaded by the sampling capacitance
 Vcm source 0 dc 0.6 ac 1

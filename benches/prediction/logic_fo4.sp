@@ -3,6 +3,7 @@ sar8 delay of the logic's unit inverter into four of its kind, ss and 125 C
 .lib cornerMOSlv.lib mos_ss
 .temp 125
 .include params.spice
+.options method=gear
 
 .subckt unit a y vdd scale=1
 XMP y a vdd vdd sg13_lv_pmos w={gate_pmos_w*scale} l=0.13u ng=1

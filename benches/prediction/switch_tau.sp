@@ -3,6 +3,7 @@ sar8 tracking time constant of the sampling switch at the top of the input range
 .lib cornerMOSlv.lib mos_ss
 .temp 125
 .include params.spice
+.options method=gear
 
 * source steps by 10 mV with the bootstrapped gate held at vin + vgs
 Vin source 0 pwl(0 {vin - 0.01} 1n {vin - 0.01} 1.001n {vin})

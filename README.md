@@ -35,15 +35,15 @@ CACE is not used yet, because no cell has a datasheet. The benches are plain ngs
 | sar8_logic | xschem/sar8_logic, from the tool's sizes (the second logic) | not yet | no; its schematic meets the logic, settling and conversion_prediction rows at tt and ff_cold, and at ss_hot the settling and conversion_prediction rows; at ss_hot two conversions of the logic bench with a slow or forced decision do not finish in 10 ns, and the loop bench misses its rows there (signoff/pending) |
 | sar8 | xschem/sar8, from the tool's sizes, with the decoupling | not yet | no; its schematic meets the sndr, power, droop and tracking_top rows at tt, ss_hot and ff_cold and the sample_rate row at tt and ff_cold; at ss_hot two conversions of the fft run finish late, and the switch stress on the whole converter misses by about 50 mV as on the switch alone (signoff/pending) |
 
-The first figures of the whole converter on the schematic, from the fft bench of the CI run of commit a29ef8d, are given in the table below (doc/converter.md gives the method and the other figures).
+The first figures of the whole converter on the schematic, from the fft bench of the CI run of commit 2b1564c, are given in the table below (doc/converter.md gives the method and the other figures).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| fs_msps | FSTT | FSSS | FSFF |
-| sndr_db | SNTT | SNSS | SNFF |
-| sfdr_db | SFTT | SFSS | SFFF |
-| enob | ENTT | ENSS | ENFF |
-| power_mw | PWTT | PWSS | PWFF |
-| droop_mv | DRTT | DRSS | DRFF |
+| fs_msps | 50 | 0 | 50 |
+| sndr_db | 48.75 | 46.63 | 49.21 |
+| sfdr_db | 57.00 | 51.68 | 54.81 |
+| enob | 7.806 | 7.453 | 7.882 |
+| power_mw | 0.5064 | 0.4949 | 0.5318 |
+| droop_mv | 1.683 | 1.565 | 2.307 |
 
 The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, the comparator in doc/comparator.md, the sampling switch and the array with their benches in doc/frontend.md, the logic with its bench and the timing budget in doc/logic.md, the loop bench in doc/loop.md, and the whole converter with its decoupling and the fft bench in doc/converter.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md.

@@ -69,3 +69,33 @@ The operating point of the whole converter at the start of a deck is hard to fin
 tracking_top is the tracking bench (doc/frontend.md, Benches) with sar8 in place of the switches, the array and the comparator, so the logic converts every sample and the clear and the return of the drivers come before the switches close, as they do in use. The whole converter cannot take the tracking bench's step of 5 ps, so its maximum step is 20 ps, and its stress figure holds the peaks of that step. The held sample is read 10 ps before the first rising clkc of each conversion, where the comparator first reads it. The tracking bench reads it half a nanosecond after the sampling edge, and on the whole converter at ff_cold that read gave 3.19 LSB, because the first clkc rises about then (0.39 ns after clk on the logic bench, and the clock input buffer adds to it). The project rows tracking_top and switch_stress_top hold the bench to the limits of the tracking and switch stress rows.
 
 ## Figures
+
+The figures below come from the fft, fft_fast and tracking_top benches of the CI run of commit 2b1564c on the schematic, with the wiring estimate of the logic (`signoff run signoff/sar8.toml`, which holds the rows of sar8 on the schematic until it has a layout).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fs_msps | 50 | 0 | 50 |
+| sndr_db | 48.75 | 46.63 | 49.21 |
+| sfdr_db | 57.00 | 51.68 | 54.81 |
+| enob | 7.806 | 7.453 | 7.882 |
+| power_mw | 0.5064 | 0.4949 | 0.5318 |
+| droop_mv | 1.683 | 1.565 | 2.307 |
+| fs_msps of fft_fast (100 MS/s) | 0 | 0 | 0 |
+| tracking_top error_lsb | 0.134 | 0.152 | 0.152 |
+| tracking_top stress_v | 1.249 | 1.247 | 1.248 |
+
+At ss_hot 5 conversions of the run do not raise done before the next rising clk, so fs_msps reads 0 there. The logic converts in 9.1 to 9.5 ns at ss_hot when the comparator answers like the logic bench's sources, and the real comparator separates its outputs later (doc/loop.md), so a slow decision pushes a conversion past the 10 ns of half a period. A late conversion still gives a code within 1 LSB of its input (doc/logic.md), so SNDR holds at ss_hot.
+
+With the CMOS switch of the sampling switch on through the whole of tracking, the first fft of the converter read SNDR 44.19 dB and SFDR 46.0 dB at tt, limited by the third harmonic at -46.0 dBc, and 42.06 dB at ss_hot. The CMOS switch now opens at the release of the boosted gate (doc/frontend.md, Sampling switch), and the third harmonic is no longer the largest spur at tt.
+
+The fault switch_quarter_sndr draws both devices of the sampling switch at a quarter of their widths and runs the fft at ss_hot through `make fft-check`. In the CI run of commit 2b1564c its copy read 25.00 dB, and the clean copy 46.63 dB, so the SNDR row catches the fault on the whole converter, although a slow switch alone is only a linear filter on one tone. A run of the same fault on commit 77acf8e read SNDR 25.16 dB with SFDR 33.29 dB, so its error is spread over many bins and not held in one harmonic. That run did not look further into its cause.
+
+### Checks against hand figures
+
+| Figure | Bench | Hand figure or second simulation |
+|---|---|---|
+| power at tt | 0.5064 mW | the logic bench's 7030 fC of one conversion at tt and eight comparisons of 92 fC (110 fJ at 1.2 V), 7.77 pC a conversion, give 0.466 mW at 50 MS/s. The switches, their clocks and the clock input buffer are not in the logic bench, and the bench's figure is 9 % higher. |
+| droop | 1.565 to 2.307 mV | the tool's model of the package gives 2.38 mV at the chosen 215 pF, worst at ss_hot with the capacitance a tenth lower. The model draws each decision's charge at one instant, at the decision times of the loop timing model, and its worst corner is ss_hot where the bench's is ff_cold. |
+| decoupling area | 1746 devices of 10 um by 1 um | 215 pF over the least 12.32 fF/um2 of the tables needs 17451 um2 of gate, 1745.1 devices |
+| comparator noise in the fft | 336.5 uV at tt (noise deck) | the comparator noise bench on the schematic at tt gives 380.8 uV (doc/comparator.md), which also holds the latch; the fft's figure is 12 % lower |
+| SNDR of an ideal quantizer | 49.435 dB (tests/fft.test) | the least-squares sine fit of the same codes gives the same figure; 6.02 x 8 + 1.76 - 1 = 48.9 dB for a long record |
