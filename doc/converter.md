@@ -28,7 +28,7 @@ The clock input buffer is a non-inverting taper of two inverters (1 and 3.07 uni
 
 ## Decoupling
 
-vdd is also the reference of both arrays, so a change of vdd between the sampling instant and a decision moves that decision by up to 127 dV/vdd LSB. The decoupling holds that change (the droop) below droop_mv (2.4 mV) behind the package, a series inductance of 1 nH and 0.5 Ohm from the supply (package_l_nh, package_r_ohm). It is one nmos of length 1 um with its gate on vdd and its source, drain and bulk on vss, drawn as m parallel devices of 10 um in five fingers.
+vdd is also the reference of both arrays, so a change of vdd between the sampling instant and a decision moves that decision by up to 127 dV/vdd LSB. The decoupling holds that change (the droop) below droop_mv (2.4 mV) behind the package, a series inductance of 1 nH and resistance of 0.5 Ohm from the supply (package_l_nh, package_r_ohm). It is one nmos of length 1 um with its gate on vdd and its source, drain and bulk on vss, drawn as m parallel devices of 10 um in five fingers.
 
 `aursar size` sizes it from the charge that the converter draws from vdd. The logic bench measures the largest charge of one conversion, from its falling clk to the next (conversion_charge_fc), and the largest charge of the return to tracking, from the last falling clkc of a conversion to 2 ns after the rising clk (return_charge_fc). The comparator adds its charge per comparison (comparator_charge_fc, from the 119 fJ of the extracted comparator, doc/comparator.md). The tool spreads the conversion's charge less the return over the eight decisions, adds the comparator to each, and places the decisions at the times of its loop timing model at tt, ss_hot and ff_cold. It then solves the package and the decoupling exactly between these charges over ten periods, reads vdd at every decision against vdd at the sampling instant of the same conversion, and takes the least capacitance on a grid of 5 pF whose droop, and the droop with the capacitance a tenth lower and a tenth higher, stays below droop_mv at every corner. The droop is not monotonic in the capacitance, because the package's resonance moves across the harmonics of the sample rate, so the grid is searched from below. The capacitance per area is that of the tables at the least dense corner (12.3 fF/um2).
 
@@ -60,13 +60,13 @@ A transient run has no device noise. The deck therefore adds one value per sampl
 
 fft_fast runs one deck of the first conversion at 100 MS/s. When that conversion misses its rising edge of clk it prints fs_msps = 0 and stops. Otherwise every segment runs as in fft.
 
-tests/fft_split.test runs the first sixteen samples at tt as two segments (bench fft_split) and as one deck of sixteen samples (bench fft_whole), side by side, and requires the same codes. Neither bench has a row, so `signoff run` does not run them.
+tests/fft_split.test runs the first sixteen samples at tt as two segments (bench fft_split) and as one deck of sixteen samples (bench fft_whole), side by side, and requires every code within 1 LSB of the one deck's, because a decision within microvolts of its threshold can go either way with small changes of a run. In the CI run of commit 2b1564c all sixteen codes were equal. Neither bench has a row, so `signoff run` does not run them.
 
 The operating point of the whole converter at the start of a deck is hard to find. The boot capacitors hold no charge at DC, and the masters of the output register hold their last bit while clk is high, a loop with two solutions. Without help the operating point failed in some segments at ff_cold. Each segment therefore holds a nodeset that puts each top plate and each boot capacitor's bottom plate at its input, each boosted gate a gate drive (switch_vgs_v) above it, and every register master at 0. Every node also has 1e12 Ohm to ground (option rshunt), so that source stepping can finish. The package pin has 1 pF to ground, which gives the node between its resistance and inductance a state of its own. With 10 fF there the step control failed on that node in one segment at ff_cold.
 
 ### tracking_top
 
-tracking_top is the tracking bench (doc/frontend.md, Benches) with sar8 in place of the switches, the array and the comparator, so the logic converts every sample and the clear and the return of the drivers come before the switches close, as they do in use. The whole converter cannot take the tracking bench's step of 5 ps, so its maximum step is 20 ps, and its stress figure holds the peaks of that step. The held sample is read 10 ps before the first rising clkc of each conversion, where the comparator first reads it. The tracking bench reads it half a nanosecond after the sampling edge, and on the whole converter at ff_cold that read gave 3.19 LSB, because the first clkc rises about then (0.39 ns after clk on the logic bench, and the clock input buffer adds to it). The project rows tracking_top and switch_stress_top hold the bench to the limits of the tracking and switch stress rows.
+tracking_top is the tracking bench (doc/frontend.md, Benches) with sar8 in place of the switches, the array and the comparator, so the logic converts every sample and the clear and the return of the drivers come before the switches close, as they do in use. The whole converter cannot take the tracking bench's step of 5 ps, so its maximum step is 20 ps, and its stress figure holds the peaks of that step. The held sample is read 10 ps before the first rising clkc of each conversion, where the comparator first reads it. The tracking bench reads it half a nanosecond after the sampling edge, and on the whole converter at ff_cold that read gave 3.19 LSB. The first clkc rises about then at ff_cold (0.39 ns after clk on the logic bench, and the clock input buffer adds to it). The project rows tracking_top and switch_stress_top hold the bench to the limits of the tracking and switch stress rows.
 
 ## Figures
 
