@@ -62,8 +62,17 @@ build/gds/sar8_comparator.gds: layout/sar8_comparator.py $(SIZES)
 	klayout -zz -r layout/sar8_comparator.py -rd sizes=$(SIZES) -rd out=$@
 	test -s $@
 
+# signoff gives each fault cores/faults of the cores it is given and runs a fault's
+# corners on that many threads (two at the least), and starts as many benches at
+# once as it is given cores. On 8 cores the seven faults get one
+# each, so the three corners of a fault's bench ran two and then one, and the last
+# logic corner ended the CI run alone. Three times the cores lets a fault run its
+# three corners side by side; the runs then share the cores, which adds
+# little processor time, since every ngspice run is one thread.
+SIGNOFF_CORES ?= $(shell echo $$((3 * $$(nproc))))
+
 signoff: netlists gds
-	signoff run signoff/sar8.toml
+	signoff run -j $(SIGNOFF_CORES) signoff/sar8.toml
 
 guard-ring-check: build/gds/sar8_comparator.gds
 	klayout -zz -r layout/check_guard_ring.py -rd gds=build/gds/sar8_comparator.gds -rd cell=sar8_comparator
