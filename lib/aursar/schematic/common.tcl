@@ -15,8 +15,8 @@ proc aursar::schematic::write_file {path text} {
     close $channel
 }
 
-# one device symbol with a labelled stub on each terminal
-proc aursar::schematic::device {name type pins size x y} {
+# one device symbol with a labelled stub on each terminal, m of them in parallel
+proc aursar::schematic::device {name type pins size x y {m 1}} {
     lassign $pins drain gate source bulk
     lassign $size w l ng
     # terminal offsets of the kit's MOS symbols; a pmos has its source on top
@@ -25,7 +25,7 @@ proc aursar::schematic::device {name type pins size x y} {
     } else {
         set offsets [list $drain 20 30 $gate -20 0 $source 20 -30 $bulk 20 0]
     }
-    set text "C {sg13g2_pr/sg13_lv_$type.sym} $x $y 0 0 {name=$name\nl=[um $l]\nw=[um $w]\nng=$ng\nm=1\nmodel=sg13_lv_$type\nspiceprefix=X\n}\n"
+    set text "C {sg13g2_pr/sg13_lv_$type.sym} $x $y 0 0 {name=$name\nl=[um $l]\nw=[um $w]\nng=$ng\nm=$m\nmodel=sg13_lv_$type\nspiceprefix=X\n}\n"
     foreach {net dx dy} $offsets {
         set px [expr {$x + $dx}]
         set py [expr {$y + $dy}]

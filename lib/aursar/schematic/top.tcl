@@ -62,15 +62,7 @@ proc aursar::schematic::top_devices {sizes} {
 proc aursar::schematic::decap {sizes x y} {
     aursar::sizes::need $sizes decap_w_um decap_l_um decap_ng decap_m
     dict with sizes {}
-    set text "C {sg13g2_pr/sg13_lv_nmos.sym} $x $y 0 0 {name=MDECAP\nl=[um $decap_l_um]\nw=[um $decap_w_um]\nng=$decap_ng\nm=$decap_m\nmodel=sg13_lv_nmos\nspiceprefix=X\n}\n"
-    foreach {net dx dy} {vss 20 -30 vdd -20 0 vss 20 30 vss 20 0} {
-        set px [expr {$x + $dx}]
-        set py [expr {$y + $dy}]
-        set ex [expr {$dx < 0 ? $px - 20 : $px + 20}]
-        append text "N $px $py $ex $py {lab=$net}\n"
-        append text "C {lab_pin.sym} $ex $py 0 [expr {$dx < 0 ? 0 : 1}] {name=l_MDECAP_[incr ::aursar::schematic::label] lab=$net}\n"
-    }
-    return $text
+    return [device MDECAP nmos {vss vdd vss vss} [list $decap_w_um $decap_l_um $decap_ng] $x $y $decap_m]
 }
 
 # the converter: both sampling switches on the switch clock, the array with its
