@@ -157,7 +157,11 @@ proc write_deck {name start size stop} {
     return $run
 }
 
-# the decks as parallel workers of one thread each
+# the decks as parallel workers of one thread each. They run at nice 10: the sign-off
+# runs the fft beside single-thread benches of 7 to 20 minutes of processor time
+# each (the comparator noise bench the longest), which end the run's benches alone
+# unless they have the cores first; the segments fill the cores that those leave.
+# Priority changes only the order in which the runs get the cores, not their figures.
 proc run_decks {decks} {
     global jobs
     set running {}
@@ -166,7 +170,7 @@ proc run_decks {decks} {
     while {[llength $pending] > 0 || [llength $running] > 0} {
         while {[llength $pending] > 0 && [llength $running] < $jobs} {
             set pending [lassign $pending run]
-            exec sh -c "cd '$run' && /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b run.sp > run.log 2>&1; echo \$? > status" &
+            exec sh -c "cd '$run' && /usr/bin/time -f '%U %S' -o cpu.txt nice -n 10 ngspice -b run.sp > run.log 2>&1; echo \$? > status" &
             lappend running $run
         }
         after 2000
