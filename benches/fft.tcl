@@ -157,20 +157,23 @@ proc write_deck {name start size stop} {
     return $run
 }
 
-# the decks as parallel workers of one thread each. They run at nice 10: the sign-off
-# runs the fft beside single-thread benches of 7 to 20 minutes of processor time
-# each (the comparator noise bench the longest), which end the run's benches alone
-# unless they have the cores first; the segments fill the cores that those leave.
-# Priority changes only the order in which the runs get the cores, not their figures.
+# the decks as parallel workers of one thread each. Several segments run at nice 10:
+# the sign-off runs the fft beside single-thread benches of 7 to 17 minutes of
+# processor time each (the comparator noise bench the longest), which end the run's
+# benches alone unless they have the cores first, and the segments fill the cores
+# that those leave. A lone deck (the noise deck, a first conversion, or a run of one
+# segment) is one long run itself and keeps nice 0. Priority changes only the order
+# in which the runs get the cores, not their figures.
 proc run_decks {decks} {
     global jobs
+    set niceness [expr {[llength $decks] > 1 ? 10 : 0}]
     set running {}
     set pending $decks
     set failed {}
     while {[llength $pending] > 0 || [llength $running] > 0} {
         while {[llength $pending] > 0 && [llength $running] < $jobs} {
             set pending [lassign $pending run]
-            exec sh -c "cd '$run' && /usr/bin/time -f '%U %S' -o cpu.txt nice -n 10 ngspice -b run.sp > run.log 2>&1; echo \$? > status" &
+            exec sh -c "cd '$run' && /usr/bin/time -f '%U %S' -o cpu.txt nice -n $niceness ngspice -b run.sp > run.log 2>&1; echo \$? > status" &
             lappend running $run
         }
         after 2000
