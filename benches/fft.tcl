@@ -9,7 +9,7 @@ proc fail {message} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/fft.tcl ?-rate MSPS? ?-stop-at-miss? ?-samples COUNT? ?-segment N? ?-jobs N?"
+    puts stderr "usage: tclsh benches/fft.tcl ?-rate MSPS? ?-stop-at-miss? ?-samples COUNT? ?-segment N? ?-jobs N? ?-reltol R?"
     exit 2
 }
 
@@ -40,6 +40,7 @@ set first 0
 set count ""
 set segment_size 8
 set jobs 8
+set reltol ""
 set rest $argv
 while {[llength $rest] > 0} {
     set rest [lassign $rest option]
@@ -49,6 +50,10 @@ while {[llength $rest] > 0} {
         -samples { set rest [lassign $rest count] }
         -segment { set rest [lassign $rest segment_size] }
         -jobs { set rest [lassign $rest jobs] }
+        -reltol {
+            if {[llength $rest] == 0} usage
+            set rest [lassign $rest reltol]
+        }
         default usage
     }
 }
@@ -64,6 +69,10 @@ set points [dict get $spec fft_points]
 set bin [dict get $spec fin_bin]
 if {$rate eq ""} {
     set rate [dict get $spec fs_msps]
+}
+# the segment decks at a relative tolerance of their own, for a reference run
+if {$reltol ne "" && (![string is double -strict $reltol] || $reltol <= 0 || $reltol >= 0.01)} {
+    fail "-reltol takes a relative tolerance above 0 and below 0.01, not '$reltol'"
 }
 if {![string is double -strict $rate] || $rate <= 0} {
     fail "-rate takes a rate in MS/s, not '$rate'"
@@ -123,7 +132,7 @@ proc deck_folder {name source} {
 # one segment deck: a tracking phase and a warm-up conversion on the sample before
 # its first (the last sample of the run for the first segment), then its samples
 proc write_deck {name start size stop} {
-    global points bin period fin amplitude spec side_v unitp unitn vgs
+    global points bin period fin amplitude spec side_v unitp unitn vgs reltol
     set run [deck_folder $name fft.sp]
 
     set warm [expr {($start - 1 + $points) % $points}]
@@ -148,6 +157,9 @@ proc write_deck {name start size stop} {
         set input [format %.4f $input]
         append text ".nodeset v(xadc.xsw$side.ctop)=$boosted v(xadc.xsw$side.gate)=$boosted"
         append text " v(xadc.xsw$side.cbot)=$input v(xadc.top$side)=$input\n"
+    }
+    if {$reltol ne ""} {
+        append text ".options reltol=$reltol\n"
     }
     append text "Vunitp unitp 0 pwl([held_values [lmap g $indices {lindex $unitp $g}] $period])\n"
     append text "Vunitn unitn 0 pwl([held_values [lmap g $indices {lindex $unitn $g}] $period])\n"
@@ -270,6 +282,9 @@ for {set start $first} {$start < $first + $count} {incr start $segment_size} {
 run_decks $decks
 lassign [read_decks $decks 1] logs warmups
 
+if {$reltol ne ""} {
+    puts "the segment decks ran at reltol=$reltol"
+}
 puts [format "processor time of the decks: %.0f s for the noise deck and %.0f s for %d segments" [cpu_seconds [list [file join $folder noise]]] [cpu_seconds $decks] [llength $decks]]
 
 set joined [aursar::fft::join $logs $count]
