@@ -34,7 +34,7 @@ First review
      - Six FFT runs, a ramp of 256 conversions at three corners, the switch fault and the layout faults need about 123 core-minutes, over 60 minutes on two cores.
      - high
      - The ramp check leaves signoff for make model. doc/ci_budget.md counts every run in core-minutes from measured times against a ceiling of 100, and the FFT is timed on the first extracted sar8 before the bench list is settled.
-     - doc/ci_budget.md counts every run that CI makes, 73.8 core-minutes and 43 minutes on two cores for a clean clone of commit e162e71, with the logic bench and the comparator extracted with wiring resistance. The FFT is not timed yet, and the budget names what it leaves for the fft benches.
+     - doc/ci_budget.md counts every run that CI makes from measured times: about 408 core-minutes in the CI run of 553d68f, twice the 200 of the plan, of which 216 are fft decks of the whole converter on the schematic. On 8 cores the run of b5843c8 took 58.7 minutes, within the 60 minutes of the limit. Held to two cores with taskset, the run of 553d68f failed: its fft runs and tests/fft_split.test reached the 60-minute limit of their benches, and it was stopped after 62.8 minutes. The miss stands in signoff/pending (plan:ci:core_minutes).
    * - R5
      - The carry bench took its thresholds from the linearity bench, which runs on another cell with another mismatch draw and an ideal comparator, so a comparator offset of 3 mV moved every threshold.
      - high

@@ -90,6 +90,10 @@ With the CMOS switch of the sampling switch on through the whole of tracking, th
 
 The fault switch_quarter_sndr draws both devices of the sampling switch at a quarter of their widths and runs the fft at ss_hot through `make fft-check`. In the CI run of commit 2b1564c its copy read 25.00 dB, and the clean copy 46.63 dB, so the SNDR row catches the fault on the whole converter, although a slow switch alone is only a linear filter on one tone. A run of the same fault on commit 77acf8e read SNDR 25.16 dB with SFDR 33.29 dB, so its error is spread over many bins and not held in one harmonic. That run did not look further into its cause.
 
+### Tolerance
+
+The figures above are taken at ngspice's default relative tolerance (reltol = 1e-3). The eight tt segment decks of the CI run of 553d68f, run again outside CI with reltol = 1e-4 and nothing else changed, gave other codes: 15 of the 64 are 1 LSB apart, in segments 1, 4, 5 and 8, all with codes between 83 and 191; every code outside that range is the same, and 7 inside it are. The moves go both ways: in segment 5 the tighter run reads codes further from mid-scale, in segment 8 closer to it. Run through the same post-processing, they give SNDR 45.69 dB and SFDR 49.17 dB, against 48.75 and 57.00 dB at the default tolerance. At tt each segment took 618 to 664 s of one core against about 295 s, 2.2 times as long. At ss_hot the bench fft_tight (`signoff sim signoff/sar8.toml fft_tight --schematic --corner ss_hot` on commit b5843c8, the same netlist) read SNDR 44.87 dB and SFDR 49.02 dB against 46.63 and 51.68 dB, with 9 of the 64 codes 1 LSB apart, between codes 58 and 239, and 4861 s of processor time for its segments against 2366 s; the sndr row's 44 dB then holds there by 0.87 dB. ff_cold was not run at the tighter tolerance. The bench fft_tight runs this reference with the command's -reltol option; no row reads it and CI does not run it. What the tolerance moves in the converter was not looked into. Until it is, the sndr row's margin on the schematic is taken as the figure at reltol = 1e-4, not the one in the table, and it stands in signoff/pending.
+
 ### Checks against hand figures
 
 | Figure | Bench | Hand figure or second simulation |
