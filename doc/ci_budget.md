@@ -63,7 +63,7 @@ Every deck sets gear integration. The trials below were made on the segment deck
 
 - KLU is not used. ngspice 45 refuses .noise with option KLU, and [spice] options apply to every simulation of the sign-off, including the comparator noise bench and the noise deck of the fft bench, so KLU cannot stand in [spice] options. In a segment deck alone it is also slower: segment 3 of ff_cold over its first three periods had run more than 243 s of processor time with KLU when it was stopped, against 147 s without. An earlier trial, before the decks had their nodesets, failed the operating point in two of eight segments at tt.
 - The device models take most of the time. Segment 1 at tt over 2.5 periods spent 48 of its 54 s of transient analysis loading the matrix (5373 iterations for 962 accepted time points), 3.4 s factoring it and 0.8 s solving it.
-- Segment 3 at ff_cold spends its extra time factoring the matrix, which points at its pivot order: over the whole segment it took as many iterations (22808) and time points as segment 2, and as long to load the matrix (236 and 224 s), but 199 s to factor it against 24 s. Over its first three periods `pivrel=1e-2` cut the factoring from 58.5 to 4.4 s and the run from 147 to 74 s, with the same codes over the whole segment, and `pivtol=1e-10` cut it to 9.0 s; but with `pivrel=1e-2` the operating point failed in five of the eight segments at ff_cold, and with `pivtol=1e-10` in one (segment 2), both at the package node. Neither option is used.
+- Segment 3 at ff_cold spends its extra time factoring the matrix, which points at its pivot order: over the whole segment it took as many iterations (22808) and time points as segment 2, and as long to load the matrix (236 and 224 s), but 199 s to factor it against 24 s. Over its first three periods `pivrel=1e-2` cut the factoring from 58.5 to 4.4 s and the run from 147 to 74 s, with the same codes over the whole segment, and `pivtol=1e-10` cut it to 9.0 s; but with `pivrel=1e-2` the operating point failed in five of the eight segments at ff_cold, and with `pivtol=1e-10` in one of the 24 segments of the three corners (segment 2 at ff_cold), both at the package node. Neither option is used.
 - A `save` of the 18 vectors that the segment deck measures took 285 s against 291 s for segment 1 at tt (2 %), with the same codes, and is not used.
 - reltol = 1e-4 in the segment decks takes 2.2 times the processor time at tt (618 to 664 s a segment against about 295 s) and 2.05 times at ss_hot (4861 s for the eight against 2366 s), and moves 15 and 9 of the 64 codes by 1 LSB, which lowers SNDR by 3.1 dB at tt and 1.8 dB at ss_hot (doc/converter.md, Tolerance). The fft bench stays at the default tolerance for its cost; the bench fft_tight runs the reference outside CI.
 
