@@ -42,18 +42,20 @@ set segment_size 8
 set jobs 8
 set reltol ""
 set rest $argv
+# an option that takes a value and stands last without one fails, rather than
+# leaving its default in place
 while {[llength $rest] > 0} {
     set rest [lassign $rest option]
+    if {$option in {-rate -samples -segment -jobs -reltol} && [llength $rest] == 0} {
+        usage
+    }
     switch -- $option {
         -rate { set rest [lassign $rest rate] }
         -stop-at-miss { set stop_at_miss 1 }
         -samples { set rest [lassign $rest count] }
         -segment { set rest [lassign $rest segment_size] }
         -jobs { set rest [lassign $rest jobs] }
-        -reltol {
-            if {[llength $rest] == 0} usage
-            set rest [lassign $rest reltol]
-        }
+        -reltol { set rest [lassign $rest reltol] }
         default usage
     }
 }

@@ -23,6 +23,14 @@ namespace eval ::fft_command_test {
         string match "usage: *" [first_error -reltol]
     } 1
 
+    test rate-missing {-rate without a value fails with the usage line, rather than running at the specification's rate} {
+        string match "usage: *" [first_error -rate]
+    } 1
+
+    test samples-missing {-samples without a value fails with the usage line, rather than running every sample} {
+        string match "usage: *" [first_error -stop-at-miss -samples]
+    } 1
+
     test reltol-garbled {a garbled -reltol fails naming the value} {
         first_error -reltol 1e-4x
     } "fft: -reltol takes a relative tolerance above 0 and below 0.01, not '1e-4x'"

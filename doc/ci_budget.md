@@ -10,8 +10,8 @@ Each run below is `.ci/run` on a clean clone of the named commit, in a fresh fol
 |---|---|---|---|---|---|---|
 | 2b1564c | | 8 | 70.7 min | 2492 s | 1716 s | 1468 s |
 | ddd22b0 | the rows of the loop, logic and tracking_top benches first | 8 | 62.3 min | 2187 s | 1513 s | 1494 s |
-| b3778ea | `signoff run -j` three times the cores; the tracking rows before the comparator's decision rows | 8 | 60.2 min | 2468 s | 1112 s | (not kept) |
-| 553d68f | the fft segments at nice 10 | 8 | 58.6 min | 2441 s | 1041 s | 2394 s, ended by fft_split.test |
+| b3778ea | `signoff run -j` three times the cores; the tracking rows before the comparator's decision rows | 8 | 60.2 min | 2468 s | 1112 s | fft_split.test 1988 s, the longest test file |
+| 553d68f | the fft segments at nice 10 | 8 | 58.6 min | 2441 s | 1041 s | fft_split.test 2394 s, the longest test file |
 | b5843c8 | a lone fft deck at nice 0 (998e4ff); the fft command's -reltol option and its tests | 8 | 58.7 min | 2445 s | 1050 s | fft_split.test 2177 s, the longest test file |
 | 553d68f | the same, held to 2 cores with `taskset -c 0,1` | 2 | stopped after 62.8 min, failed (see below) | not ended | not begun | 554 passed, 1 failed |
 
