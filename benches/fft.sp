@@ -63,7 +63,9 @@ let stop = period * (samples + 1.5) + 200p
 if stop_at_miss > 0
   let stop = period * 1.5 + 200p
 end
-tran 20p $&stop 0 100p
+* a largest step of 20 ps: with 100 ps the step control failed in a tracking phase
+* at ff_cold, on the converter with 320 pF of decoupling
+tran 20p $&stop 0 20p
 
 * the warm-up conversion: done low at its sampling and high before the next rising clk
 meas tran t_fall when v(clk)=half fall=1

@@ -1,18 +1,20 @@
 * logic: the self-timed SAR logic alone, its comparator outputs answered by sources that follow the extracted comparator, the drivers of both arrays as its load
 .include $ROOT/build/size/sar8.param
 .param period=20n edge=50p
-.options method=gear noinit
+* 1e12 Ohm from every node to ground lets the operating point of the latches finish
+.options method=gear noinit rshunt=1e12
 
 * comparator figures, per corner picked by its temperature (tt 27 C, ss_hot
 * 125 C, ff_cold -40 C), from the comparator outputs bench on the comparator
 * extracted with wiring resistance: half is the decision of a 0.5 LSB residue, reset
 * the fall of both outputs after clkc falls, tau the growth of the decision from 32
-* LSB down to 0.5 LSB, window the widest range in which both outputs rise (0.29 LSB
-* at ss_hot) and regeneration a time that the loser stays up (19 to 788 ps there)
-.param half_tt=235p half_ss=275p half_ff=187p
-.param reset_tt=122p reset_ss=156p reset_ff=94p
-.param tau=33p floor_lsb=32 regeneration=300p exact_lsb=1e-6
-.param window_lsb=0.3
+* LSB down to 0.5 LSB, window the widest range on each side of the balance point in
+* which both outputs rise (0.37 LSB at ss_hot) and regeneration a time that the
+* loser stays up (up to 909 ps there)
+.param half_tt=205p half_ss=241p half_ff=166p
+.param reset_tt=89p reset_ss=114p reset_ff=69p
+.param tau=29p floor_lsb=32 regeneration=300p exact_lsb=1e-6
+.param window_lsb=0.37
 .csparam window_lsb={window_lsb}
 
 Vdd vdd 0 {vdd}

@@ -2,7 +2,9 @@
 .include $ROOT/build/size/sar8.param
 .include $ROOT/xschem/sar8_logic/sar8_logic_wiring.spice
 .param period=20n edge=50p vcm=0.6
-.options method=gear noinit
+* the operating point of the logic's latches fails at ss and -40 C without a path
+* to ground from every node; 1e12 Ohm lets source stepping finish
+.options method=gear noinit rshunt=1e12
 
 Vdd vdd 0 {vdd}
 

@@ -15,17 +15,18 @@ comparator_noise_lsb      0.15
 sampled_noise_lsb         0.1
 matching_lsb              0.08
 
-# integration share of the 300 ps decision at ss and 125 C, beside about 175 ps of
-# regeneration, 20 ps for the output inverter and 25 ps of margin for the model
-comparator_integration_ps 80
+# integration share of a 0.5 LSB decision at ss and 125 C: the pair is widened
+# past the noise target so that slow transistors at -40 C, where the pair at a
+# 0.6 V common mode is threshold-limited, still finish a conversion in half a period
+comparator_integration_ps 68
 
 # decision of a 0.5 LSB input at ss and 125 C by the comparator extracted with
 # wiring resistance, which the logic is timed with
-comparator_decision_ps    276
+comparator_decision_ps    242
 
 # wiring of the extracted comparator on xp and on latp, each side
-comparator_wiring_x_ff    5.5
-comparator_wiring_latch_ff 6.8
+comparator_wiring_x_ff    7.0
+comparator_wiring_latch_ff 7.5
 
 # peak error of the signal-dependent switch resistance on the differential input
 switch_distortion_lsb     0.25
@@ -57,9 +58,9 @@ package_r_ohm             0.5
 droop_mv                  2.4
 
 # charge from vdd per conversion: the logic bench's largest conversion (from its
-# falling clk to the next, 7154 fC at ff_cold) and its largest return to tracking
-# (2065 fC at ss_hot), with the drivers' lumped loads; and the comparator extracted
-# with wiring resistance, 119 fJ a comparison at most (99 fC)
-conversion_charge_fc      7160
-return_charge_fc          2070
-comparator_charge_fc      100
+# falling clk to the next, 7078 fC at ff_cold) and its largest return to tracking
+# (1647 fC at ff_cold), with the drivers' lumped loads; and the comparator extracted
+# with wiring resistance, 205 fJ a comparison at most (171 fC, at ff and 125 C)
+conversion_charge_fc      7080
+return_charge_fc          1650
+comparator_charge_fc      171

@@ -180,15 +180,17 @@ namespace eval ::predictions_test {
         format ok
     } -result ok
 
-    # Catt takes what the target leaves of the array and the devices that the tool sees
-    test beta {the attenuation of a 16-unit array with its top-plate devices at tt and 27 C} -body {
+    # Catt takes what the target leaves of the array and the devices that the tool sees;
+    # the array has 32 units, because the comparator's input gate alone takes more than
+    # the target leaves of 16
+    test beta {the attenuation of a 32-unit array with its top-plate devices at tt and 27 C} -body {
         variable tables
         set spec [spec]
         set sizes [sizes]
         set kit [dict get $spec kit]
         set target [dict get [aursar::size::basics $spec] beta]
         set unit_side [dict get $sizes unit_side_um]
-        set cdac [expr {16 * [aursar::size::mim_capacitance $kit $unit_side]}]
+        set cdac [expr {32 * [aursar::size::mim_capacitance $kit $unit_side]}]
         lassign [aursar::size::top_plate_device_f $spec $tables \
             [dict get $sizes input_w_um] [dict get $sizes switch_w_um]] gate switch
         set cdev [expr {$gate + $switch}]

@@ -184,6 +184,41 @@ namespace eval ::schematic_test {
         list [lsort $p] [lsort $n]
     } -result {{late mxn outp} {mxp outn vss}}
 
+    # a grant ends the evaluation in the driver of clkc itself, through a stack whose
+    # foot is clkc two stages late; clkc rises through clkcn while clkcd is still low,
+    # and a keeper on clkcb holds it high until the grant
+    test logic-clkc-driver {the grant stack, the pmos pair and the keeper of the clkc driver} -body {
+        set devices [logic_devices]
+        set result {}
+        foreach name {MNclkc_p MNclkc_n MNclkc_d MNclkc_a MPclkc_a MPclkc_b MPclkc_k} {
+            lappend result [lrange [dict get $devices $name] 0 2]
+        }
+        list $result [llength [dict keys $devices *end*]]
+    } -result {{{clkc grantp clkc_g} {clkc grantn clkc_g} {clkc_g clkcd vss} {clkc clkcn vss} {clkc_m clkcn vdd} {clkc clkcd clkc_m} {clkc clkcb vdd}} 0}
+
+    # the grants reach the latch pairs themselves, and the next pointer waits for both
+    # to fall; a grant's own pmos in a pair only holds the latch node high
+    test logic-pair-grants {the latch pairs of decision 3 take the grants, and gidle is the nor of both} -body {
+        set devices [logic_devices]
+        set gidle {}
+        foreach name [lsort [dict keys $devices MNgidle_*]] {
+            lappend gidle [lindex [dict get $devices $name] 1]
+        }
+        list [lrange [dict get $devices MNqp3s_g] 0 2] [lrange [dict get $devices MNqn3s_g] 0 2] \
+            [lrange [dict get $devices MPqp3s_g] 0 1] [lsort $gidle]
+    } -result {{qpb3 grantp qp3s_n1} {qnb3 grantn qn3s_n1} {qpb3 grantp} {grantn grantp}}
+
+    # clkc itself clears the timeout chain when it falls, so a forced decision holds
+    # the next rise of clkc only until the chain has cleared
+    test logic-timeout-clear {every nand of the timeout chain reads clkc} -body {
+        set devices [logic_devices]
+        set gates {}
+        foreach name [lsort [dict keys $devices MNtimeout*a_2]] {
+            lappend gates [lindex [dict get $devices $name] 1]
+        }
+        list [llength $gates] [lsort -unique $gates] [expr {[llength $gates] == [dict get $sizes timeout_pairs]}]
+    } -result {5 clkc 1}
+
     test logic-device-count {the sizes file gives the device count of the logic netlist} -body {
         expr {[dict size [logic_devices]] == [dict get $sizes logic_devices] && [dict get $sizes logic_devices] < 890}
     } -result 1

@@ -300,6 +300,53 @@ namespace eval ::size_test {
         lappend result [expr {[lindex $times 1] == [tcl::mathfunc::max {*}$times]}]
     } -result {tt 1 ss_hot 1 ff_cold 1 1}
 
+    # the loop as the tool times it at ss and 125 C, from the sizes it derived, with the
+    # settling waits and the run gates replaced as a test asks
+    proc loop_at_ss_hot {args} {
+        variable spec
+        variable tables
+        set derived [derived]
+        set logic [dict get $derived logic]
+        set model [aursar::size::gate_model [aursar::size::tables_at $tables ss 125] [dict get $spec kit] [dict get $spec vdd_v] \
+            [dict get $logic nmos_w_um] [dict get $logic pmos_w_um] [dict get $logic wire_f]]
+        foreach {key value} $args {
+            if {$key eq "waits"} {
+                dict for {k bit} [dict get $logic bits] {
+                    dict set logic bits $k stages $value
+                }
+            } else {
+                dict set logic $key $value
+            }
+        }
+        return [aursar::size::loop_timing $spec $model $logic [dict get $derived comparator] [dict get $derived drivers] \
+            [aursar::size::tables_at $tables ss 125] [expr {[dict get $spec comparator_decision_ps] * 1e-12}]]
+    }
+
+    # after the decisions that leave a residue of 16 LSB or more the next answer is
+    # fast, so those bits wait until the pointer that follows the grants is set
+    test logic-pointer-wait {with its waits every bit leaves the next pointer a stage ahead of the grant of its largest next residue; without them bits 6, 5 and 4 do not} -body {
+        set with [loop_at_ss_hot]
+        set without [loop_at_ss_hot waits 0]
+        set stage [dict get $with stage_s]
+        set result {}
+        foreach k {6 5 4 3 2 1 0} {
+            lappend result [expr {[dict get $with bits $k pointer_margin_s] >= $stage}]
+        }
+        foreach k {6 5 4 3 2 1 0} {
+            lappend result [expr {[dict get $without bits $k pointer_margin_s] >= $stage}]
+        }
+        set result
+    } -result {1 1 1 1 1 1 1 0 0 0 1 1 1 1}
+
+    # run must fall through the last pair before the comparator has reset and clkc
+    # could rise once more; run gates a tenth of their scale lose that race
+    test logic-stop {the run gates that the tool draws end the conversion before clkc could rise again, a tenth of them do not} -body {
+        set logic [dict get [derived] logic]
+        set drawn [loop_at_ss_hot]
+        set weak [loop_at_ss_hot run_scale [expr {[dict get $logic run_scale] / 10.0}] runb_scale [expr {[dict get $logic runb_scale] / 10.0}]]
+        list [expr {[dict get $drawn stop_margin_s] > 0}] [expr {[dict get $weak stop_margin_s] > 0}]
+    } -result {1 0}
+
     # Cx of 18 fF, 1 um of reset pmos: the saturated charge to 0.6 V and ln 10 = 2.3 triode time constants
     test comparator-reset-formula {the reset of xp, recomputed in the test from the same table points} -body {
         variable tables

@@ -1,4 +1,4 @@
-sar8 attenuation of a 16-unit array with its top-plate devices, tt and 27 C
+sar8 attenuation of a 32-unit array with its top-plate devices, tt and 27 C
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -29,6 +29,22 @@ XC13 top bottom cap_cmim w={unit_side} l={unit_side}
 XC14 top bottom cap_cmim w={unit_side} l={unit_side}
 XC15 top bottom cap_cmim w={unit_side} l={unit_side}
 XC16 top bottom cap_cmim w={unit_side} l={unit_side}
+XC17 top bottom cap_cmim w={unit_side} l={unit_side}
+XC18 top bottom cap_cmim w={unit_side} l={unit_side}
+XC19 top bottom cap_cmim w={unit_side} l={unit_side}
+XC20 top bottom cap_cmim w={unit_side} l={unit_side}
+XC21 top bottom cap_cmim w={unit_side} l={unit_side}
+XC22 top bottom cap_cmim w={unit_side} l={unit_side}
+XC23 top bottom cap_cmim w={unit_side} l={unit_side}
+XC24 top bottom cap_cmim w={unit_side} l={unit_side}
+XC25 top bottom cap_cmim w={unit_side} l={unit_side}
+XC26 top bottom cap_cmim w={unit_side} l={unit_side}
+XC27 top bottom cap_cmim w={unit_side} l={unit_side}
+XC28 top bottom cap_cmim w={unit_side} l={unit_side}
+XC29 top bottom cap_cmim w={unit_side} l={unit_side}
+XC30 top bottom cap_cmim w={unit_side} l={unit_side}
+XC31 top bottom cap_cmim w={unit_side} l={unit_side}
+XC32 top bottom cap_cmim w={unit_side} l={unit_side}
 XCATT top 0 cap_cmim w={catt_side} l={catt_side}
 
 * top plate: comparator input while it integrates, sampling switch off

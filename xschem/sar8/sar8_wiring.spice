@@ -64,103 +64,92 @@ Cwire62 xadc.xlogic.dec4 0 {logic_wiring}
 Cwire63 xadc.xlogic.dec5 0 {logic_wiring}
 Cwire64 xadc.xlogic.dec6 0 {logic_wiring}
 Cwire65 xadc.xlogic.dec7 0 {logic_wiring}
-Cwire66 xadc.xlogic.endb 0 {logic_wiring}
-Cwire67 xadc.xlogic.gidle 0 {logic_wiring}
-Cwire68 xadc.xlogic.grantn 0 {logic_wiring}
-Cwire69 xadc.xlogic.grantnx 0 {logic_wiring}
-Cwire70 xadc.xlogic.grantnxb 0 {logic_wiring}
-Cwire71 xadc.xlogic.grantp 0 {logic_wiring}
-Cwire72 xadc.xlogic.grantpx 0 {logic_wiring}
-Cwire73 xadc.xlogic.grantpxb 0 {logic_wiring}
-Cwire74 xadc.xlogic.idle 0 {logic_wiring}
-Cwire75 xadc.xlogic.late 0 {logic_wiring}
-Cwire76 xadc.xlogic.low1 0 {logic_wiring}
-Cwire77 xadc.xlogic.lown1 0 {logic_wiring}
-Cwire78 xadc.xlogic.lown2 0 {logic_wiring}
-Cwire79 xadc.xlogic.mxn 0 {logic_wiring}
-Cwire80 xadc.xlogic.mxp 0 {logic_wiring}
-Cwire81 xadc.xlogic.open6 0 {logic_wiring}
-Cwire82 xadc.xlogic.q0 0 {logic_wiring}
-Cwire83 xadc.xlogic.q1 0 {logic_wiring}
-Cwire84 xadc.xlogic.q2 0 {logic_wiring}
-Cwire85 xadc.xlogic.q3 0 {logic_wiring}
-Cwire86 xadc.xlogic.q4 0 {logic_wiring}
-Cwire87 xadc.xlogic.q5 0 {logic_wiring}
-Cwire88 xadc.xlogic.q6 0 {logic_wiring}
-Cwire89 xadc.xlogic.q7 0 {logic_wiring}
-Cwire90 xadc.xlogic.qn0 0 {logic_wiring}
-Cwire91 xadc.xlogic.qn1 0 {logic_wiring}
-Cwire92 xadc.xlogic.qn2 0 {logic_wiring}
-Cwire93 xadc.xlogic.qn3 0 {logic_wiring}
-Cwire94 xadc.xlogic.qn4 0 {logic_wiring}
-Cwire95 xadc.xlogic.qn5 0 {logic_wiring}
-Cwire96 xadc.xlogic.qn6 0 {logic_wiring}
-Cwire97 xadc.xlogic.qn7 0 {logic_wiring}
-Cwire98 xadc.xlogic.qnb0 0 {logic_wiring}
-Cwire99 xadc.xlogic.qnb1 0 {logic_wiring}
-Cwire100 xadc.xlogic.qnb2 0 {logic_wiring}
-Cwire101 xadc.xlogic.qnb3 0 {logic_wiring}
-Cwire102 xadc.xlogic.qnb4 0 {logic_wiring}
-Cwire103 xadc.xlogic.qnb5 0 {logic_wiring}
-Cwire104 xadc.xlogic.qnb6 0 {logic_wiring}
-Cwire105 xadc.xlogic.qnb7 0 {logic_wiring}
-Cwire106 xadc.xlogic.qp0 0 {logic_wiring}
-Cwire107 xadc.xlogic.qp1 0 {logic_wiring}
-Cwire108 xadc.xlogic.qp2 0 {logic_wiring}
-Cwire109 xadc.xlogic.qp3 0 {logic_wiring}
-Cwire110 xadc.xlogic.qp4 0 {logic_wiring}
-Cwire111 xadc.xlogic.qp5 0 {logic_wiring}
-Cwire112 xadc.xlogic.qp6 0 {logic_wiring}
-Cwire113 xadc.xlogic.qp7 0 {logic_wiring}
-Cwire114 xadc.xlogic.qpb0 0 {logic_wiring}
-Cwire115 xadc.xlogic.qpb1 0 {logic_wiring}
-Cwire116 xadc.xlogic.qpb2 0 {logic_wiring}
-Cwire117 xadc.xlogic.qpb3 0 {logic_wiring}
-Cwire118 xadc.xlogic.qpb4 0 {logic_wiring}
-Cwire119 xadc.xlogic.qpb5 0 {logic_wiring}
-Cwire120 xadc.xlogic.qpb6 0 {logic_wiring}
-Cwire121 xadc.xlogic.qpb7 0 {logic_wiring}
-Cwire122 xadc.xlogic.ready 0 {logic_wiring}
-Cwire123 xadc.xlogic.reg0_m1 0 {logic_wiring}
-Cwire124 xadc.xlogic.reg0_m2 0 {logic_wiring}
-Cwire125 xadc.xlogic.reg0_s1 0 {logic_wiring}
-Cwire126 xadc.xlogic.reg1_m1 0 {logic_wiring}
-Cwire127 xadc.xlogic.reg1_m2 0 {logic_wiring}
-Cwire128 xadc.xlogic.reg1_s1 0 {logic_wiring}
-Cwire129 xadc.xlogic.reg2_m1 0 {logic_wiring}
-Cwire130 xadc.xlogic.reg2_m2 0 {logic_wiring}
-Cwire131 xadc.xlogic.reg2_s1 0 {logic_wiring}
-Cwire132 xadc.xlogic.reg3_m1 0 {logic_wiring}
-Cwire133 xadc.xlogic.reg3_m2 0 {logic_wiring}
-Cwire134 xadc.xlogic.reg3_s1 0 {logic_wiring}
-Cwire135 xadc.xlogic.reg4_m1 0 {logic_wiring}
-Cwire136 xadc.xlogic.reg4_m2 0 {logic_wiring}
-Cwire137 xadc.xlogic.reg4_s1 0 {logic_wiring}
-Cwire138 xadc.xlogic.reg5_m1 0 {logic_wiring}
-Cwire139 xadc.xlogic.reg5_m2 0 {logic_wiring}
-Cwire140 xadc.xlogic.reg5_s1 0 {logic_wiring}
-Cwire141 xadc.xlogic.reg6_m1 0 {logic_wiring}
-Cwire142 xadc.xlogic.reg6_m2 0 {logic_wiring}
-Cwire143 xadc.xlogic.reg6_s1 0 {logic_wiring}
-Cwire144 xadc.xlogic.reg7_m1 0 {logic_wiring}
-Cwire145 xadc.xlogic.reg7_m2 0 {logic_wiring}
-Cwire146 xadc.xlogic.reg7_s1 0 {logic_wiring}
-Cwire147 xadc.xlogic.run 0 {logic_wiring}
-Cwire148 xadc.xlogic.runb 0 {logic_wiring}
-Cwire149 xadc.xlogic.start 0 {logic_wiring}
-Cwire150 xadc.xlogic.timeout_1 0 {logic_wiring}
-Cwire151 xadc.xlogic.timeout_2 0 {logic_wiring}
-Cwire152 xadc.xlogic.timeout_3 0 {logic_wiring}
-Cwire153 xadc.xlogic.timeout_4 0 {logic_wiring}
-Cwire154 xadc.xlogic.timeout_5 0 {logic_wiring}
-Cwire155 xadc.xlogic.timeout_6 0 {logic_wiring}
-Cwire156 xadc.xlogic.timeoutn_1 0 {logic_wiring}
-Cwire157 xadc.xlogic.timeoutn_2 0 {logic_wiring}
-Cwire158 xadc.xlogic.timeoutn_3 0 {logic_wiring}
-Cwire159 xadc.xlogic.timeoutn_4 0 {logic_wiring}
-Cwire160 xadc.xlogic.timeoutn_5 0 {logic_wiring}
-Cwire161 xadc.xlogic.timeoutn_6 0 {logic_wiring}
-Cwire162 xadc.xlogic.timeoutn_7 0 {logic_wiring}
-Cwire163 xadc.xlogic.transfer_1 0 {logic_wiring}
-Cwire164 xadc.xlogic.transfer_2 0 {logic_wiring}
-Cwire165 xadc.xlogic.transfer_3 0 {logic_wiring}
+Cwire66 xadc.xlogic.gidle 0 {logic_wiring}
+Cwire67 xadc.xlogic.grantn 0 {logic_wiring}
+Cwire68 xadc.xlogic.grantp 0 {logic_wiring}
+Cwire69 xadc.xlogic.idle 0 {logic_wiring}
+Cwire70 xadc.xlogic.late 0 {logic_wiring}
+Cwire71 xadc.xlogic.lown1 0 {logic_wiring}
+Cwire72 xadc.xlogic.mxn 0 {logic_wiring}
+Cwire73 xadc.xlogic.mxp 0 {logic_wiring}
+Cwire74 xadc.xlogic.open3 0 {logic_wiring}
+Cwire75 xadc.xlogic.q0 0 {logic_wiring}
+Cwire76 xadc.xlogic.q1 0 {logic_wiring}
+Cwire77 xadc.xlogic.q2 0 {logic_wiring}
+Cwire78 xadc.xlogic.q3 0 {logic_wiring}
+Cwire79 xadc.xlogic.q4 0 {logic_wiring}
+Cwire80 xadc.xlogic.q5 0 {logic_wiring}
+Cwire81 xadc.xlogic.q6 0 {logic_wiring}
+Cwire82 xadc.xlogic.q7 0 {logic_wiring}
+Cwire83 xadc.xlogic.qn0 0 {logic_wiring}
+Cwire84 xadc.xlogic.qn1 0 {logic_wiring}
+Cwire85 xadc.xlogic.qn2 0 {logic_wiring}
+Cwire86 xadc.xlogic.qn3 0 {logic_wiring}
+Cwire87 xadc.xlogic.qn4 0 {logic_wiring}
+Cwire88 xadc.xlogic.qn5 0 {logic_wiring}
+Cwire89 xadc.xlogic.qn6 0 {logic_wiring}
+Cwire90 xadc.xlogic.qn7 0 {logic_wiring}
+Cwire91 xadc.xlogic.qnb0 0 {logic_wiring}
+Cwire92 xadc.xlogic.qnb1 0 {logic_wiring}
+Cwire93 xadc.xlogic.qnb2 0 {logic_wiring}
+Cwire94 xadc.xlogic.qnb3 0 {logic_wiring}
+Cwire95 xadc.xlogic.qnb4 0 {logic_wiring}
+Cwire96 xadc.xlogic.qnb5 0 {logic_wiring}
+Cwire97 xadc.xlogic.qnb6 0 {logic_wiring}
+Cwire98 xadc.xlogic.qnb7 0 {logic_wiring}
+Cwire99 xadc.xlogic.qp0 0 {logic_wiring}
+Cwire100 xadc.xlogic.qp1 0 {logic_wiring}
+Cwire101 xadc.xlogic.qp2 0 {logic_wiring}
+Cwire102 xadc.xlogic.qp3 0 {logic_wiring}
+Cwire103 xadc.xlogic.qp4 0 {logic_wiring}
+Cwire104 xadc.xlogic.qp5 0 {logic_wiring}
+Cwire105 xadc.xlogic.qp6 0 {logic_wiring}
+Cwire106 xadc.xlogic.qp7 0 {logic_wiring}
+Cwire107 xadc.xlogic.qpb0 0 {logic_wiring}
+Cwire108 xadc.xlogic.qpb1 0 {logic_wiring}
+Cwire109 xadc.xlogic.qpb2 0 {logic_wiring}
+Cwire110 xadc.xlogic.qpb3 0 {logic_wiring}
+Cwire111 xadc.xlogic.qpb4 0 {logic_wiring}
+Cwire112 xadc.xlogic.qpb5 0 {logic_wiring}
+Cwire113 xadc.xlogic.qpb6 0 {logic_wiring}
+Cwire114 xadc.xlogic.qpb7 0 {logic_wiring}
+Cwire115 xadc.xlogic.ready 0 {logic_wiring}
+Cwire116 xadc.xlogic.reg0_m1 0 {logic_wiring}
+Cwire117 xadc.xlogic.reg0_m2 0 {logic_wiring}
+Cwire118 xadc.xlogic.reg0_s1 0 {logic_wiring}
+Cwire119 xadc.xlogic.reg1_m1 0 {logic_wiring}
+Cwire120 xadc.xlogic.reg1_m2 0 {logic_wiring}
+Cwire121 xadc.xlogic.reg1_s1 0 {logic_wiring}
+Cwire122 xadc.xlogic.reg2_m1 0 {logic_wiring}
+Cwire123 xadc.xlogic.reg2_m2 0 {logic_wiring}
+Cwire124 xadc.xlogic.reg2_s1 0 {logic_wiring}
+Cwire125 xadc.xlogic.reg3_m1 0 {logic_wiring}
+Cwire126 xadc.xlogic.reg3_m2 0 {logic_wiring}
+Cwire127 xadc.xlogic.reg3_s1 0 {logic_wiring}
+Cwire128 xadc.xlogic.reg4_m1 0 {logic_wiring}
+Cwire129 xadc.xlogic.reg4_m2 0 {logic_wiring}
+Cwire130 xadc.xlogic.reg4_s1 0 {logic_wiring}
+Cwire131 xadc.xlogic.reg5_m1 0 {logic_wiring}
+Cwire132 xadc.xlogic.reg5_m2 0 {logic_wiring}
+Cwire133 xadc.xlogic.reg5_s1 0 {logic_wiring}
+Cwire134 xadc.xlogic.reg6_m1 0 {logic_wiring}
+Cwire135 xadc.xlogic.reg6_m2 0 {logic_wiring}
+Cwire136 xadc.xlogic.reg6_s1 0 {logic_wiring}
+Cwire137 xadc.xlogic.reg7_m1 0 {logic_wiring}
+Cwire138 xadc.xlogic.reg7_m2 0 {logic_wiring}
+Cwire139 xadc.xlogic.reg7_s1 0 {logic_wiring}
+Cwire140 xadc.xlogic.run 0 {logic_wiring}
+Cwire141 xadc.xlogic.runb 0 {logic_wiring}
+Cwire142 xadc.xlogic.start 0 {logic_wiring}
+Cwire143 xadc.xlogic.timeout_1 0 {logic_wiring}
+Cwire144 xadc.xlogic.timeout_2 0 {logic_wiring}
+Cwire145 xadc.xlogic.timeout_3 0 {logic_wiring}
+Cwire146 xadc.xlogic.timeout_4 0 {logic_wiring}
+Cwire147 xadc.xlogic.timeoutn_1 0 {logic_wiring}
+Cwire148 xadc.xlogic.timeoutn_2 0 {logic_wiring}
+Cwire149 xadc.xlogic.timeoutn_3 0 {logic_wiring}
+Cwire150 xadc.xlogic.timeoutn_4 0 {logic_wiring}
+Cwire151 xadc.xlogic.timeoutn_5 0 {logic_wiring}
+Cwire152 xadc.xlogic.transfer_1 0 {logic_wiring}
+Cwire153 xadc.xlogic.transfer_2 0 {logic_wiring}
+Cwire154 xadc.xlogic.transfer_3 0 {logic_wiring}

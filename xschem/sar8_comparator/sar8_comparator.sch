@@ -7,7 +7,7 @@ E {}
 T {written by lib/aursar/schematic/ from the comparator sizes; edit the generator, not this file} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTAIL
 l=0.13u
-w=13u
+w=22u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -23,7 +23,7 @@ N 20 0 40 0 {lab=vss}
 C {lab_pin.sym} 40 0 0 1 {name=l_MTAIL_4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MINP
 l=0.13u
-w=13u
+w=22u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -39,7 +39,7 @@ N 220 0 240 0 {lab=vss}
 C {lab_pin.sym} 240 0 0 1 {name=l_MINP_8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MINN
 l=0.13u
-w=13u
+w=22u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -151,7 +151,7 @@ N 420 160 440 160 {lab=vdd}
 C {lab_pin.sym} 440 160 0 1 {name=l_MLPN_36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 160 0 0 {name=MRLP
 l=0.13u
-w=1.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -167,7 +167,7 @@ N 620 160 640 160 {lab=vdd}
 C {lab_pin.sym} 640 160 0 1 {name=l_MRLP_40 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=MRLN
 l=0.13u
-w=1.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -183,7 +183,7 @@ N 820 160 840 160 {lab=vdd}
 C {lab_pin.sym} 840 160 0 1 {name=l_MRLN_44 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 160 0 0 {name=MRXP
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -199,7 +199,7 @@ N 1020 160 1040 160 {lab=vdd}
 C {lab_pin.sym} 1040 160 0 1 {name=l_MRXP_48 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MRXN
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -215,7 +215,7 @@ N 20 320 40 320 {lab=vdd}
 C {lab_pin.sym} 40 320 0 1 {name=l_MRXN_52 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MOPP
 l=0.13u
-w=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -231,7 +231,7 @@ N 220 320 240 320 {lab=vdd}
 C {lab_pin.sym} 240 320 0 1 {name=l_MOPP_56 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MOPN
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -247,7 +247,7 @@ N 420 320 440 320 {lab=vss}
 C {lab_pin.sym} 440 320 0 1 {name=l_MOPN_60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MONP
 l=0.13u
-w=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -263,7 +263,7 @@ N 620 320 640 320 {lab=vdd}
 C {lab_pin.sym} 640 320 0 1 {name=l_MONP_64 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=MONN
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos

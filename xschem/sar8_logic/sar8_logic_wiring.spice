@@ -64,103 +64,92 @@ Cwire62 xlogic.dec4 0 {logic_wiring}
 Cwire63 xlogic.dec5 0 {logic_wiring}
 Cwire64 xlogic.dec6 0 {logic_wiring}
 Cwire65 xlogic.dec7 0 {logic_wiring}
-Cwire66 xlogic.endb 0 {logic_wiring}
-Cwire67 xlogic.gidle 0 {logic_wiring}
-Cwire68 xlogic.grantn 0 {logic_wiring}
-Cwire69 xlogic.grantnx 0 {logic_wiring}
-Cwire70 xlogic.grantnxb 0 {logic_wiring}
-Cwire71 xlogic.grantp 0 {logic_wiring}
-Cwire72 xlogic.grantpx 0 {logic_wiring}
-Cwire73 xlogic.grantpxb 0 {logic_wiring}
-Cwire74 xlogic.idle 0 {logic_wiring}
-Cwire75 xlogic.late 0 {logic_wiring}
-Cwire76 xlogic.low1 0 {logic_wiring}
-Cwire77 xlogic.lown1 0 {logic_wiring}
-Cwire78 xlogic.lown2 0 {logic_wiring}
-Cwire79 xlogic.mxn 0 {logic_wiring}
-Cwire80 xlogic.mxp 0 {logic_wiring}
-Cwire81 xlogic.open6 0 {logic_wiring}
-Cwire82 xlogic.q0 0 {logic_wiring}
-Cwire83 xlogic.q1 0 {logic_wiring}
-Cwire84 xlogic.q2 0 {logic_wiring}
-Cwire85 xlogic.q3 0 {logic_wiring}
-Cwire86 xlogic.q4 0 {logic_wiring}
-Cwire87 xlogic.q5 0 {logic_wiring}
-Cwire88 xlogic.q6 0 {logic_wiring}
-Cwire89 xlogic.q7 0 {logic_wiring}
-Cwire90 xlogic.qn0 0 {logic_wiring}
-Cwire91 xlogic.qn1 0 {logic_wiring}
-Cwire92 xlogic.qn2 0 {logic_wiring}
-Cwire93 xlogic.qn3 0 {logic_wiring}
-Cwire94 xlogic.qn4 0 {logic_wiring}
-Cwire95 xlogic.qn5 0 {logic_wiring}
-Cwire96 xlogic.qn6 0 {logic_wiring}
-Cwire97 xlogic.qn7 0 {logic_wiring}
-Cwire98 xlogic.qnb0 0 {logic_wiring}
-Cwire99 xlogic.qnb1 0 {logic_wiring}
-Cwire100 xlogic.qnb2 0 {logic_wiring}
-Cwire101 xlogic.qnb3 0 {logic_wiring}
-Cwire102 xlogic.qnb4 0 {logic_wiring}
-Cwire103 xlogic.qnb5 0 {logic_wiring}
-Cwire104 xlogic.qnb6 0 {logic_wiring}
-Cwire105 xlogic.qnb7 0 {logic_wiring}
-Cwire106 xlogic.qp0 0 {logic_wiring}
-Cwire107 xlogic.qp1 0 {logic_wiring}
-Cwire108 xlogic.qp2 0 {logic_wiring}
-Cwire109 xlogic.qp3 0 {logic_wiring}
-Cwire110 xlogic.qp4 0 {logic_wiring}
-Cwire111 xlogic.qp5 0 {logic_wiring}
-Cwire112 xlogic.qp6 0 {logic_wiring}
-Cwire113 xlogic.qp7 0 {logic_wiring}
-Cwire114 xlogic.qpb0 0 {logic_wiring}
-Cwire115 xlogic.qpb1 0 {logic_wiring}
-Cwire116 xlogic.qpb2 0 {logic_wiring}
-Cwire117 xlogic.qpb3 0 {logic_wiring}
-Cwire118 xlogic.qpb4 0 {logic_wiring}
-Cwire119 xlogic.qpb5 0 {logic_wiring}
-Cwire120 xlogic.qpb6 0 {logic_wiring}
-Cwire121 xlogic.qpb7 0 {logic_wiring}
-Cwire122 xlogic.ready 0 {logic_wiring}
-Cwire123 xlogic.reg0_m1 0 {logic_wiring}
-Cwire124 xlogic.reg0_m2 0 {logic_wiring}
-Cwire125 xlogic.reg0_s1 0 {logic_wiring}
-Cwire126 xlogic.reg1_m1 0 {logic_wiring}
-Cwire127 xlogic.reg1_m2 0 {logic_wiring}
-Cwire128 xlogic.reg1_s1 0 {logic_wiring}
-Cwire129 xlogic.reg2_m1 0 {logic_wiring}
-Cwire130 xlogic.reg2_m2 0 {logic_wiring}
-Cwire131 xlogic.reg2_s1 0 {logic_wiring}
-Cwire132 xlogic.reg3_m1 0 {logic_wiring}
-Cwire133 xlogic.reg3_m2 0 {logic_wiring}
-Cwire134 xlogic.reg3_s1 0 {logic_wiring}
-Cwire135 xlogic.reg4_m1 0 {logic_wiring}
-Cwire136 xlogic.reg4_m2 0 {logic_wiring}
-Cwire137 xlogic.reg4_s1 0 {logic_wiring}
-Cwire138 xlogic.reg5_m1 0 {logic_wiring}
-Cwire139 xlogic.reg5_m2 0 {logic_wiring}
-Cwire140 xlogic.reg5_s1 0 {logic_wiring}
-Cwire141 xlogic.reg6_m1 0 {logic_wiring}
-Cwire142 xlogic.reg6_m2 0 {logic_wiring}
-Cwire143 xlogic.reg6_s1 0 {logic_wiring}
-Cwire144 xlogic.reg7_m1 0 {logic_wiring}
-Cwire145 xlogic.reg7_m2 0 {logic_wiring}
-Cwire146 xlogic.reg7_s1 0 {logic_wiring}
-Cwire147 xlogic.run 0 {logic_wiring}
-Cwire148 xlogic.runb 0 {logic_wiring}
-Cwire149 xlogic.start 0 {logic_wiring}
-Cwire150 xlogic.timeout_1 0 {logic_wiring}
-Cwire151 xlogic.timeout_2 0 {logic_wiring}
-Cwire152 xlogic.timeout_3 0 {logic_wiring}
-Cwire153 xlogic.timeout_4 0 {logic_wiring}
-Cwire154 xlogic.timeout_5 0 {logic_wiring}
-Cwire155 xlogic.timeout_6 0 {logic_wiring}
-Cwire156 xlogic.timeoutn_1 0 {logic_wiring}
-Cwire157 xlogic.timeoutn_2 0 {logic_wiring}
-Cwire158 xlogic.timeoutn_3 0 {logic_wiring}
-Cwire159 xlogic.timeoutn_4 0 {logic_wiring}
-Cwire160 xlogic.timeoutn_5 0 {logic_wiring}
-Cwire161 xlogic.timeoutn_6 0 {logic_wiring}
-Cwire162 xlogic.timeoutn_7 0 {logic_wiring}
-Cwire163 xlogic.transfer_1 0 {logic_wiring}
-Cwire164 xlogic.transfer_2 0 {logic_wiring}
-Cwire165 xlogic.transfer_3 0 {logic_wiring}
+Cwire66 xlogic.gidle 0 {logic_wiring}
+Cwire67 xlogic.grantn 0 {logic_wiring}
+Cwire68 xlogic.grantp 0 {logic_wiring}
+Cwire69 xlogic.idle 0 {logic_wiring}
+Cwire70 xlogic.late 0 {logic_wiring}
+Cwire71 xlogic.lown1 0 {logic_wiring}
+Cwire72 xlogic.mxn 0 {logic_wiring}
+Cwire73 xlogic.mxp 0 {logic_wiring}
+Cwire74 xlogic.open3 0 {logic_wiring}
+Cwire75 xlogic.q0 0 {logic_wiring}
+Cwire76 xlogic.q1 0 {logic_wiring}
+Cwire77 xlogic.q2 0 {logic_wiring}
+Cwire78 xlogic.q3 0 {logic_wiring}
+Cwire79 xlogic.q4 0 {logic_wiring}
+Cwire80 xlogic.q5 0 {logic_wiring}
+Cwire81 xlogic.q6 0 {logic_wiring}
+Cwire82 xlogic.q7 0 {logic_wiring}
+Cwire83 xlogic.qn0 0 {logic_wiring}
+Cwire84 xlogic.qn1 0 {logic_wiring}
+Cwire85 xlogic.qn2 0 {logic_wiring}
+Cwire86 xlogic.qn3 0 {logic_wiring}
+Cwire87 xlogic.qn4 0 {logic_wiring}
+Cwire88 xlogic.qn5 0 {logic_wiring}
+Cwire89 xlogic.qn6 0 {logic_wiring}
+Cwire90 xlogic.qn7 0 {logic_wiring}
+Cwire91 xlogic.qnb0 0 {logic_wiring}
+Cwire92 xlogic.qnb1 0 {logic_wiring}
+Cwire93 xlogic.qnb2 0 {logic_wiring}
+Cwire94 xlogic.qnb3 0 {logic_wiring}
+Cwire95 xlogic.qnb4 0 {logic_wiring}
+Cwire96 xlogic.qnb5 0 {logic_wiring}
+Cwire97 xlogic.qnb6 0 {logic_wiring}
+Cwire98 xlogic.qnb7 0 {logic_wiring}
+Cwire99 xlogic.qp0 0 {logic_wiring}
+Cwire100 xlogic.qp1 0 {logic_wiring}
+Cwire101 xlogic.qp2 0 {logic_wiring}
+Cwire102 xlogic.qp3 0 {logic_wiring}
+Cwire103 xlogic.qp4 0 {logic_wiring}
+Cwire104 xlogic.qp5 0 {logic_wiring}
+Cwire105 xlogic.qp6 0 {logic_wiring}
+Cwire106 xlogic.qp7 0 {logic_wiring}
+Cwire107 xlogic.qpb0 0 {logic_wiring}
+Cwire108 xlogic.qpb1 0 {logic_wiring}
+Cwire109 xlogic.qpb2 0 {logic_wiring}
+Cwire110 xlogic.qpb3 0 {logic_wiring}
+Cwire111 xlogic.qpb4 0 {logic_wiring}
+Cwire112 xlogic.qpb5 0 {logic_wiring}
+Cwire113 xlogic.qpb6 0 {logic_wiring}
+Cwire114 xlogic.qpb7 0 {logic_wiring}
+Cwire115 xlogic.ready 0 {logic_wiring}
+Cwire116 xlogic.reg0_m1 0 {logic_wiring}
+Cwire117 xlogic.reg0_m2 0 {logic_wiring}
+Cwire118 xlogic.reg0_s1 0 {logic_wiring}
+Cwire119 xlogic.reg1_m1 0 {logic_wiring}
+Cwire120 xlogic.reg1_m2 0 {logic_wiring}
+Cwire121 xlogic.reg1_s1 0 {logic_wiring}
+Cwire122 xlogic.reg2_m1 0 {logic_wiring}
+Cwire123 xlogic.reg2_m2 0 {logic_wiring}
+Cwire124 xlogic.reg2_s1 0 {logic_wiring}
+Cwire125 xlogic.reg3_m1 0 {logic_wiring}
+Cwire126 xlogic.reg3_m2 0 {logic_wiring}
+Cwire127 xlogic.reg3_s1 0 {logic_wiring}
+Cwire128 xlogic.reg4_m1 0 {logic_wiring}
+Cwire129 xlogic.reg4_m2 0 {logic_wiring}
+Cwire130 xlogic.reg4_s1 0 {logic_wiring}
+Cwire131 xlogic.reg5_m1 0 {logic_wiring}
+Cwire132 xlogic.reg5_m2 0 {logic_wiring}
+Cwire133 xlogic.reg5_s1 0 {logic_wiring}
+Cwire134 xlogic.reg6_m1 0 {logic_wiring}
+Cwire135 xlogic.reg6_m2 0 {logic_wiring}
+Cwire136 xlogic.reg6_s1 0 {logic_wiring}
+Cwire137 xlogic.reg7_m1 0 {logic_wiring}
+Cwire138 xlogic.reg7_m2 0 {logic_wiring}
+Cwire139 xlogic.reg7_s1 0 {logic_wiring}
+Cwire140 xlogic.run 0 {logic_wiring}
+Cwire141 xlogic.runb 0 {logic_wiring}
+Cwire142 xlogic.start 0 {logic_wiring}
+Cwire143 xlogic.timeout_1 0 {logic_wiring}
+Cwire144 xlogic.timeout_2 0 {logic_wiring}
+Cwire145 xlogic.timeout_3 0 {logic_wiring}
+Cwire146 xlogic.timeout_4 0 {logic_wiring}
+Cwire147 xlogic.timeoutn_1 0 {logic_wiring}
+Cwire148 xlogic.timeoutn_2 0 {logic_wiring}
+Cwire149 xlogic.timeoutn_3 0 {logic_wiring}
+Cwire150 xlogic.timeoutn_4 0 {logic_wiring}
+Cwire151 xlogic.timeoutn_5 0 {logic_wiring}
+Cwire152 xlogic.transfer_1 0 {logic_wiring}
+Cwire153 xlogic.transfer_2 0 {logic_wiring}
+Cwire154 xlogic.transfer_3 0 {logic_wiring}

@@ -17,8 +17,9 @@ proc aursar::schematic::logic_ports {sizes} {
 proc aursar::schematic::logic_devices {sizes} {
     variable logic_units
     variable logic_l
-    aursar::sizes::need $sizes gate_nmos_w_um gate_pmos_w_um l_um mutex_scale idle_scale end_scale clkcd_scale set_scale \
-        grant_first_scale grant_scale done_scale pointer_scale clkc_gate_scale wait_scale timeout_pairs transfer_stages start_stages clks_delay_stages register_scale
+    aursar::sizes::need $sizes gate_nmos_w_um gate_pmos_w_um l_um mutex_scale filter_scale idle_scale clkcb_scale clkcd_scale set_scale \
+        done_scale run_scale runb_scale hold_scale pointer_scale clkc_gate_scale clkc_scale keeper_scale wait_scale timeout_pairs \
+        transfer_stages start_stages clks_delay_stages register_scale
     set logic_units [dict create nmos [dict get $sizes gate_nmos_w_um] pmos [dict get $sizes gate_pmos_w_um]]
     set logic_l [dict get $sizes l_um]
     # one decision for each array bit and the last one, which moves nothing
@@ -30,25 +31,16 @@ proc aursar::schematic::logic_devices {sizes} {
 
     # mutual exclusion of the comparator outputs; each grant is an inverter supplied
     # from the other side, so it passes only once the two sides differ by a threshold.
+    # The grants drive the clkc driver and the latch pairs of every decision.
     # The timeout enters beside outp, so a forced 1 and outn are exclusive too; outn
     # has a device of its gate tied to vss in the same place to keep both sides alike.
     set devices [concat [cgate mxp {and {or outp late} mxn} mxp $mutex_scale] [cgate mxn {and {or outn vss} mxp} mxn $mutex_scale]]
     foreach side {p n} own {mxp mxn} other {mxn mxp} {
-        lappend devices {*}[mos MPgrant$side pmos grant$side $own $other $mutex_scale]
-        lappend devices {*}[mos MNgrant$side nmos grant$side $own rail $mutex_scale]
+        lappend devices {*}[mos MPgrant$side pmos grant$side $own $other $filter_scale]
+        lappend devices {*}[mos MNgrant$side nmos grant$side $own rail $filter_scale]
     }
-
-    # a grant while clkc is high ends the evaluation; clkc then holds itself low until
-    # both outputs are low (idle). The end also reads clkc two stages late, so a grant
-    # that falls just after idle rises cannot end the next evaluation at its start.
-    lappend devices {*}[nor idle {outp outn} idle $idle_scale] {*}[inv clkcb clkc clkcb] {*}[inv clkcd clkcb clkcd $clkcd_scale]
-    lappend devices {*}[cgate end {and {or grantp grantn} clkc clkcd} endb $end_scale]
-
-    # the grants to every latch pair, passed only while clkc (two stages late) is high,
-    # so a grant left from this decision is gone before the next pointer is set
-    lappend devices {*}[nand grantpxb {grantp clkcd} grantpxb $grant_first_scale] {*}[inv grantpx grantpxb grantpx $grant_scale]
-    lappend devices {*}[nand grantnxb {grantn clkcd} grantnxb $grant_first_scale] {*}[inv grantnx grantnxb grantnx $grant_scale]
-    lappend devices {*}[nor gidle {grantpx grantnx} gidle 2]
+    lappend devices {*}[nor idle {outp outn} idle $idle_scale] {*}[inv clkcb clkc clkcb $clkcb_scale] {*}[inv clkcd clkcb clkcd $clkcd_scale]
+    lappend devices {*}[nor gidle {grantp grantn} gidle 2]
 
     # clear after the transfer, the switch clock after the clear, the first clkc
     lappend devices {*}[chain transfer clk clkt $transfer_stages] {*}[nand clr {clk clkt} clearn]
@@ -57,23 +49,21 @@ proc aursar::schematic::logic_devices {sizes} {
     lappend devices {*}[taper $sizes clks clks clksn clks]
     lappend devices {*}[chain start clk start $start_stages]
 
-    # timeout: a late copy of clkc passes a chain that every falling clkc clears at
-    # once, so late rises only once clkc has stayed high for the whole chain
+    # timeout: a late copy of clkc passes a chain that clkc itself clears at once
+    # when it falls, so late rises only once clkc has stayed high for the whole chain,
+    # and a forced decision holds the next rise of clkc for as short a time as can be
     lappend devices {*}[inv clkct clkcb clkct]
     set previous clkct
     for {set j 1} {$j <= $timeout_pairs} {incr j} {
         set next [expr {$j == $timeout_pairs ? "late" : "timeout_$j"}]
-        lappend devices {*}[nand timeout${j}a [list $previous clkct] timeoutn_$j] {*}[inv timeout${j}b timeoutn_$j $next]
+        lappend devices {*}[nand timeout${j}a [list $previous clkc] timeoutn_$j] {*}[inv timeout${j}b timeoutn_$j $next]
         set previous $next
     }
 
     # decisions. The latch pair takes a grant while its pointer (arm) is set and the
     # other latch is clear. The pointer of the next decision is set once this one is
-    # decided and both grants to the pairs have fallen (gidle), which they do once
-    # clkc has fallen. A grant can reach the pairs again only two stages after clkc
-    # rises, and clkc rises only once both comparator outputs are low, so an output
-    # left high by this decision cannot set the next pair. Reading the outputs here
-    # as well would leave the pointer too little time before a fast next answer.
+    # decided and both grants have fallen (gidle), which they do once the comparator
+    # has reset, so an output left high by this decision cannot set the next pair.
     set run {start qpb0 qnb0}
     set waits {}
     for {set i $top} {$i >= 0} {incr i -1} {
@@ -87,8 +77,8 @@ proc aursar::schematic::logic_devices {sizes} {
             aursar::sizes::need $sizes set_scale_$i
         }
         set scale [expr {$i > 0 ? [dict get $sizes set_scale_$i] : $set_scale}]
-        lappend devices {*}[set_latch qp$i [list and grantpx $arm qnb$i] clear qp$i qpb$i $scale]
-        lappend devices {*}[set_latch qn$i [list and grantnx $arm qpb$i] clear qn$i qnb$i $scale]
+        lappend devices {*}[pair_latch qp$i grantp $arm qnb$i qp$i qpb$i $scale $hold_scale]
+        lappend devices {*}[pair_latch qn$i grantn $arm qpb$i qn$i qnb$i $scale $hold_scale]
         lappend devices {*}[nand dec$i [list qpb$i qnb$i] dec$i]
 
         if {$i > 0} {
@@ -135,11 +125,10 @@ proc aursar::schematic::logic_devices {sizes} {
     lappend devices {*}[cgate ready [list or {*}$branches late] ready $wait_scale]
 
     # clkc: a decision is left; it rises once both outputs are low and no bit is
-    # settling, and holds itself until a grant ends the evaluation
-    lappend devices {*}[nand runb $run runb] {*}[inv run runb run]
-    set gate {and run endb {or {and idle ready} clkc}}
-    lappend devices {*}[cgate clkcgate $gate clkcn $clkc_gate_scale]
-    lappend devices {*}[taper $sizes clkc clkc clkcn clkc]
+    # settling, and the gate holds it high until the driver ends the evaluation
+    lappend devices {*}[nand runb $run runb $runb_scale] {*}[inv run runb run $run_scale]
+    lappend devices {*}[cgate clkcgate {and run {or {and idle ready} clkc}} clkcn $clkc_gate_scale]
+    lappend devices {*}[clkc_driver $clkc_scale $keeper_scale]
 
     # buffers to the drivers, all from the latch node that switches first, an odd count
     # of stages to one half and an even count to the other: the outp latch moves the
@@ -167,6 +156,38 @@ proc aursar::schematic::logic_devices {sizes} {
     }
     lappend devices {*}[nand done {qpb0 qnb0} done $done_scale]
     return [unique $devices]
+}
+
+# a latch of a decision pair: qb falls while the grant, the pointer and the clear
+# other latch hold and stays low through q, which the clear resets. The grant
+# reaches every pair, so its pmos, which only holds qb high while the pair waits
+# for a grant, is drawn at the hold scale to keep the grant's load small.
+proc aursar::schematic::pair_latch {name grant arm other q qb scale hold} {
+    set devices [mos MN${name}s_g nmos $qb $grant ${name}s_n1 [expr {3.0 * $scale}]]
+    lappend devices {*}[mos MN${name}s_a nmos ${name}s_n1 $arm ${name}s_n2 [expr {3.0 * $scale}]]
+    lappend devices {*}[mos MN${name}s_o nmos ${name}s_n2 $other rail [expr {3.0 * $scale}]]
+    lappend devices {*}[mos MN${name}s_q nmos $qb $q rail [expr {3.0 * $scale}]]
+    lappend devices {*}[mos MP${name}s_q pmos ${name}s_p1 $q rail [expr {2.0 * $scale}]]
+    lappend devices {*}[mos MP${name}s_g pmos $qb $grant ${name}s_p1 $hold]
+    lappend devices {*}[mos MP${name}s_a pmos $qb $arm ${name}s_p1 [expr {2.0 * $scale}]]
+    lappend devices {*}[mos MP${name}s_o pmos $qb $other ${name}s_p1 [expr {2.0 * $scale}]]
+    lappend devices {*}[nor ${name}r [list $qb clear] $q $scale]
+    return $devices
+}
+
+# the driver of clkc ends the evaluation itself: a grant pulls clkc low through a
+# stack with clkc two stages late, so a grant left from the last decision cannot
+# end the next evaluation at its start. clkc rises through clkcn while clkcd is
+# still low; once clkcd is high only a weak keeper on clkcb holds it until a grant.
+proc aursar::schematic::clkc_driver {scale keeper} {
+    set devices [mos MPclkc_a pmos clkc_m clkcn rail [expr {2.0 * $scale}]]
+    lappend devices {*}[mos MPclkc_b pmos clkc clkcd clkc_m [expr {2.0 * $scale}]]
+    lappend devices {*}[mos MPclkc_k pmos clkc clkcb rail $keeper]
+    lappend devices {*}[mos MNclkc_a nmos clkc clkcn rail $scale]
+    lappend devices {*}[mos MNclkc_p nmos clkc grantp clkc_g [expr {2.0 * $scale}]]
+    lappend devices {*}[mos MNclkc_n nmos clkc grantn clkc_g [expr {2.0 * $scale}]]
+    lappend devices {*}[mos MNclkc_d nmos clkc_g clkcd rail [expr {2.0 * $scale}]]
+    return $devices
 }
 
 proc aursar::schematic::logic_sch {sizes} {

@@ -5,10 +5,10 @@ namespace eval aursar::size {
         dummy_w_um 1.0 dummy_ng 1
         latchn_w_um 2.0 latchn_ng 2
         latchp_w_um 0.5 latchp_ng 1
-        resetl_w_um 1.5 resetl_ng 1
-        resetx_w_um 1.0 resetx_ng 1
-        invn_w_um 0.5 invn_ng 1
-        invp_w_um 2.0 invp_ng 2
+        resetl_w_um 3.0 resetl_ng 1
+        resetx_w_um 1.5 resetx_ng 1
+        invn_w_um 1.0 invn_ng 1
+        invp_w_um 4.0 invp_ng 2
     }
     variable comparator_fingers 4
     variable comparator_step_um 1.0

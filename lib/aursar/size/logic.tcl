@@ -14,18 +14,18 @@ namespace eval aursar::size {
     variable switch_off_stages 7
 
     # scales of the gates on the loop: the mutex and the idle nor on the comparator
-    # outputs, the end of the evaluation, the late copy of clkc, the grants to every
-    # latch pair and the gate that makes clkc, the ready gate of the settling waits
-    # and the timeout, and the pointers
+    # outputs, the grants to every latch pair and the gate that makes clkc, the
+    # ready gate of the settling waits and the timeout, the pointers, and the keeper
+    # that holds clkc high during an evaluation
     variable logic_scales {
-        mutex_scale 3.0
-        idle_scale 3.0
-        end_scale 3.0
-        clkcd_scale 2.0
+        mutex_scale 4.0
+        idle_scale 4.0
         set_scale 1.5
-        clkc_gate_scale 4.0
+        clkc_gate_scale 6.0
         wait_scale 3.0
         pointer_scale 2.0
+        keeper_scale 1.0
+        hold_scale 0.5
     }
 
     # a decision that nothing has answered this many 0.5 LSB decision times after
@@ -35,18 +35,19 @@ namespace eval aursar::size {
     variable timeout_decisions 1.5
 
     # the comparator decides a 32 LSB residue in about half the time of a 0.5 LSB one
-    # (136 and 275 ps extracted at ss and 125 C)
+    # (120 and 241 ps extracted at ss and 125 C)
     variable fastest 0.5
 
     # the comparator's outputs fall within the reset of xp, but its latch still holds
-    # part of the last decision: the extracted comparator at ss and 125 C repeated it
-    # after 200 ps of reset and matched a full reset after 400 ps, so clkc stays low
-    # for at least this many resets of xp
+    # part of the last decision: the extracted comparator of 13 um at ss and 125 C
+    # repeated it after 200 ps of reset and matched a full reset after 400 ps, so clkc
+    # stays low for at least this many resets of xp
     variable memory_ratio 2.0
 
     # the effective-current model times the gates of the loop slower than the logic
-    # bench does: one conversion at ss and 125 C with no settling wait gave a bit
-    # cycle of 0.90 of the model's, so the loop is timed with currents 1/0.90 as large
+    # bench does: one conversion of the earlier loop at ss and 125 C with no settling
+    # wait gave a bit cycle of 0.90 of the model's, so the loop is timed with currents
+    # 1/0.90 as large
     variable gate_ratio 0.90
 
     # the logic bench drives each half of the array as one inverter into a lumped
@@ -54,8 +55,9 @@ namespace eval aursar::size {
     # because the buffer's slow edge and the triode tail stretch the step
     variable driver_ratio 1.6
 
-    # the conversion is held to half a period at the corners of the specification;
-    # ss at -40 C is none of them, and its comparator is threshold-limited
+    # the conversion is held to half a period at these corners; slow transistors at
+    # -40 and 27 C, where the comparator is threshold-limited, are held by the loop
+    # bench, because the stage model scales the comparator with the gates
     variable timing_corners {{tt tt 27} {ss_hot ss 125} {ff_cold ff -40}}
 }
 
@@ -74,22 +76,26 @@ proc aursar::size::format_logic {spec logic} {
     append out "gate_pmos_w_um [format %.2f $pmos_w_um]\n"
     append out "logic_stage_ps [scaled [dict get $timing stage_s] 1e12 1]\n"
     append out "logic_fo4_ps [scaled $fo4_s 1e12 1]\n"
-    append out "# gates on the loop: the mutex and the idle nor on the comparator outputs, the end of the evaluation, the late copy of clkc,\n"
-    append out "# the grants to every latch pair, the clkc gate, the ready gate of the waits and the timeout, and the pointers\n"
-    foreach key {mutex_scale idle_scale end_scale clkcd_scale set_scale grant_first_scale grant_scale clkc_gate_scale wait_scale pointer_scale} {
+    append out "# gates on the loop: the mutex, its filters that grant to the clkc driver and every latch pair, the idle nor on the comparator\n"
+    append out "# outputs, clkc's late copies, the clkc gate and driver with its keeper, the run gates, the ready gate of the waits and the timeout,\n# and the pointers\n"
+    foreach key {mutex_scale filter_scale idle_scale clkcb_scale clkcd_scale set_scale clkc_gate_scale clkc_scale keeper_scale hold_scale run_scale runb_scale wait_scale pointer_scale} {
         append out "$key [format %.2f [set $key]]\n"
     }
-    append out "# a grant left from the last decision falls [scaled [dict get $timing stale_margin_s] 1e12 1] ps before the late copy of clkc rises,\n"
-    append out "# and the next pointer is set [scaled [dict get $timing pointer_margin_s] 1e12 1] ps before the next grant of a 32 LSB residue reaches the pairs\n"
+    append out "# a grant left from the last decision falls [scaled [dict get $timing stale_margin_s] 1e12 1] ps before clkcd opens the grant stack of the clkc driver;\n"
+    set margins [lmap {k bit} [dict get $timing bits] {dict get $bit pointer_margin_s}]
+    append out "# the next pointer is set at least [scaled [tcl::mathfunc::min {*}$margins] 1e12 1] ps before the grant of the largest next residue reaches the pairs;\n"
+    append out "# after the last decision run falls [scaled [dict get $timing stop_margin_s] 1e12 1] ps before clkc could rise again\n"
     append out "# one bit cycle at $corner C: outp to the falling clkc [scaled [dict get $timing fall_s] 1e12 1] ps after the comparator's [dict get $spec comparator_decision_ps] ps,\n"
     append out "# then the comparator's outputs back low and the idle nor [scaled [dict get $timing reset_path_s] 1e12 1] ps (latp to mid-supply [scaled [dict get $timing latch_reset_s] 1e12 1] ps);\n"
     append out "# clkc stays low [scaled [dict get $timing clkc_low_s] 1e12 1] ps against $aursar::size::memory_ratio resets of xp of [scaled [dict get $timing xp_reset_s] 1e12 1] ps each\n"
-    append out [format_taper clkc $clkc "clkc: [scaled $clkc_total_f 1e15 1] fF, of which [scaled $clkc_load_f 1e15 1] fF are comparator clock gates"]
+    append out "# clkc: [scaled $clkc_total_f 1e15 1] fF, of which [scaled $clkc_load_f 1e15 1] fF are comparator clock gates; a grant pulls it low\n"
+    append out "# in [scaled [dict get $timing stages driver_fall] 1e12 1] ps, and clkcn pulls it high in [scaled [dict get $timing stages driver_rise] 1e12 1] ps\n"
     append out "# timeout: [format %.1f $timeout_decisions] decisions of a 0.5 LSB input and the path from an answer to the falling clkc, [scaled [dict get $timing timeout_s] 1e12 1] ps,\n"
     append out "# in pairs of a nand and an inverter that a falling clkc clears\n"
     append out "timeout_pairs $timeout_pairs\n"
     append out "# each bit: its buffer and its driver's settling to [dict get $spec dac_settling_lsb] LSB, times the $aursar::size::driver_ratio of the logic bench's lumped driver, against the window from its latch to the next rising clkc;\n"
-    append out "# a bit that does not fit waits for an even number of stages of clkc low, from a chain that a rising clkc clears\n"
+    append out "# a bit that does not fit, or after which the next pointer would come less than a stage before the grant of the largest\n"
+    append out "# next residue, waits for an even number of stages of clkc low, from a chain that a rising clkc clears\n"
     dict for {k bit} $bits {
         set window [dict get $timing bits $k]
         append out "# bit $k: the driver input takes [scaled [dict get $bit input_f] 1e15 2] fF, buffer and driver [scaled [expr {$aursar::size::driver_ratio * ([dict get $window buffer_s] + [dict get $window settle_s])}] 1e12 1] ps in a window of [scaled [dict get $window window_s] 1e12 1] ps\n"
@@ -173,11 +179,6 @@ proc aursar::size::logic {spec folder comparator drivers cell} {
         dict set result bits $k [driver_buffers $model $input [dict get $result set_scale]]
     }
 
-    # the grants to every latch pair: two inverters, the second at a fanout of four
-    set grant_load [set_inputs $model $result]
-    dict set result grant_scale [format %.2f [expr {max(1.0, $grant_load / (4.0 * $cin))}]]
-    dict set result grant_first_scale [format %.2f [expr {max(1.0, sqrt([dict get $result grant_scale]))}]]
-
     # clear: three latches of every decision take it on a nor input
     set decisions [dict get $spec bits]
     dict set result clear_load_f [expr {$decisions * (2 * [gate_input $model 2.0 1 2] + [gate_input $model 1 1 2]) + $wire}]
@@ -189,20 +190,35 @@ proc aursar::size::logic {spec folder comparator drivers cell} {
     set pair [expr {[gate_s $model [gate nand 2 1] [expr {$cin + $wire}]]
         + [gate_s $model [gate inv 1 1] [expr {[gate_input $model 1 2 1] + $wire}]]}]
     dict set result timeout_target_s [expr {$timeout_decisions * $decision}]
-    set copy [expr {[gate_s $model [gate inv 1 1] [expr {[dict get $result clkcd_scale] * $cin + $wire}]]
-        + [gate_s $model [gate inv 1 1] [expr {$cin + $wire}]]}]
     dict set result timeout_pairs 1
+    # clkc clears the chain through one nand input a pair, for about as many pairs as
+    # the decisions of the timeout take before the path to the falling clkc is added
+    set timeout_clear [expr {ceil($timeout_decisions * $decision / $pair) * [gate_input $model 1 2 1]}]
 
-    # clkc: the comparator's clock gates, its own gate, the end gate and the inverter
-    # of its late copy
+    # clkc: the comparator's clock gates, its own gate and the inverter of its late
+    # copies; the driver is as strong as an inverter of twice the clkc gate, its
+    # pmos pair and its grant stack drawn twice as wide. Its late copy clkcd drives
+    # the second of the pair, the foot of the grant stack and the grants to the
+    # pairs, and clkcb drives clkcd, the keeper, the timeout copy and the waits.
     set csizes [dict get $comparator sizes]
     set clock_gates [expr {[dict get $csizes tail_w_um] * [dict get $model cgn_um_f]
         + 2.0 * ([dict get $csizes resetl_w_um] + [dict get $csizes resetx_w_um]) * [dict get $model cgp_um_f]}]
     dict set result clkc_load_f $clock_gates
-    set clkc_load [expr {$clock_gates + $cin + [gate_input $model [dict get $result clkc_gate_scale] 4 2]
-        + [gate_input $model [dict get $result end_scale] 3 2]}]
+    dict set result clkc_scale [format %.2f [expr {2.0 * [dict get $result clkc_gate_scale]}]]
+    set drive [dict get $result clkc_scale]
+    set clkcd_load [expr {[gate_input $model $drive 2 2] + $wire}]
+    dict set result clkcd_scale [format %.2f [expr {max(1.0, $clkcd_load / (4.0 * $cin))}]]
+    set clkcb_load [expr {[dict get $result clkcd_scale] * $cin + $cin + [gate_input $model [dict get $result keeper_scale] 0 1]
+        + 2.0 * [gate_input $model 1 2 1] + $wire}]
+    dict set result clkcb_scale [format %.2f [expr {max(1.0, $clkcb_load / (4.0 * $cin))}]]
+    set clkc_load [expr {$clock_gates + [dict get $result clkcb_scale] * $cin + [gate_input $model [dict get $result clkc_gate_scale] 3 2]
+        + $timeout_clear}]
     dict set result clkc_total_f $clkc_load
-    dict set result clkc [taper $model $clkc_load 1 [expr {2.0 * [dict get $result clkc_gate_scale]}]]
+
+    # the filters of the mutex drive the grant stack of the clkc driver, the set
+    # input of every latch pair and the nor of both grants, at a fanout of four
+    set filter_load [expr {[gate_input $model $drive 2 0] + [set_inputs $model $result] + [gate_input $model 2 1 2] + $wire}]
+    dict set result filter_scale [format %.2f [expr {max([dict get $result mutex_scale], $filter_load / (4.0 * $cin))}]]
 
     # the switches close once bit 6 has left its decided state after the clear: the
     # latch, the bit 6 buffer and half the driver's swing
@@ -225,20 +241,31 @@ proc aursar::size::logic {spec folder comparator drivers cell} {
     dict set result output [taper $model $load 1]
     dict set result done_scale [format %.2f [expr {max(1.0, $load / (4.0 * $cin))}]]
 
+    # run ends the conversion: once the last pair is set, run must fall before the
+    # comparator has reset and clkc could rise again, so the last pair, the nand of
+    # its latches and the inverter into the clkc gate are drawn at a fanout of four
+    set run_load [expr {[gate_input $model [dict get $result clkc_gate_scale] 3 2] + $wire}]
+    dict set result run_scale [format %.2f [expr {max(1.0, $run_load / (4.0 * $cin))}]]
+    dict set result runb_scale [format %.2f [expr {max(1.0, sqrt([dict get $result run_scale]))}]]
+    set last_load [expr {[gate_input $model [dict get $result runb_scale] 3 1] + [gate_input $model [dict get $result done_scale] 2 1]
+        + [gate_input $model 1 2 1] + [gate_input $model 1 2 2] + [gate_input $model 1 1 2] + $wire}]
+    dict set result set_scale [format %.2f [expr {max([dict get $result set_scale], $last_load / (4.0 * [gate_input $model 1 3 2]))}]]
+
     # the first clkc follows the switch's turn-off, and a bit whose buffer and driver
     # do not settle within the loop waits for an even number of stages of clkc low
     dict set result start_stages 1
     set timing [loop_timing $spec $model $result $comparator $drivers $tables $decision]
     dict set result start_stages [stages_for [expr {[dict get $timing switch_off_s] - [dict get $timing start_gates_s]}] $fo1 1 1]
+    set copy [expr {[dict get $timing stages clkcb] + [gate_s $model [gate inv 1 1] [expr {$cin + $wire}]]}]
     dict set result timeout_pairs [expr {max(1, int(ceil(($timeout_decisions * $decision + [dict get $timing fall_s] - $copy) / $pair - 1e-9)))}]
     for {set pass 0} {$pass < 4} {incr pass} {
         set timing [loop_timing $spec $model $result $comparator $drivers $tables $decision]
         dict for {k bit} [dict get $timing bits] {
             set stages [dict get $result bits $k stages]
-            if {$stages == 0 && [dict get $bit chain_need_s] > 0} {
-                dict set result bits $k stages [stages_for [dict get $bit chain_need_s] $fo1 0 2]
+            if {$stages == 0 && [dict get $bit chain_need_s] >= 0} {
+                dict set result bits $k stages [expr {2 * (1 + int(ceil([dict get $bit chain_need_s] / $pair - 1e-9)))}]
             } elseif {$stages > 0 && [dict get $bit short_s] > 1e-15} {
-                dict set result bits $k stages [expr {$stages + [stages_for [dict get $bit short_s] $fo1 0 2]}]
+                dict set result bits $k stages [expr {$stages + 2 * int(ceil([dict get $bit short_s] / $pair - 1e-9))}]
             }
         }
     }
@@ -266,6 +293,9 @@ proc aursar::size::logic {spec folder comparator drivers cell} {
         if {[dict get $bit short_s] > 1e-15} {
             error "bit $k settles [format %.1f [expr {[dict get $bit short_s] * 1e12}]] ps after the next clkc even with its delay line"
         }
+    }
+    if {[dict get $timing stop_margin_s] < 0} {
+        error "run falls [format %.1f [expr {-[dict get $timing stop_margin_s] * 1e12}]] ps after clkc could rise again past the last decision"
     }
     variable memory_ratio
     set forget [expr {$memory_ratio * [dict get $timing xp_reset_s]}]
@@ -319,9 +349,10 @@ proc aursar::size::driver_buffers {model input_f least_scale} {
 # the set inputs that a grant drives: one latch of every decision, decision 0 at the
 # least scale
 proc aursar::size::set_inputs {model sizes} {
-    set total [gate_input $model [dict get $sizes set_scale] 3 2]
+    set hold [gate_input $model [dict get $sizes hold_scale] 0 1]
+    set total [expr {[gate_input $model [dict get $sizes set_scale] 3 0] + $hold}]
     dict for {k bit} [dict get $sizes bits] {
-        set total [expr {$total + [gate_input $model [dict get $bit set_scale] 3 2]}]
+        set total [expr {$total + [gate_input $model [dict get $bit set_scale] 3 0] + $hold}]
     }
     return $total
 }
@@ -335,8 +366,8 @@ proc aursar::size::gate {kind inputs scale} {
         nor { return [list $scale 1 $inputs $inputs 1] }
         aoi21 { return [list $scale 2 2 2 2] }
         set { return [list $scale 3 2 1 3] }
-        end { return [list $scale 3 2 2 3] }
-        clkc { return [list $scale 4 2 1 3] }
+        clkc { return [list $scale 3 2 1 3] }
+        drive { return [list $scale 2 2 3 2] }
         wait { return [list $scale 2 $inputs $inputs 2] }
     }
     error "no gate of kind $kind"
@@ -377,14 +408,12 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
     set others [expr {$decisions - 1}]
     set fo1 [stage_s $model 1 [expr {$cin + $wire}]]
 
-    # comparator outputs to the falling clkc: the mutex, the grant, the end gate, the
-    # clkc gate and the clkc buffer
-    set mutex [gate_s $model [gate aoi21 2 $mutex_scale] [expr {[gate_input $model $mutex_scale 1 1] + [gate_input $model $mutex_scale 2 2] + $wire}]]
-    set grant [gate_s $model [gate inv 1 $mutex_scale] [expr {[gate_input $model $end_scale 3 2] + [gate_input $model $grant_first_scale 2 1] + $wire}]]
-    set end [gate_s $model [gate end 0 $end_scale] [expr {[gate_input $model $clkc_gate_scale 4 2] + $wire}]]
-    set clkc_gate [gate_s $model [gate clkc 0 $clkc_gate_scale] [expr {[lindex [dict get $clkc scales] 0] * $cin + $wire}]]
-    set clkc_buffer [taper_s $model $clkc $clkc_total_f]
-    set fall [expr {$mutex + $grant + $end + $clkc_gate + $clkc_buffer}]
+    # comparator outputs to the falling clkc: the mutex, its filter and the grant
+    # stack of the clkc driver
+    set mutex [gate_s $model [gate aoi21 2 $mutex_scale] [expr {[gate_input $model $mutex_scale 1 1] + 2.0 * [gate_input $model $filter_scale 1 1] + $wire}]]
+    set grant [gate_s $model [gate inv 1 $filter_scale] [expr {[gate_input $model $clkc_scale 2 0] + [set_inputs $model $sizes] + [gate_input $model 2 1 2] + $wire}]]
+    set driver_fall [gate_s $model [gate drive 0 $clkc_scale] $clkc_total_f]
+    set fall [expr {$mutex + $grant + $driver_fall}]
 
     # the comparator resets once clkc has fallen: latp to mid-supply through its reset
     # pmos, then the output inverter into the mutex and the idle nor
@@ -398,39 +427,38 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
     set output_fall [expr {$output_load * $vdd / 2.0 / ([dict get $csizes invn_w_um] * [aursar::tables::lookup [dict get $tables nmos] id_a_um $l 0 $vdd $vdd])}]
     set xp_reset [comparator_reset_s $tables $kit $vdd $csizes [dict get $point cx_f]]
 
-    # clkc rises once both outputs are low
-    set idle [gate_s $model [gate nor 2 $idle_scale] [expr {[gate_input $model $clkc_gate_scale 4 2] + $wire}]]
-    set reset_path [expr {max($latch_reset + $output_fall, $xp_reset) + $idle}]
-    set rise_gates [expr {$clkc_gate + $clkc_buffer}]
+    # clkc rises once both outputs are low, through the clkc gate and the pmos pair
+    # of the driver
+    set idle [gate_s $model [gate nor 2 $idle_scale] [expr {[gate_input $model $clkc_gate_scale 3 2] + $wire}]]
+    set reset_path [expr {$latch_reset + $output_fall + $idle}]
+    set clkc_gate [gate_s $model [gate clkc 0 $clkc_gate_scale] [expr {[gate_input $model $clkc_scale 1 2] + $wire}]]
+    set driver_rise [gate_s $model [gate drive 0 $clkc_scale] $clkc_total_f]
+    set rise_gates [expr {$clkc_gate + $driver_rise}]
 
     # a grant left from the last decision must fall before the late copy of clkc
-    # rises, and before the next pointer is set through the late copy of idle
-    set clkcb [gate_s $model [gate inv 1 1] [expr {[gate_input $model $clkcd_scale 1 1] + 2 * $cin + $wire}]]
-    set clkcd [gate_s $model [gate inv 1 $clkcd_scale] [expr {[gate_input $model $end_scale 3 2] + 2 * [gate_input $model $grant_first_scale 2 1] + $wire}]]
-    set grant_buffer [expr {[gate_s $model [gate nand 2 $grant_first_scale] [expr {[gate_input $model $grant_scale 1 1] + $wire}]]
-        + [gate_s $model [gate inv 1 $grant_scale] [expr {[set_inputs $model $sizes] + $wire}]]}]
+    # rises, and the next pointer, which waits for both grants to fall once the
+    # comparator has reset, must be set before the next grant
+    set clkcb [gate_s $model [gate inv 1 $clkcb_scale] [expr {[gate_input $model $clkcd_scale 1 1] + $cin + [gate_input $model $keeper_scale 0 1] + 2.0 * [gate_input $model 1 2 1] + $wire}]]
+    set clkcd [gate_s $model [gate inv 1 $clkcd_scale] [expr {[gate_input $model $clkc_scale 2 2] + $wire}]]
     set stale_margin [expr {$idle + $rise_gates + $clkcb + $clkcd - $mutex - $grant}]
     set arm [expr {[gate_s $model [gate aoi21 0 $pointer_scale] [expr {[gate_input $model $pointer_scale 1 2] + $wire}]]
         + [gate_s $model [gate nor 2 $pointer_scale] [expr {[gate_input $model 1 2 1] + [gate_input $model 1 3 2] + [gate_input $model $pointer_scale 2 2] + $wire}]]}]
     set gidle [gate_s $model [gate nor 2 2] [expr {$others * [gate_input $model $pointer_scale 2 2] + $wire}]]
-    set reset_out [expr {max($latch_reset + $output_fall, $xp_reset)}]
-    set pointer [expr {$clkcb + $clkcd + $grant_buffer + $gidle + $arm}]
-    set next_grant [expr {$reset_out + $idle + $rise_gates + max($clkcb + $clkcd, $fastest * $decision + $mutex + $grant) + $grant_buffer}]
-    set pointer_margin [expr {$next_grant - $pointer}]
+    set reset_out [expr {$latch_reset + $output_fall}]
 
     # the latch pair of the open decision, its decided flag, and the hold of a bit
     # that settles more slowly than the loop
-    set pair_load [expr {[gate_input $model $set_scale 1 2] + [gate_input $model $set_scale 3 2] + [gate_input $model 1 2 1] + [gate_input $model $done_scale 2 1] + [gate_input $model 1 2 2] + $wire}]
+    set pair_load [expr {[gate_input $model $set_scale 1 2] + [gate_input $model $set_scale 3 2] + [gate_input $model $runb_scale 3 1] + [gate_input $model $done_scale 2 1] + [gate_input $model 1 2 2] + $wire}]
     set decided_flag [gate_s $model [gate nand 2 1] [expr {[gate_input $model 1 3 2] + 2.0 * $cin + $wire}]]
-    set run_gates [expr {[gate_s $model [gate nand 3 1] [expr {$cin + $wire}]]
-        + [gate_s $model [gate inv 1 1] [expr {[gate_input $model $clkc_gate_scale 4 2] + $wire}]]}]
+    set run_gates [expr {[gate_s $model [gate nand 3 $runb_scale] [expr {$run_scale * $cin + $wire}]]
+        + [gate_s $model [gate inv 1 $run_scale] [expr {[gate_input $model $clkc_gate_scale 3 2] + $wire}]]}]
 
     # a bit that settles more slowly holds clkc low through a chain of nand and
     # inverter pairs from clkcb, tapped at a nand, and the ready gate of all waits
     set lengths [lsort -unique [lmap {k bit} [dict get $sizes bits] {expr {[dict get $bit stages] > 0 ? [dict get $bit stages] : [continue]}}]]
     set pair [expr {[gate_s $model [gate nand 2 1] [expr {$cin + $wire}]] + [gate_s $model [gate inv 1 1] [expr {[gate_input $model 1 2 1] + $wire}]]}]
     set tap_fall [gate_s $model [gate nand 2 1] [expr {2 * $cin + [gate_input $model $wait_scale 2 [llength $lengths]] + $wire}]]
-    set wait_gate [gate_s $model [gate wait [expr {[llength $lengths] + 1}] $wait_scale] [expr {[gate_input $model $clkc_gate_scale 4 2] + $wire}]]
+    set wait_gate [gate_s $model [gate wait [expr {[llength $lengths] + 1}] $wait_scale] [expr {[gate_input $model $clkc_gate_scale 3 2] + $wire}]]
 
     set cycles {}
     set bits_out {}
@@ -443,7 +471,7 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
         set latch_load [expr {[gate_input $model $scale 1 2] + [gate_input $model $scale 3 2] + [gate_input $model 1 2 1] + [gate_input $model 1 2 2] + $wire
             + ([lindex [dict get $buffer scales] 0] + [lindex [dict get $bit even scales] 0]) * $cin}]
         set granted [expr {$decision + $mutex + $grant}]
-        set latched [expr {$granted + $grant_buffer + [gate_s $model [gate set 0 $scale] $latch_load]}]
+        set latched [expr {$granted + [gate_s $model [gate set 0 $scale] $latch_load]}]
         set cleared [expr {$decision + $fall + $reset_path}]
         set stages [dict get $bit stages]
         set falling [expr {$decision + $fall}]
@@ -461,9 +489,14 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
         set buffer_s [expr {max([taper_s $model $buffer [dict get $bit input_f]], [taper_s $model [dict get $bit even] [dict get $bit input_f]])}]
         set need [expr {$driver_ratio * ($buffer_s + $settle)}]
         set unheld [expr {$falling + $clkcb + $tap_fall + $wait_gate + $rise_gates}]
-        set chain_need [expr {$latched + $need <= $next ? 0.0 : max(1e-15, $latched + $need - $unheld) + $pair}]
+        # the next decision's residue reaches 2^k LSB, and its grant must find the next
+        # pointer set a stage before, which waits for both grants to fall
+        set fast [expr {$decision - (1.0 - $fastest) * $decision * log(min(2.0 ** $k, 32.0) / 0.5) / log(64.0)}]
+        set pointed [expr {$falling + $reset_out + $gidle + $arm + $fo1 - $fast}]
+        set required [expr {max($latched + $need, $pointed)}]
+        set chain_need [expr {$required <= $next ? -1.0 : max(0.0, $required - $unheld)}]
         dict set bits_out $k [dict create settle_s $settle buffer_s $buffer_s window_s [expr {$next - $latched}] \
-            short_s [expr {$latched + $need - $next}] chain_need_s $chain_need]
+            short_s [expr {$required - $next}] chain_need_s $chain_need pointer_margin_s [expr {$next - $pointed + $fo1}]]
     }
 
     # the first clkc after clk falls, the switch's own stages without the wiring of
@@ -472,8 +505,13 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
     set swclk [gate_s $model [gate nand 2 1] [expr {[lindex [dict get $clks scales] 0] * $cin + $wire}]]
     set switch_off [expr {$swclk + [taper_s $model $clks $clks_load_f] + $switch_off_stages * [stage_s $model 1 $cin]}]
     set start [expr {$start_stages * $fo1 + $start_gates}]
-    set last [expr {$decision + $mutex + $grant + $grant_buffer + [gate_s $model [gate set 0 $set_scale] $pair_load]
+    set last [expr {$decision + $mutex + $grant + [gate_s $model [gate set 0 $set_scale] $pair_load]
         + [gate_s $model [gate nand 2 $done_scale] [expr {[dict get $spec output_load_ff] * 1e-15}]]}]
+
+    # after the last grant run falls through the last pair, before the comparator has
+    # reset and clkc could rise once more
+    set stop [expr {[gate_s $model [gate set 0 $set_scale] $pair_load] + $run_gates}]
+    set stop_margin [expr {$driver_fall + $reset_path + $rise_gates - $stop}]
     set timeout [expr {$clkcb + $clkcd + $timeout_pairs * ([gate_s $model [gate nand 2 1] [expr {$cin + $wire}]]
         + [gate_s $model [gate inv 1 1] [expr {[gate_input $model 1 2 1] + $wire}]])}]
     set conversion [expr {$start + $conversion + $last}]
@@ -483,9 +521,9 @@ proc aursar::size::loop_timing {spec model sizes comparator drivers tables decis
         start_s $start start_gates_s $start_gates switch_off_s $switch_off \
         fall_s $fall reset_path_s $reset_path timeout_s $timeout \
         clkc_low_s [expr {$reset_path + $rise_gates}] xp_reset_s $xp_reset latch_reset_s $latch_reset \
-        stale_margin_s $stale_margin pointer_margin_s $pointer_margin \
-        stages [dict create mutex $mutex grant $grant end $end clkc_gate $clkc_gate clkc_buffer $clkc_buffer \
-            output_fall $output_fall idle $idle clkcb $clkcb clkcd $clkcd grant_buffer $grant_buffer \
+        stale_margin_s $stale_margin stop_margin_s $stop_margin \
+        stages [dict create mutex $mutex grant $grant driver_fall $driver_fall clkc_gate $clkc_gate driver_rise $driver_rise \
+            output_fall $output_fall idle $idle clkcb $clkcb clkcd $clkcd \
             decided_flag $decided_flag run $run_gates]]
 }
 
