@@ -52,10 +52,12 @@ output_load_ff            10
 logic_wiring_ff           1.5
 
 # the package between the supply and vdd, and the droop of vdd from the sampling
-# instant to any decision of the same conversion that the decoupling is sized for
+# instant to any decision of the same conversion that the decoupling is sized for,
+# below the droop row's 2.4 mV because the fft bench reads up to 1.3 times the
+# tool's figure at ff_cold, where the conversion draws its charge fastest
 package_l_nh              1
 package_r_ohm             0.5
-droop_mv                  2.4
+droop_mv                  1.8
 
 # charge from vdd per conversion: the logic bench's largest conversion (from its
 # falling clk to the next, 7078 fC at ff_cold) and its largest return to tracking

@@ -27,18 +27,19 @@ namespace eval ::top_test {
             cycle_s [lrepeat 7 [expr {$cycle_ns * 1e-9}]]]
     }
 
-    # package droop against hand figures. With an inductor so large that the supply
-    # gives nothing within a period, the droop at the second decision is its first
-    # decision's charge over C; with a stiff package it is nothing.
-    test droop-open-supply {a supply that gives nothing: the droop is q/C} -body {
+    # package droop against hand figures. Two decisions of 1 pC are drawn as 0.5 mA
+    # over the 4 ns to the last one. With an inductor so large that the supply gives
+    # nothing within a period, the droop at the last decision is their charge over C;
+    # with a stiff package it is the current through the package's resistance.
+    test droop-open-supply {a supply that gives nothing: the droop is the conversion's charge over C} -body {
         set droop [aursar::size::droop_v 0.0 1e3 100e-12 20e-9 {2e-9 4e-9} 1e-12 0.0]
         format %.4f [expr {$droop * 1e3}]
-    } -result 10.0000
+    } -result 20.0000
 
-    test droop-stiff-supply {a package of 1 fH and 0.5 Ohm holds vdd} -body {
+    test droop-stiff-supply {a package of 1 fH and 0.5 Ohm: the droop is the conversion's current times 0.5 Ohm} -body {
         set droop [aursar::size::droop_v 0.5 1e-15 100e-12 20e-9 {2e-9 4e-9} 1e-12 0.0]
-        expr {$droop < 1e-9}
-    } -result 1
+        format %.4f [expr {$droop * 1e3}]
+    } -result 0.2500
 
     test droop-decision-outside {a decision after half the period fails} -body {
         failure aursar::size::droop_v 0.5 1e-9 100e-12 20e-9 {2e-9 11e-9} 1e-12 0.0

@@ -170,7 +170,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MDECAP
 l=1u
 w=10u
 ng=5
-m=2598
+m=4627
 model=sg13_lv_nmos
 spiceprefix=X
 }

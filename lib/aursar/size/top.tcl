@@ -51,38 +51,46 @@ proc aursar::size::package_step {state r_ohm l_h c_f dt} {
 
 # the largest change of vdd from the sampling instant (time 0 of a period) to any
 # decision of the same conversion, once the response repeats from period to period.
-# Each decision is read just before its own charge is drawn; the return to tracking
-# draws its charge at half the period.
+# The decisions' charge is drawn as one current from the sampling instant to the last
+# decision, because a conversion of a few nanoseconds draws it faster than the
+# package responds; the return to tracking draws its charge at half the period.
 proc aursar::size::droop_v {r_ohm l_h c_f period_s decisions decision_q return_q} {
     variable droop_periods
-    set events [list [list 0.0 0.0 sample]]
     foreach t $decisions {
         if {$t <= 0 || $t >= $period_s / 2.0} {
             error "a decision at [format %.3g $t] s lies outside the conversion"
         }
-        lappend events [list $t $decision_q decision]
     }
-    lappend events [list [expr {$period_s / 2.0}] $return_q return]
-    set events [lsort -real -index 0 $events]
+    set decisions [lsort -real $decisions]
+    set last [lindex $decisions end]
+    set current [expr {[llength $decisions] * $decision_q / $last}]
 
     set state {0.0 0.0}
     set droop 0.0
     for {set n 0} {$n < $droop_periods} {incr n} {
+        set sampled [lindex $state 0]
         set now 0.0
-        foreach event $events {
-            lassign $event t q kind
-            set state [package_step $state $r_ohm $l_h $c_f [expr {$t - $now}]]
+        foreach t $decisions {
+            set state [package_load $state $r_ohm $l_h $c_f [expr {$t - $now}] $current]
             set now $t
-            if {$kind eq "sample"} {
-                set sampled [lindex $state 0]
-            } elseif {$kind eq "decision" && $n == $droop_periods - 1} {
+            if {$n == $droop_periods - 1} {
                 set droop [expr {max($droop, abs([lindex $state 0] - $sampled))}]
             }
-            lset state 0 [expr {[lindex $state 0] - $q / $c_f}]
         }
-        set state [package_step $state $r_ohm $l_h $c_f [expr {$period_s - $now}]]
+        set state [package_load $state $r_ohm $l_h $c_f [expr {$period_s / 2.0 - $now}] 0.0]
+        lset state 0 [expr {[lindex $state 0] - $return_q / $c_f}]
+        set state [package_load $state $r_ohm $l_h $c_f [expr {$period_s / 2.0}] 0.0]
     }
     return $droop
+}
+
+# the package and the decoupling over dt with a constant load current, whose steady
+# state (vdd less load times r, the inductor carrying the load) shifts the free one
+proc aursar::size::package_load {state r_ohm l_h c_f dt load_a} {
+    lassign $state e i
+    set steady_e [expr {-$load_a * $r_ohm}]
+    lassign [package_step [list [expr {$e - $steady_e}] [expr {$i - $load_a}]] $r_ohm $l_h $c_f $dt] e i
+    return [list [expr {$e + $steady_e}] [expr {$i + $load_a}]]
 }
 
 # the decisions of one conversion from the loop timing at a corner: the last one at
@@ -179,7 +187,8 @@ proc aursar::size::format_top {spec top} {
     append out "# decoupling: [scaled [dict get $decap capacitance_f] 1e12 0] pF holds the droop from the sampling instant to any decision to [scaled [dict get $decap droop_v] 1e3 2] mV\n"
     append out "# (worst at [dict get $decap worst_corner], capacitance a tenth either way) against droop_mv [dict get $spec droop_mv] mV, behind a package of\n"
     append out "# [dict get $spec package_l_nh] nH and [dict get $spec package_r_ohm] Ohm, with [scaled [dict get $decap decision_q] 1e15 0] fC a decision (the conversion's [dict get $spec conversion_charge_fc] fC less the return's\n"
-    append out "# [dict get $spec return_charge_fc] fC over [dict get $spec bits] decisions, and [dict get $spec comparator_charge_fc] fC of the comparator) and [dict get $spec return_charge_fc] fC at the return to tracking;\n"
+    append out "# [dict get $spec return_charge_fc] fC over [dict get $spec bits] decisions, and [dict get $spec comparator_charge_fc] fC of the comparator) drawn as one current from the sampling instant\n"
+    append out "# to the last decision, and [dict get $spec return_charge_fc] fC at the return to tracking;\n"
     append out "# drawn as nmos of length 1 um with the gate on vdd at [scaled [dict get $decap density_f_um2] 1e15 2] fF/um2, the least of every corner\n"
     append out "decap_pf [scaled [dict get $decap capacitance_f] 1e12 0]\n"
     append out "decap_w_um [format %.1f [dict get $decap w_um]]\n"
