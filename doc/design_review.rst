@@ -1,7 +1,7 @@
 Design review of the sar8 plan
 ==============================
 
-The plan of the converter was reviewed twice before any block was built. The first review found the nine cases R1 to R9, and the plan was changed for each. The second review found the cases S1 and S2 by reading the plan and the specification, with no simulation. The sections on the logic, the drivers, the timing budget and the fft bench were reviewed once more after the comparator had been measured, which gave the cases L1 to L5. Once the comparator, the front end and the first logic existed as schematics, the built circuits gave the cases T1 to T8, and the plan for the second logic gave U1 to U5. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending until it is.
+The plan of the converter was reviewed twice before any block was built. The first review found the nine cases R1 to R9, and the plan was changed for each. The second review found the cases S1 and S2 by reading the plan and the specification, with no simulation. The sections on the logic, the drivers, the timing budget and the fft bench were reviewed once more after the comparator had been measured, which gave the cases L1 to L5. Once the comparator, the front end and the first logic existed as schematics, the built circuits gave the cases T1 to T8, and the plan for the second logic gave U1 to U5. The built converter gave the case C1. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending until it is.
 
 First review
 ------------
@@ -49,7 +49,7 @@ First review
      - Cpar was fed back after signoff run, which empties its folder, so a fresh run saw no trim code. The sum also counted Catt's own MIMs and missed the device capacitance inside the MOS models.
      - medium
      - make and CI call signoff extract first, then aursar feedback on that netlist, which excludes every designed MIM and adds the device capacitance from the tables, and write the trim code before signoff run.
-     - In part. aursar size takes the device part of Cpar (the gate of the comparator's input device and the off sampling switch) from the tables, and sets Catt and its trim from it. tests/predictions.test holds beta to an AC analysis of a 16-unit array that carries those devices. The beta bench (benches/beta.sp) holds beta of the drawn array and its load at every trim code to the tool's prediction within 25 % (row beta_prediction). aursar feedback on the extracted netlist, which excludes every designed MIM, comes with the layout of the array.
+     - In part. aursar size takes the device part of Cpar (the gate of the comparator's input device and the off sampling switch) from the tables, and sets Catt and its trim from it. tests/predictions.test holds beta to an AC analysis of a 32-unit array that carries those devices. The beta bench (benches/beta.sp) holds beta of the drawn array and its load at every trim code to the tool's prediction within 25 % (row beta_prediction). aursar feedback on the extracted netlist, which excludes every designed MIM, comes with the layout of the array.
    * - R8
      - The tables stopped at Vsb = 0.6 V while the switch's source reaches 1.0 V, so the worst Ron was extrapolated.
      - medium
@@ -153,7 +153,7 @@ Review of the built schematics
      - A fault that shortened the settling delay of bit 6 of the first logic from four stages to two passed every bench.
      - medium
      - The logic bench reads at each rising clkc how far the residue still lies from its settled value, in the project row settling of 0.25 LSB.
-     - The logic bench prints settling_lsb for the row settling at tt, ss_hot and ff_cold. The fault settle_6_short shortens the settling wait of bit 6 of the second logic, which bit 5 shares, from four stages to two, and must fail that row.
+     - The logic bench prints settling_lsb for the row settling at tt, ss_hot and ff_cold. The fault settle_6_short makes the buffers of bit 6 take their latch two inverters late, so bit 6 settles two stages later, and must fail that row.
    * - T5
      - The switch_stress row already misses on the clean schematic (1.253 V), so a CMOS switch at a quarter of its width, which raises the stress to 1.46 to 1.52 V, shows no new failure.
      - medium
@@ -191,7 +191,7 @@ Review of the second logic and the CI budget
      - Without the pointer stage the next decision is enabled while the output of the last one is still high, and sets with no comparison, so a code of 130 reads 192.
      - high
      - The next decision is armed only once the decided flag is high and both outputs have fallen, and each set is gated by the other latch of its pair.
-     - The pointer of each decision of the second logic waits for the decided flag of the decision above, for both comparator outputs low and for both grants to the pairs low, and the grants pass to the pairs only while clkc is high (doc/logic.md). The logic bench reads the driver words at every rising clkc and at the rising edge of clk in the row logic, and the loop bench runs the comparator's own netlist in the row loop.
+     - The pointer of each decision of the second logic waits for the decided flag of the decision above and for both grants low, which fall only once the comparator has reset and its outputs are low, and the bits whose next answer comes fastest wait until it is set (doc/logic.md). The logic bench reads the driver words at every rising clkc and at the rising edge of clk in the row logic, and the loop bench runs the comparator's own netlist in the rows loop and loop_cold.
    * - U2
      - Four gates of 53.5 ps for the clkc loop cannot be built, because one pass of ready and the clkc gates into the comparator's clock took about 190 ps at tt in the first logic.
      - medium
@@ -212,3 +212,21 @@ Review of the second logic and the CI budget
      - medium
      - Project rows settling (0.25 LSB) and droop (2.4 mV), the tool comparing each bit's buffer, driver and array with the whole window, and the carry bench including the carries of bits 5 and 4.
      - In part. The row settling holds the logic bench at every rising clkc, and aursar size compares each bit's buffers and driver with the window from its latch to the next rising clkc and gives a wait to each bit that needs one (doc/logic.md, Settling). The droop row and the carry bench are not built yet.
+
+Found on the built converter
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss and 27 or -40 C no conversion at 50 MS/s ended before the rising clk.
+     - high
+     - A loop of three gates each way, a 22 um input pair, a faster comparator reset.
+     - Rows loop_cold and loop_complete_cold of the loop bench.

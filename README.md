@@ -32,18 +32,18 @@ CACE is not used yet, because no cell has a datasheet. The benches are plain ngs
 | sar8_comparator | xschem/sar8_comparator, from the tool's sizes | layout/sar8_comparator.py, from the tool's sizes | drc, lvs, pex with wiring resistance, the comparator noise row and the project's decision-time row, at tt, ss_hot and ff_cold; the decision row at -40 and 27 C misses at ss and stands in signoff/pending |
 | sar8_switch | xschem/sar8_switch, from the tool's sizes | not yet | no; its schematic meets the tracking row and misses the switch-stress row by about 50 mV |
 | sar8_dac | xschem/sar8_dac, from the tool's sizes | not yet | no; its schematic meets the dnl and inl rows over 40 samples, the settling row and the beta prediction row |
-| sar8_logic | xschem/sar8_logic, from the tool's sizes (the second logic) | not yet | no; its schematic meets the logic, settling and conversion_prediction rows at tt and ff_cold, and at ss_hot the settling and conversion_prediction rows; at ss_hot two conversions of the logic bench with a slow or forced decision do not finish in 10 ns, and the loop bench misses its rows there (signoff/pending) |
-| sar8 | xschem/sar8, from the tool's sizes, with the decoupling | not yet | no; its schematic meets the sndr, power, droop and tracking_top rows at tt, ss_hot and ff_cold and the sample_rate row at tt and ff_cold; at ss_hot five of the 64 conversions of the fft run finish late, and the switch stress on the whole converter misses by about 50 mV as on the switch alone (signoff/pending) |
+| sar8_logic | xschem/sar8_logic, from the tool's sizes (the second logic) | not yet | no; its schematic meets the logic, settling and conversion_prediction rows at tt, ss_hot and ff_cold, and with the comparator's extracted netlist in the loop the loop and loop_complete rows there and at -40 and 27 C for each process corner |
+| sar8 | xschem/sar8, from the tool's sizes, with the decoupling | not yet | no; with the comparator's schematic it meets the sample_rate, sndr, power, droop and tracking_top rows at tt, ss_hot and ff_cold, and the switch stress on the whole converter misses by about 50 mV as on the switch alone (signoff/pending) |
 
-The first figures of the whole converter on the schematic, from the fft bench of the CI run of commit 2b1564c, are given in the table below (doc/converter.md gives the method and the other figures). The CI runs of b3778ea, 553d68f and b5843c8 gave the same figures. They are taken at ngspice's default tolerance; with reltol = 1e-4 on the same netlist, SNDR reads 45.69 dB at tt and 44.87 dB at ss_hot (doc/converter.md, Tolerance, and signoff/pending).
+The figures of the whole converter on the schematic, from the fft bench of `signoff run signoff/sar8.toml` on commit ff13cfb, are given in the table below (doc/converter.md gives the method and the other figures). They are taken at ngspice's default tolerance with a largest step of 20 ps. At reltol = 1e-4 the codes at ss_hot are the same, and 1 and 3 codes of 64 are 1 LSB apart at tt and ff_cold, with SNDR 47.54 and 47.97 dB there (doc/converter.md, Tolerance, and signoff/pending).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| fs_msps | 50 | 0 | 50 |
-| sndr_db | 48.75 | 46.63 | 49.21 |
-| sfdr_db | 57.00 | 51.68 | 54.81 |
-| enob | 7.806 | 7.453 | 7.882 |
-| power_mw | 0.5064 | 0.4949 | 0.5318 |
-| droop_mv | 1.683 | 1.565 | 2.307 |
+| fs_msps | 50 | 50 | 50 |
+| sndr_db | 47.37 | 45.43 | 48.19 |
+| sfdr_db | 54.02 | 48.09 | 53.51 |
+| enob | 7.577 | 7.254 | 7.713 |
+| power_mw | 0.5370 | 0.5154 | 0.5823 |
+| droop_mv | 1.889 | 1.346 | 2.277 |
 
-The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, the comparator in doc/comparator.md, the sampling switch and the array with their benches in doc/frontend.md, the logic with its bench and the timing budget in doc/logic.md, the loop bench in doc/loop.md, and the whole converter with its decoupling and the fft bench in doc/converter.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md. The CI run (`.ci/run`) of b5843c8 took 58.7 minutes on 8 cores, and about 408 core-minutes; held to 2 cores it fails, because the fft runs cannot end within the 60-minute limit of their bench there.
+The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, the comparator in doc/comparator.md, the sampling switch and the array with their benches in doc/frontend.md, the logic with its bench and the timing budget in doc/logic.md, the loop bench in doc/loop.md, and the whole converter with its decoupling and the fft bench in doc/converter.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md. CI_SENTENCE

@@ -13,21 +13,21 @@ The comparator is a StrongARM latch with an NMOS input pair, built from sg13_lv_
 
 ## Sizes
 
-All devices have L = 0.13 um. Widths are totals over all fingers. The tail and the input devices have four fingers of 3.25 um, the latch NMOS devices and the inverter PMOS devices two fingers of 1 um, and the other devices a single finger. The schematic and the layout take every size from build/size/sar8.tcl, which `aursar size` writes.
+All devices have L = 0.13 um. Widths are totals over all fingers. The tail and the input devices have four fingers of 5.5 um, the latch NMOS devices and the inverter PMOS devices two fingers, and the other devices a single finger. The schematic and the layout take every size from build/size/sar8.tcl, which `aursar size` writes.
 
 | Device | Type | W (um) | Fingers |
 |---|---|---|---|
-| MTAIL | nmos | 13.0 | 4 |
-| MINP, MINN | nmos | 13.0 | 4 |
+| MTAIL | nmos | 22.0 | 4 |
+| MINP, MINN | nmos | 22.0 | 4 |
 | MDUM1, MDUM2 | nmos | 1.0 | 1 |
 | MLNP, MLNN | nmos | 2.0 | 2 |
 | MLPP, MLPN | pmos | 0.5 | 1 |
-| MRLP, MRLN | pmos | 1.5 | 1 |
-| MRXP, MRXN | pmos | 1.0 | 1 |
-| MOPN, MONN | nmos | 0.5 | 1 |
-| MOPP, MONP | pmos | 2.0 | 2 |
+| MRLP, MRLN | pmos | 3.0 | 1 |
+| MRXP, MRXN | pmos | 1.5 | 1 |
+| MOPN, MONN | nmos | 1.0 | 1 |
+| MOPP, MONP | pmos | 4.0 | 2 |
 
-The input pair and the tail are sized by the tool (doc/sizing.md). The pair is the least width on a 1 um step that meets the noise target of 0.15 LSB at every corner and discharges xp and xn within the integration share of 80 ps at ss and 125 C, with the wiring of the extracted layout on xp and latp. The noise target holds at any width, so the integration share sets the pair at 13 um, for which the tool predicts 78.2 ps. The tail is as wide as the pair. The other devices keep the widths that the decision time and the reset at ss and 125 C required on the extracted netlist. The latch NMOS devices are doubled to shorten the regeneration. The latch PMOS devices are kept small because they only load latp and latn during the common-mode fall. The output inverters are skewed towards the PMOS, because the decision edge is the rising output and a strong NMOS only adds crowbar current while latp and latn pass through mid-supply. The reset devices of latp and latn (MRLP, MRLN) are 1.5 um wide, so that the reset of about 190 ps that the 600 ps bit cycle leaves restores the latch at ss and 125 C (see Operating points and reset). The reset devices of xp and xn (MRXP, MRXN) are 1 um wide.
+The input pair and the tail are sized by the tool (doc/sizing.md). The pair is the least width on a 1 um step that meets the noise target of 0.15 LSB at every corner and discharges xp and xn within the integration share of 68 ps at ss and 125 C, with the wiring of the extracted layout on xp and latp. The noise target holds at any width, so the integration share sets the pair at 22 um, for which the tool predicts 67.6 ps. The share is set below what the decision row alone needs, because slow transistors on a cold die are threshold-limited at a 0.6 V common mode and the loop must still convert in half a period there (see Cold corners). The tail is as wide as the pair. The other devices keep the widths that the decision time and the reset of the loop required on the extracted netlist. The latch NMOS devices are doubled to shorten the regeneration. The latch PMOS devices are kept small because they only load latp and latn during the common-mode fall. The output inverters are skewed towards the PMOS, because the decision edge is the rising output and a strong NMOS only adds crowbar current while latp and latn pass through mid-supply. Their NMOS of 1 um and the reset devices of latp and latn (MRLP, MRLN) of 3 um bring both outputs below vdd/2 within 114 ps of clkc falling at ss_hot, so that the logic can start the next decision early. The reset devices of xp and xn (MRXP, MRXN) are 1.5 um wide.
 
 ## Hand calculation
 
@@ -107,7 +107,7 @@ Cout is the 5 fF load and about 1.6 fF of inverter drains. The hand figure leave
 
 ### Tool figures against the hand calculation
 
-The tool evaluates the same noise formula from its tables (doc/sizing.md). The table below sets both at the 12 um pair of the hand calculation, at tt and 27 C and without wiring. The tool's integration time is Q over the current of the pair, without the 15 ps that the hand calculation gives the tail.
+The tool evaluates the same noise formula from its tables (doc/sizing.md). The table below sets both at the 12 um pair of the hand calculation, with the other devices at their first sizes, at tt and 27 C and without wiring. The tool's integration time is Q over the current of the pair, without the 15 ps that the hand calculation gives the tail.
 
 | Quantity | Hand | Tool |
 |---|---|---|
@@ -121,11 +121,11 @@ The tool evaluates the same noise formula from its tables (doc/sizing.md). The t
 | input-referred noise | 384 uV | 349 uV |
 | integration time | 55 ps | 51.4 ps |
 
-The tool's Cx is 25 % above the simulated one. Its junctions are scaled to four fingers by the kit's area formula, but its gate and overlap capacitance per width comes from a single-finger device, and the kit's model gives a four-finger gate about a fifth less capacitance per width than a single finger. The larger Q puts the tool's noise 9 % below the hand figure. At the 13 um that the tool chose, it predicts 340 uV at tt, and the comparator noise bench on the schematic gives 364 uV, a ratio of 0.93 (tests/comparator_prediction.test, run alone on the work tree of this change). At ss and 125 C with the extracted wiring, the tool's integration time at 12 um is 81.6 ps, and with about 175 ps of regeneration and 20 ps for the inverter it adds up to 277 ps, against 272 ps measured on the extracted 12 um comparator.
+The tool's Cx is 25 % above the simulated one. Its junctions are scaled to four fingers by the kit's area formula, but its gate and overlap capacitance per width comes from a single-finger device, and the kit's model gives a four-finger gate about a fifth less capacitance per width than a single finger. The larger Q puts the tool's noise 9 % below the hand figure. At the 22 um that the tool chooses now, with the reset and output devices of the table above, it predicts 272 uV at tt, and the comparator noise bench on the schematic gives 331 uV, a ratio of 0.82 (tests/comparator_prediction.test, run on commit 28c7e80 beside other simulations). At ss and 125 C with the extracted wiring, the tool's integration time at 12 um is 81.6 ps, and with about 175 ps of regeneration and 20 ps for the inverter it adds up to 277 ps, against 272 ps measured on the extracted 12 um comparator.
 
 ## Simulation
 
-The schematic figures of this section were made with the first sizes (a 12 um pair and tail) and were not run again at 13 um. The decks that hold the whole comparator instantiate the subckt sar8_comparator. The sign-off bench benches/comparator_delay.sp is run by signoff, which supplies the models, the temperature and either the schematic netlist or the extracted one. The sizing decks in benches/sizing include the netlist that xschem writes (build/netlist/sar8_comparator.spice), so they hold no sizes of their own. comparator_op_tt.sp and comparator_latch_ss.sp are partial circuits with their own few devices and do not include the cell. They hold the first sizes (a 12 um pair), with which their figures below were made.
+The schematic figures of this section were made with the first sizes (a 12 um pair and tail) and were not run again at the later sizes. The decks that hold the whole comparator instantiate the subckt sar8_comparator. The sign-off bench benches/comparator_delay.sp is run by signoff, which supplies the models, the temperature and either the schematic netlist or the extracted one. The sizing decks in benches/sizing include the netlist that xschem writes (build/netlist/sar8_comparator.spice), so they hold no sizes of their own. comparator_op_tt.sp and comparator_latch_ss.sp are partial circuits with their own few devices and do not include the cell. They hold the first sizes (a 12 um pair), with which their figures below were made.
 
 A sizing deck runs with one thread from its own folder under build/sizing, beside a copy of the kit's .spiceinit. comparator_window.sp takes its corner from a file corner.spice in that folder, which holds the .lib line of the corner and its .temp. The other sizing decks name their corner themselves, so they need no corner.spice. For example, comparator_window.sp at ss and 125 C is run as follows:
 
@@ -154,7 +154,7 @@ The figures below were made on the schematic netlist by `signoff sim signoff/sar
 
 The schematic meets the 300 ps limit at every corner, with about 100 ps to spare at ss and 125 C for the wiring of the layout.
 
-The energy per comparison is about 86 fJ on the schematic and over 100 fJ on the extracted netlist at the three corners, which is above the energy budget of 60 fJ per comparison. At 100 MS/s, eight comparisons of 119 fJ (the most of any run on the extracted netlist, at ff and 27 C) draw 95 uW, so the power row of the converter (1.5 mW) is not at risk.
+The energy per comparison of the first sizes is about 86 fJ on the schematic, above the energy budget of 60 fJ per comparison. After extraction gives the energy of the present sizes.
 
 ### Integration window and regeneration
 
@@ -189,57 +189,59 @@ The simulated regeneration time constant is longer than the hand value because t
 
 The sign-off configuration extracts the comparator with parasitics = "rc", so Magic extracts the resistance of the wiring as well as its capacitance. Magic's resistance extraction ran on this cell and wrote a resistor network for all 12 nets, so signoff/pending needs no 'tool:' row for it.
 
-The rc figures below were made on commit 2155261 with the rc entry added to signoff/sar8.toml. `signoff run signoff/sar8.toml --only drc,lvs,pex` passed drc, lvs and pex of sar8_comparator (405.02 um2), and `signoff sim signoff/sar8.toml comparator_delay comparator_noise -j 6` then ran both benches on the extracted netlist, which contains 194 resistors and 208 capacitors. The rc columns are the figures of the netlist that the sign-off simulates. The c columns come from `signoff run signoff/sar8.toml` on the work tree of the change that gave the comparator the tool's sizes (13 um pair and tail), with the capacitance-only extraction that was the default before. The decision times of both signs are echoed in each run's log.
+The rc figures below come from `signoff run signoff/sar8.toml` on commit 28c7e80, which passed drc, lvs and pex of sar8_comparator (497.42 um2) and ran comparator_delay and comparator_noise on the extracted netlist. That netlist holds 198 resistors and 206 capacitors. The c columns come from `signoff sim` of comparator_delay on the same layout with the capacitance-only extraction, in a copy of the configuration with parasitics = "c". The noise bench was run on the rc netlist alone. The decision times of both signs are echoed in each run's log.
 
 | Figure | tt, c | tt, rc | ss_hot, c | ss_hot, rc | ff_cold, c | ff_cold, rc |
 |---|---|---|---|---|---|---|
-| decision_ps, +3.1 mV (ps) | 223.4 | 236.4 | 265.2 | 276.4 | 174.6 | 187.6 |
-| decision_ps, -3.1 mV (ps) | 219.8 | 233.3 | 260.5 | 272.9 | 172.0 | 185.2 |
-| energy_fj (fJ) | 113.0 | 110.1 | 117.6 | 113.9 | 113.6 | 111.0 |
-| noise_uv (uV rms) | 329.6 | 342.3 | 419.5 | 418.7 | 291.8 | 273.7 |
-| noise_lsb (LSB rms) | 0.053 | 0.055 | 0.067 | 0.067 | 0.047 | 0.044 |
-| offset_mv (mV) | 0.12 | 0.11 | 0.14 | 0.10 | 0.12 | 0.12 |
+| decision_ps, +3.1 mV (ps) | 186.6 | 206.9 | 224.0 | 242.0 | 147.4 | 167.6 |
+| decision_ps, -3.1 mV (ps) | 184.5 | 203.0 | 221.2 | 238.1 | 145.9 | 164.0 |
+| energy_fj (fJ) | 168.9 | 164.6 | 177.1 | 171.3 | 170.2 | 166.6 |
+| noise_uv (uV rms) | | 279.0 | | 360.0 | | 228.7 |
+| noise_lsb (LSB rms) | | 0.045 | | 0.058 | | 0.037 |
+| offset_mv (mV) | | 0.16 | | 0.13 | | 0.20 |
 
-The rc netlist keeps the capacitors of the capacitance-only extraction and splits each of them into four equal parts on pieces of its two nets, so the wiring capacitance is the same in both netlists (34.9 fF in all). The wiring capacitance of a net is the sum of the capacitors with a terminal on any piece of that net, so a capacitor between two of the nets below counts on both. Summed in this way, the rc netlist and the capacitance-only extraction of the same run agree within 0.01 fF on every net.
+The rc netlist keeps the capacitors of the capacitance-only extraction and splits each of them into four equal parts on pieces of its two nets, so the wiring capacitance is the same in both netlists (42.0 fF in all). The wiring capacitance of a net is the sum of the capacitors with a terminal on any piece of that net, so a capacitor between two of the nets below counts on both. Summed in this way, the rc netlist and the capacitance-only extraction agree within 0.01 fF on every net.
 
 | Net | xp | xn | latp | latn | tail | outp | outn |
 |---|---|---|---|---|---|---|---|
-| wiring capacitance (fF) | 5.57 | 5.54 | 6.78 | 6.76 | 7.97 | 2.56 | 2.56 |
+| wiring capacitance (fF) | 6.96 | 6.94 | 7.46 | 7.44 | 11.46 | 2.99 | 2.99 |
 
-The extracted comparator meets the decision row of 300 ps with 24 ps to spare at ss_hot and the noise row of 0.3 LSB at every corner. With the first sizes (12 um) the capacitance-only netlist gave 229.2, 271.6 and 179.1 ps and 109 to 114 fJ, so the wider pair took about 6 ps off the decision at ss_hot for about 4 fJ more per comparison. The wiring on xp and latp is the one that the specification gives the tool (5.5 and 6.8 fF). The remaining difference of about 4 ps between the two signs at ss_hot is left by the input row. Its outer fingers put the xp drains next to the dummies, so xp sees about 10 % more coupling to vss than xn, which the routing cannot mirror away.
+The extracted comparator meets the decision row of 300 ps with 58 ps to spare at ss_hot and the noise row of 0.3 LSB at every corner. The wiring on xp and latp is the one that the specification gives the tool (7.0 and 7.5 fF). The remaining difference of about 4 ps between the two signs is left by the input row. Its outer fingers put the xp drains next to the dummies, so xp sees more coupling to vss than xn, which the routing cannot mirror away.
+
+The energy per comparison is 164 to 171 fJ on the extracted netlist at the three corners and at most 205 fJ at ff and 125 C, above the energy budget of 60 fJ per comparison. At 100 MS/s, eight comparisons of 205 fJ draw 164 uW, so the power row of the converter (1.5 mW) is not at risk.
 
 ### Wiring resistance
 
-Against the capacitance-only netlist, the rc netlist decides 11 to 13 ps later at the three corners and draws 2.5 to 3.7 fJ less per comparison. Its noise differs by -6 to +4 %, which is within the resolution of the noise bench (see Comparison with the hand figures). The table below gives the series resistance of the wiring on the nets of the decision path. Each value was computed from the resistors of the rc netlist, with the device terminals at each end joined.
+Against the capacitance-only netlist, the rc netlist decides 17 to 20 ps later at the three corners and draws 3.6 to 5.8 fJ less per comparison. The table below gives the series resistance of the wiring on the nets of the decision path. Each value was computed from the resistors of the rc netlist, with the device terminals at each end joined and the nodal equations of the net's resistors solved between the two ends, by a script outside the project that was not kept. The same script gave the table of the 13 um layout within 0.5 ohm.
 
 | Net | From | To | Resistance (ohm) |
 |---|---|---|---|
-| xp | drains of MINP | sources of MLNP | 34 |
+| xp | drains of MINP | sources of MLNP | 33 |
 | xp | drains of MINP | drain of MRXP | 45 |
 | latp | drains of MLNP | gates of MOPP and MOPN | 45 |
 | latp | drains of MLNP | gates of MLNN and MLPN | 64 |
-| outp | port | drains of MOPP | 25 |
-| outp | port | drain of MOPN | 41 |
+| outp | port | drains of MOPP | 23 |
+| outp | port | drain of MOPN | 31 |
 | clk | port | gates of MTAIL | 15 |
-| clk | port | gates of MRXP, MRXN, MRLP and MRLN | 42 |
+| clk | port | gates of MRXP, MRXN, MRLP and MRLN | 44 |
 | tail | drains of MTAIL | sources of MINP and MINN | 19 |
 | vss | port | sources of MTAIL | 12 |
 
-With the capacitance of their nets (15 to 17 fF on xp and latp, which is Cx or Clat of the hand calculation plus the wiring), these resistances give time constants of about 1 ps at most, so the netlist does not show the extra delay as wiring RC on xp, latp, outp or clk. The whole tail current passes the 31 ohm between the sources of the pair and the vss port (the last two rows), but no run has separated the share of the delay that this or any other resistance causes.
+With the capacitance of their nets (about 20 fF on xp and latp, which is Cx or Clat of the tool plus the wiring), these resistances give time constants of about 1 ps at most, so the netlist does not show the extra delay as wiring RC on xp, latp, outp or clk. The whole tail current passes the 31 ohm between the sources of the pair and the vss port (the last two rows), but no run has separated the share of the delay that this or any other resistance causes.
 
-Note that the two netlists also differ in one device. The capacitance-only extraction gives the source of one of the dummies (MDUM1, MDUM2) the area and perimeter of the whole tail diffusion (7.0 um2 and 90.1 um, as Magic records them for the net), on top of the junctions that the other devices on tail carry. The rc extraction gives that source no junction, so the rc netlist has less junction capacitance on tail, about 9 fF at zero bias by the kit's junction parameters. The difference between the c and rc columns is therefore not the resistance alone.
+Note that the two netlists also differ in one device. The capacitance-only extraction gives the source of one of the dummies (MDUM1, MDUM2) the area and perimeter of the whole tail diffusion (10.96 um2 and 139.6 um, as Magic records them for the net), on top of the junctions that the other devices on tail carry. The rc extraction gives that source no junction, so the rc netlist has less junction capacitance on tail. The difference between the c and rc columns is therefore not the resistance alone.
 
 ### Cold corners
 
-The decision row is held at ss and 125 C, but the input pair at a 0.6 V common mode works close to its threshold, which rises when the die is cold, so ss cold is the slower corner. The project row comparator_decision_cold holds the same 300 ps at -40 and 27 C for each process corner of the specification. The `signoff sim` run above ran comparator_delay at both temperatures on the rc netlist. The c figures come from `signoff sim signoff/sar8.toml comparator_delay --corner tt,ss_hot,ff_cold --at temp=-40,27` on the capacitance-only netlist of the 13 um comparator. The schematic gives 320 ps at ss and -40 C.
+The decision row is held at ss and 125 C, but the input pair at a 0.6 V common mode works close to its threshold, which rises when the die is cold, so ss cold is the slower corner. The project row comparator_decision_cold holds the same 300 ps at -40 and 27 C for each process corner of the specification. The rc figures below come from `signoff sim signoff/sar8.toml comparator_delay --corner ss_hot,tt,ff_cold --at temp=-40,27,125` on commit 28c7e80, and the c figures from the same command on the capacitance-only copy of the configuration. The schematic, without wiring, gives 260 ps at ss and -40 C and 213 ps at ss and 27 C.
 
 | Corner | -40 C, c | -40 C, rc | 27 C, c | 27 C, rc |
 |---|---|---|---|---|
-| tt | 273.3 ps | 289.2 ps | 223.4 ps | 236.4 ps |
-| ss (with the wcs parasitics of ss_hot) | 458.9 ps | 479.3 ps | 354.6 ps | 370.6 ps |
-| ff (with the bcs parasitics of ff_cold) | 174.6 ps | 187.6 ps | 150.1 ps | 161.1 ps |
+| tt | 222.1 ps | 246.6 ps | 186.6 ps | 206.9 ps |
+| ss (with the wcs parasitics of ss_hot) | 351.1 ps | 381.8 ps | 284.1 ps | 308.8 ps |
+| ff (with the bcs parasitics of ff_cold) | 147.4 ps | 167.6 ps | 129.0 ps | 146.2 ps |
 
-The rc netlist is 11 to 20 ps slower here, most at ss and -40 C. The row misses at ss at both temperatures and stands in signoff/pending, and tt at -40 C meets it with 11 ps to spare. The tool's model finds the same trend. Its integration time with the extracted wiring capacitance (the model has no wiring resistance) is 281 ps at ss and -40 C against 78 ps at ss and 125 C, and no pair up to 64 um brings it below 160 ps, so the cure is a change of the comparator (its common mode, its input devices or a faster tail), not a wider pair. The logic bench now gives the rest of each bit cycle (doc/logic.md). With the decision time at ss and -40 C in place of the one at ss_hot, its longest conversion would take about 11.2 ns, over the 10 ns that 50 MS/s leaves for the conversion, an estimate that no run of the logic at -40 C has checked.
+The rc netlist is 17 to 31 ps slower here, most at ss and -40 C. The row misses at ss at both temperatures and stands in signoff/pending, and tt at -40 C meets it with 53 ps to spare. The tool's model finds the same trend. Its integration time with the extracted wiring capacitance (the model has no wiring resistance) is 243 ps at ss and -40 C against 68 ps at ss and 125 C. The 22 um pair was chosen for the conversion at ss and -40 C: with it the loop bench ends every conversion at 50 MS/s within 9.23 ns there (doc/loop.md). The decision row itself would need less wiring on xp, latp and tail, whose schematic without wiring already meets it at ss and -40 C.
 
 ## Outputs near balance
 
@@ -269,62 +271,60 @@ benches/comparator_outputs.tcl reads the run log through lib/aursar/outputs.tcl 
 
 ### Window
 
-The figures below were made on the work tree of the change that added the bench, by the commands
+The figures below were made on commit 28c7e80 by the commands
 
 ```
 signoff sim signoff/sar8.toml comparator_outputs --schematic --corner ss_hot
-signoff sim signoff/sar8.toml comparator_outputs --corner tt
-signoff sim signoff/sar8.toml comparator_outputs --corner ss_hot
-signoff sim signoff/sar8.toml comparator_outputs --corner ff_cold
+signoff sim signoff/sar8.toml comparator_outputs --corner tt,ss_hot,ff_cold -j 3
 ```
 
-on the schematic and on the netlist extracted with wiring resistance. Each took one core. Over two runs of each command, with other simulations sharing the machine, they took 19 to 21 s on the schematic and 66 to 70 s at tt, 75 to 86 s at ss_hot and 56 to 62 s at ff_cold on the extracted netlist, which gave the same figures both times.
+on the schematic and on the netlist extracted with wiring resistance. Each run took one core, and the three extracted corners took 50 s together.
 
 | Figure | schematic, ss_hot | extracted, tt | extracted, ss_hot | extracted, ff_cold |
 |---|---|---|---|---|
-| offset_mv (mV) | 0 | 0.106 | 0.099 | 0.120 |
-| window_low_mv (mV) | -0.846 | -1.357 | -1.816 | -1.508 |
-| window_high_mv (mV) | 0.846 | 1.361 | 1.820 | 1.514 |
-| window_mv (mV) | 1.692 | 2.718 | 3.636 | 3.022 |
-| window_lsb (LSB) | 0.271 | 0.435 | 0.582 | 0.484 |
-| window_resolution_mv (mV) | 0.036 | 0.036 | 0.036 | 0.036 |
-| lag_ps (ps) | 78.7 | 113.2 | 130.4 | 82.9 |
-| loser_high_ps (ps) | 460.6 | 623.8 | 788.5 | 477.1 |
-| decision_pos_ps (ps) | 193.7 | 235.3 | 275.3 | 186.8 |
-| decision_neg_ps (ps) | 193.7 | 235.3 | 275.3 | 186.8 |
-| reset_ps (ps) | 127.8 | 121.5 | 156.0 | 94.2 |
+| offset_mv (mV) | 0 | 0.167 | 0.134 | 0.215 |
+| window_low_mv (mV) | -1.234 | -1.712 | -2.302 | -1.910 |
+| window_high_mv (mV) | 1.234 | 1.717 | 2.307 | 1.919 |
+| window_mv (mV) | 2.467 | 3.429 | 4.609 | 3.829 |
+| window_lsb (LSB) | 0.395 | 0.549 | 0.737 | 0.613 |
+| window_resolution_mv (mV) | 0.021 | 0.036 | 0.036 | 0.036 |
+| lag_ps (ps) | 111.5 | 117.9 | 151.8 | 86.7 |
+| loser_high_ps (ps) | 612.2 | 719.6 | 909.2 | 550.8 |
+| decision_pos_ps (ps) | 176.1 | 205.4 | 240.7 | 166.2 |
+| decision_neg_ps (ps) | 176.1 | 205.4 | 240.7 | 166.2 |
+| reset_ps (ps) | 101.3 | 88.8 | 113.7 | 69.4 |
 
-At ss_hot the window of the extracted netlist is 2.1 times as wide as that of the schematic. At every corner it is symmetric about the balance point within 0.01 mV. The largest lag is found next to an edge, where the loser reaches vdd/2 only at its peak. There its time above vdd/2 shrinks towards zero, so an input just inside an edge gives a runt on the loser (18.8 ps at -1.810 mV at ss_hot in the run log). The decision times at 0.5 LSB agree within 1.2 ps with the decision_ps of comparator_delay on the same netlist (see After extraction), which applies 3.1 mV without regard to the offset.
+At ss_hot the window of the extracted netlist is 1.9 times as wide as that of the schematic. At every corner it is symmetric about the balance point within 0.01 mV. The output inverters are skewed further towards the PMOS than in the earlier sizes, which took 40 to 50 ps off the decision and widened the window from 0.58 LSB at ss_hot. The largest lag is found next to an edge, where the loser reaches vdd/2 only at its peak. There its time above vdd/2 shrinks towards zero, so an input just inside an edge gives a runt on the loser (3.2 ps at -2.302 mV at ss_hot in the run log). The decision times at 0.5 LSB agree within 1.4 ps with the decision_ps of comparator_delay on the same netlist (see After extraction), which applies 3.1 mV without regard to the offset.
 
 ### Timing against the input
 
-The table gives the positive side of the extracted netlist. The negative side agrees within 1.4 ps in every figure. A lag and a time above vdd/2 are given only where both outputs pass vdd/2.
+The table gives the positive side of the extracted netlist. The negative side agrees within 0.5 ps in every decision. A lag and a time above vdd/2 are given only where both outputs pass vdd/2.
 
 | Input (LSB) | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.002 | decision (ps) | 276.8 | 316.7 | 215.8 |
-| | lag of the loser (ps) | 0.5 | 0.5 | 0.3 |
-| | loser above vdd/2 (ps) | 623.7 | 788.3 | 477.0 |
-| | swing to 0.8 vdd (ps) | 940.1 | 1155.9 | 724.0 |
-| 0.01 | decision (ps) | 275.7 | 315.7 | 215.1 |
-| | lag of the loser (ps) | 2.8 | 2.6 | 1.9 |
-| | loser above vdd/2 (ps) | 483.9 | 618.7 | 372.1 |
-| | swing to 0.8 vdd (ps) | 801.6 | 987.4 | 620.0 |
-| 0.05 | decision (ps) | 270.4 | 310.8 | 211.5 |
-| | lag of the loser (ps) | 14.7 | 13.2 | 9.8 |
-| | loser above vdd/2 (ps) | 328.3 | 438.7 | 257.4 |
-| | swing to 0.8 vdd (ps) | 656.2 | 815.0 | 511.8 |
-| 0.2 | decision (ps) | 255.1 | 295.9 | 200.9 |
-| | lag of the loser (ps) | 79.7 | 59.9 | 48.7 |
-| | loser above vdd/2 (ps) | 78.1 | 198.8 | 88.3 |
-| | swing to 0.8 vdd (ps) | 503.7 | 634.6 | 397.6 |
-| 0.5 | decision (ps) | 235.3 | 275.3 | 186.8 |
-| | swing to 0.8 vdd (ps) | 377.2 | 490.0 | 303.6 |
-| 2 | decision (ps) | 192.9 | 227.5 | 155.7 |
-| | swing to 0.8 vdd (ps) | 222.9 | 269.8 | 179.8 |
-| 8 | decision (ps) | 152.5 | 178.2 | 124.9 |
-| | swing to 0.8 vdd (ps) | 170.1 | 200.5 | 138.7 |
-| 32 | decision (ps) | 113.8 | 136.1 | 94.2 |
-| | swing to 0.8 vdd (ps) | 129.1 | 155.4 | 106.2 |
+| 0.002 | decision (ps) | 243.1 | 277.6 | 192.8 |
+| | lag of the loser (ps) | 0.4 | 0.4 | 0.3 |
+| | loser above vdd/2 (ps) | 719.1 | 908.5 | 550.5 |
+| | swing to 0.8 vdd (ps) | 1000.5 | 1233.9 | 772.8 |
+| 0.01 | decision (ps) | 242.1 | 276.7 | 192.1 |
+| | lag of the loser (ps) | 2.4 | 2.2 | 1.6 |
+| | loser above vdd/2 (ps) | 552.7 | 706.2 | 425.7 |
+| | swing to 0.8 vdd (ps) | 835.1 | 1032.6 | 648.7 |
+| 0.05 | decision (ps) | 237.5 | 272.5 | 188.9 |
+| | lag of the loser (ps) | 12.7 | 11.2 | 8.6 |
+| | loser above vdd/2 (ps) | 381.5 | 499.7 | 297.7 |
+| | swing to 0.8 vdd (ps) | 670.0 | 831.2 | 524.8 |
+| 0.2 | decision (ps) | 223.7 | 259.4 | 179.3 |
+| | lag of the loser (ps) | 59.4 | 48.5 | 38.8 |
+| | loser above vdd/2 (ps) | 165.3 | 277.5 | 145.8 |
+| | swing to 0.8 vdd (ps) | 509.6 | 646.0 | 406.3 |
+| 0.5 | decision (ps) | 205.4 | 240.7 | 166.2 |
+| | swing to 0.8 vdd (ps) | 358.5 | 483.1 | 296.3 |
+| 2 | decision (ps) | 166.9 | 197.3 | 137.5 |
+| | swing to 0.8 vdd (ps) | 188.5 | 228.0 | 154.9 |
+| 8 | decision (ps) | 131.6 | 153.8 | 109.9 |
+| | swing to 0.8 vdd (ps) | 144.5 | 170.2 | 120.2 |
+| 32 | decision (ps) | 100.1 | 119.7 | 84.3 |
+| | swing to 0.8 vdd (ps) | 111.4 | 133.9 | 93.3 |
 
-Inside the window both outputs rise together with the common mode of latp and latn, so the decision time falls by only 7 to 8 % from 0.002 to 0.2 LSB, and the regeneration shows in the loser's time above vdd/2 and in the swing. Near balance each factor of 5 in the input takes about 170 ps off the swing at ss_hot. Outside the window the loser still rises part of the way (to 0.42 V at 0.5 LSB at ss_hot, in the run log), so at 0.5 LSB at ss_hot the outputs differ by 0.8 vdd 215 ps after the winner has passed vdd/2, not when it passes. The reset of the outputs takes at most 122, 156 and 94 ps at tt, ss_hot and ff_cold. The bench does not cover a decision that follows a short reset.
+Inside the window both outputs rise together with the common mode of latp and latn, so the decision time falls by only 7 % from 0.002 to 0.2 LSB, and the regeneration shows in the loser's time above vdd/2 and in the swing. Near balance each factor of 5 in the input takes about 200 ps off the swing at ss_hot. Outside the window the loser still rises part of the way (to 0.46 V at 0.5 LSB at ss_hot, in the run log), so at 0.5 LSB at ss_hot the outputs differ by 0.8 vdd 242 ps after the winner has passed vdd/2, not when it passes. The reset of the outputs takes at most 89, 114 and 69 ps at tt, ss_hot and ff_cold. The bench does not cover a decision that follows a short reset.

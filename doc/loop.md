@@ -2,7 +2,7 @@
 
 The loop bench closes the SAR loop with the comparator's own netlist. benches/loop.sp instantiates sar8_logic (as Xlogic, with the wiring estimate logic_wiring on each net between its gates from xschem/sar8_logic/sar8_logic_wiring.spice) and sar8_comparator. The comparator is clocked by the logic's clkc, which has no other load, and its outputs drive the logic's outp and outn directly. signoff supplies the comparator's netlist, extracted with wiring resistance or, with --schematic, its schematic. The logic has no layout, so signoff always simulates its schematic.
 
-The arrays are modelled as in the logic bench. Each bottom-plate driver is an inverter of the driver sizes into the bottom-plate load of its half, and a B-source forms the residue in LSB from the input and the driver outputs. The residue is applied to the comparator's inputs as a differential voltage of residue x lsb_v around a common mode of 0.6 V (lsb_v = 6.25 mV from build/size/sar8.param). The top plates are ideal sources in this bench, so the comparator's kickback does not reach the residue.
+Every node has 1e12 Ohm to ground (option rshunt), without which the operating point of the logic's latches fails at ss and -40 C. The arrays are modelled as in the logic bench. Each bottom-plate driver is an inverter of the driver sizes into the bottom-plate load of its half, and a B-source forms the residue in LSB from the input and the driver outputs. The residue is applied to the comparator's inputs as a differential voltage of residue x lsb_v around a common mode of 0.6 V (lsb_v = 6.25 mV from build/size/sar8.param). The top plates are ideal sources in this bench, so the comparator's kickback does not reach the residue.
 
 ## Offset
 
@@ -18,27 +18,30 @@ benches/loop.tcl (lib/aursar/loopcheck.tcl) reads the log and judges each conver
 
 | Figure | Meaning | Row |
 |---|---|---|
-| code_error_lsb | largest \|code - ideal\| over the conversions | loop, at most 1 LSB |
-| incomplete | conversions that are not complete | loop_complete, at most 0 |
+| code_error_lsb | largest \|code - ideal\| over the conversions | loop, at most 1 LSB, and loop_cold |
+| incomplete | conversions that are not complete | loop_complete, at most 0, and loop_complete_cold |
+
+The rows loop and loop_complete hold at tt, ss_hot and ff_cold. loop_cold and loop_complete_cold hold the same limits at -40 and 27 C for each process corner, with the parasitics of that corner, because slow transistors on a cold die finish a conversion later than at ss_hot.
 
 The check prints one line per conversion (input, offset, input less offset, code, ideal, clkc edges, done edges and the time from the falling clk to done) before the figures, and names each code more than 1 LSB from its ideal and each incomplete conversion on stderr. It prints no figure and exits non-zero when the log has no end line, a line it cannot read, a missing setting, a count of clkc or done lines that differs from the count the deck printed, edges out of order, fewer than 13 conversions, inputs that do not reach -0.3 and +0.3 LSB around the offset (within 0.001 LSB), or a bisection that never saw both decisions. tests/loop.test holds the check on logs written by tests/cases/loop/make_cases.tcl.
 
 ## Figures
 
-The figures below come from `signoff sim signoff/sar8.toml loop -j 3 --out build/signoff/loop_rc` (the comparator extracted with wiring resistance) and `signoff sim signoff/sar8.toml loop --schematic -j 3 --out build/signoff/loop_sch` (both cells on their schematics) on the work tree of this change, with the second sar8_logic in which the register reads an open decision from the decided flag above it. Each command ran its three corners as parallel runs of one thread beside other simulations on the same machine, and the run time of a corner is the time from the writing of its deck to the writing of its check's output. Done is the time from the falling clk to the rising done, over the conversions that raised done before the end of the run.
+The figures below come from `signoff sim signoff/sar8.toml loop --corner ss_hot,tt,ff_cold --at temp=-40,27,125 -j 9` on commit 28c7e80, with the comparator extracted with wiring resistance. The command ran its nine runs as parallel runs of one thread on a machine of eight cores, and the run time of a run is the time from the writing of its deck to the writing of its check's output. Done is the time from the falling clk to the rising done, over all thirteen conversions.
 
-| Comparator | Corner | offset_lsb | code_error_lsb | incomplete | done (ns) | Run time |
+| Process | Temperature | offset_lsb | code_error_lsb | incomplete | done (ns) | Run time |
 |---|---|---|---|---|---|---|
-| schematic | tt | 0.0059 | 0 | 0 | 7.69 to 8.17 | 7 min 35 s |
-| schematic | ss_hot | 0.0059 | 1 | 1 | 9.58 to 10.14 | 6 min 48 s |
-| schematic | ff_cold | 0.0059 | 0 | 0 | 6.25 to 6.62 | 7 min 55 s |
-| extracted | tt | 0.0215 | 0 | 0 | 8.36 to 8.93 | 7 min 55 s |
-| extracted | ss_hot | 0.0215 | 1 | 13 | 10.35 to 10.71 | 7 min 15 s |
-| extracted | ff_cold | 0.0215 | 1 | 0 | 6.76 to 7.11 | 8 min 19 s |
+| tt | -40 C | 0.0176 | 1 | 0 | 6.98 to 7.31 | 5 min 4 s |
+| tt | 27 C | 0.0254 | 0 | 0 | 6.86 to 7.14 | 4 min 36 s |
+| tt | 125 C | 0.0332 | 1 | 0 | 6.89 to 7.03 | 4 min 25 s |
+| ss | -40 C | 0.0098 | 0 | 0 | 8.77 to 9.23 | 4 min 59 s |
+| ss | 27 C | 0.0137 | 1 | 0 | 8.53 to 8.98 | 5 min 39 s |
+| ss | 125 C | 0.0215 | 1 | 0 | 8.47 to 8.76 | 4 min 38 s |
+| ff | -40 C | 0.0293 | 1 | 0 | 5.59 to 5.77 | 4 min 46 s |
+| ff | 27 C | 0.0371 | 1 | 0 | 5.55 to 5.70 | 4 min 49 s |
+| ff | 125 C | 0.0410 | 1 | 0 | 5.66 to 5.75 | 4 min 32 s |
 
-At tt and ff_cold every conversion raises done before the rising clk with either comparator. Every code is the ideal one, except conversion 7 with the extracted comparator at ff_cold, which lies on the offset and reads 127 for 128. Conversion 7 is the slowest conversion at every corner, because decision 7 resolves slowly on the offset. At ss_hot with the comparator's schematic its cycle from the first clkc to the second is 1.85 ns, against 1.47 ns at -0.3 LSB, and it alone raises done after the rising clk (10.14 ns). It reads 129 for 128, because its decision 0 is still open and reads 1.
-
-With the extracted comparator at ss_hot no conversion raises done before the rising clk. The bit cycle, clkc to clkc, is 1.17 to 1.80 ns (conversion 7 left out), against 1.09 to 1.53 ns with the comparator's schematic. The last clkc of a conversion rises 9.44 to 9.74 ns after the falling clk (10.17 ns in conversion 7), and done rises 10.35 to 10.71 ns after it, except in conversion 7, which raises none. Decision 0 is open at every transfer and reads 1, so the conversions below the offset read their ideal 127 and those from the offset up read 129 for 128.
+Every conversion raises done once before the rising clk at every point, and every code is the ideal one or 1 LSB from it. The codes 1 LSB off belong to conversion 7, which lies on the offset and reads 127 for 128. Conversion 7 is also the slowest conversion at every point, because decision 7 resolves slowly on the offset or is forced by the timeout. The slowest point is ss at -40 C, where the comparator decides a 0.5 LSB input in 382 ps: its conversions leave 0.77 to 1.23 ns of the 10 ns of half a period.
 
 ### Earlier logic
 

@@ -25,9 +25,9 @@ A specification is a Tcl dict whose key names carry their units. Lines that star
 | full_scale_vppd | 1.6 | differential full scale, peak to peak |
 | fft_points, fin_bin, input_dbfs | 64, 31, -1 | the FFT test signal, which sets the input frequency of the distortion bound |
 | comparator_noise_lsb | 0.15 | design target of the comparator's input-referred noise |
-| comparator_integration_ps | 80 | integration share of the 300 ps decision at ss and 125 C |
-| comparator_decision_ps | 276 | the extracted comparator's decision of a 0.5 LSB input at ss and 125 C, which the logic is timed with |
-| comparator_wiring_x_ff, comparator_wiring_latch_ff | 5.5, 6.8 | wiring on xp and on latp from the last extraction of the comparator |
+| comparator_integration_ps | 68 | integration share of a 0.5 LSB decision at ss and 125 C, set so that the loop still converts in half a period at ss and -40 C |
+| comparator_decision_ps | 242 | the extracted comparator's decision of a 0.5 LSB input at ss and 125 C, which the logic is timed with |
+| comparator_wiring_x_ff, comparator_wiring_latch_ff | 7.0, 7.5 | wiring on xp and on latp from the last extraction of the comparator |
 | sampled_noise_lsb | 0.1 | bound on sqrt(2kT/Cs), differential |
 | matching_lsb | 0.08 | bound on the standard deviation of the mid-scale code width |
 | switch_distortion_lsb | 0.25 | bound on the peak error of the signal-dependent switch resistance |
@@ -39,9 +39,9 @@ A specification is a Tcl dict whose key names carry their units. Lines that star
 | output_load_ff | 10 | load of the receiver on each of d[7:0] and done |
 | logic_wiring_ff | 1.5 | wiring on every net between gates of the logic until it has a layout |
 | package_l_nh, package_r_ohm | 1, 0.5 | the package between the supply and vdd |
-| droop_mv | 2.4 | the largest change of vdd from the sampling instant to a decision that the decoupling is sized for |
-| conversion_charge_fc, return_charge_fc | 7160, 2070 | the logic bench's largest charge from vdd of one conversion and of the return to tracking |
-| comparator_charge_fc | 100 | the comparator's charge from vdd per comparison |
+| droop_mv | 1.8 | the largest change of vdd from the sampling instant to a decision that the decoupling is sized for, below the 2.4 mV of the droop row because the fft bench reads up to 1.3 times the tool's figure |
+| conversion_charge_fc, return_charge_fc | 7080, 1650 | the logic bench's largest charge from vdd of one conversion and of the return to tracking |
+| comparator_charge_fc | 171 | the comparator's charge from vdd per comparison |
 
 ## Tables
 
@@ -59,7 +59,7 @@ Each table holds one device at one corner (tt, ss, ff, sf, fs) and one temperatu
 
 The operating-point capacitances of the kit's PSP model leave out the gate overlaps. The tables add cgsol and cgdol, so cgg of a 2 um device at Vgs = Vds = 0.6 V reads 3.21 fF, which is what an AC analysis of the gate gives. Without them it would read 0.74 fF.
 
-The tables hold one finger of 2 um. The kit's model gives a device of several fingers less gate capacitance per width than a single finger of the same finger width, while its current per width follows the finger width alone. At Vgs = 0.575 V, four fingers of 2 um have 1.26 fF/um of gate against 1.56 fF/um for one finger. The tool takes the gate of a multi-finger device from the single-finger table, so it overstates that gate by up to a fifth. The comparator's input gate on the top plate is such a device, and the beta prediction test reads 21.5 fF of device capacitance from the tool against 17.6 fF from AC. The drain junctions are scaled to the finger count by the kit's own area formula.
+The tables hold one finger of 2 um. The kit's model gives a device of several fingers less gate capacitance per width than a single finger of the same finger width, while its current per width follows the finger width alone. At Vgs = 0.575 V, four fingers of 2 um have 1.26 fF/um of gate against 1.56 fF/um for one finger. The tool takes the gate of a multi-finger device from the single-finger table, so it overstates that gate by up to a fifth. The comparator's input gate on the top plate is such a device, and the beta prediction test reads 35.7 fF of device capacitance from the tool against 29.4 fF from AC. The drain junctions are scaled to the finger count by the kit's own area formula.
 
 Each sweep is one ngspice run with one thread in its own folder under build/tables/run, and the runs go in parallel up to the number of cores. A run that fails, an output that is short or holds a value that is not a finite number, and a missing kit or ngspice each fail the command, and no partial table is left under a table's name. A lookup interpolates linearly in Vsb, Vds and Vgs and takes the length only from the grid. A lookup outside the grid is an error that names the quantity and the axis.
 
@@ -83,11 +83,11 @@ vn^2 = 4 k T gamma / ((gm/ID) Q), Q = Cx dVx + Clat dVlat,
 
 where Q is the charge that each input device removes before the latch takes over. gm/ID, the current and gamma (sid / 4kT gm) come from the tables at the integration point (Vgs = vcm - 25 mV, xp at the middle of its fall). Cx sums the drain of the pair, with its junction scaled to four fingers by the kit's own area formula, the source of the latch NMOS, the drain of the xp reset device and the wiring. Clat sums the gates and drains on latp and its wiring. dVx runs from the clock feedthrough peak 0.1 V above vdd to one latch threshold and 0.1 V of overdrive below the latch common mode at the end of the window, and dVlat is a tenth of vdd. The integration time is Q over the current of the pair.
 
-The input pair is the least width on a 1 um step (four fingers) that meets the noise target at every corner and the integration share at ss and 125 C, both with the extracted wiring of comparator_wiring_x_ff and comparator_wiring_latch_ff. The latch, reset and output devices keep the widths that the regeneration and the reset need (see the comparator note), and the tail is as wide as the pair. For sar8 the noise target is met at every width, and the integration share sets the pair at 13 um (78.2 ps at ss and 125 C). The prediction that the tests hold to the schematic is the noise at tt and 27 C without wiring, 340 uV rms. The tool also reports the integration time at the slowest of its 15 corner and temperature points. For sar8 that is ss at -40 C (281 ps), because the threshold of the pair rises when the die is cold, and the comparator note gives the decision times that follow.
+The input pair is the least width on a 1 um step (four fingers) that meets the noise target at every corner and the integration share at ss and 125 C, both with the extracted wiring of comparator_wiring_x_ff and comparator_wiring_latch_ff. The latch, reset and output devices keep the widths that the regeneration and the reset need (see the comparator note), and the tail is as wide as the pair. For sar8 the noise target is met at every width, and the integration share sets the pair at 22 um (67.6 ps at ss and 125 C). The prediction that the tests hold to the schematic is the noise at tt and 27 C without wiring, 272 uV rms. The tool also reports the integration time at the slowest of its 15 corner and temperature points. For sar8 that is ss at -40 C (243 ps), because the threshold of the pair rises when the die is cold, and the comparator note gives the decision times that follow.
 
 ### Catt and the trim
 
-beta = full_scale / (2 vdd) = 0.667, so Cpar + Catt = Cdac (1/beta - 1) = 205.3 fF. Cpar holds the devices on the top plate and the wiring. The device part comes from the tables at tt and 27 C, because the extracted netlist keeps device capacitance inside the MOS models: the gate of the comparator's input device while it integrates (20.6 fF), and the off sampling switch with the CMOS switch beside it (3.5 fF). The trim covers Cpar from the devices alone to the devices and top_plate_wiring_max_ff, so Catt is a fixed 101.3 fF and 7 steps of 11.4 fF. One step moves the full scale by 1.9 %. With the expected wiring the code is 4.
+beta = full_scale / (2 vdd) = 0.667, so Cpar + Catt = Cdac (1/beta - 1) = 205.3 fF. Cpar holds the devices on the top plate and the wiring. The device part comes from the tables at tt and 27 C, because the extracted netlist keeps device capacitance inside the MOS models: the gate of the comparator's input device while it integrates (34.8 fF), and the off sampling switch with the CMOS switch beside it (3.5 fF). The trim covers Cpar from the devices alone to the devices and top_plate_wiring_max_ff, so Catt is a fixed 87.1 fF and 7 steps of 11.4 fF. One step moves the full scale by 1.9 %. With the expected wiring the code is 4.
 
 The off switches have their gates at vss or vdd and so a Vgs beyond the tables' range. The tool takes their junctions and overlaps at Vgs = 0. The beta prediction test biases the switch as the circuit does.
 
@@ -113,11 +113,11 @@ Every gate of the logic is drawn in multiples of a unit inverter of 0.30 um NMOS
 
 t = (Cload + s Cself) (vdd/2) (1/Ieff,n + 1/Ieff,p) / (2 s)
 
-for an inverter of s units. A tapered buffer takes the stage count of the required parity with the least delay. The driver buffers, the settling delay of each bit, the clkc buffer, the clear, the switch clock and the first clkc follow from these stage delays, the driver model above and the comparator's reset, and doc/logic.md gives each with its figures. The tool refuses a design in which clkc could rise again before the comparator's xp node has reset.
+for an inverter of s units. A tapered buffer takes the stage count of the required parity with the least delay. The driver buffers, the settling delay of each bit, the clkc driver, the clear, the switch clock and the first clkc follow from these stage delays, the driver model above and the comparator's reset, and doc/logic.md gives each with its figures. A bit waits when its buffer and driver do not settle before the next rising clkc, or when the next pointer, which follows the comparator's reset, would come less than a stage before the grant of the largest residue that the next decision can see. The tool refuses a design in which clkc could rise again before the comparator's xp node has reset, or before run has fallen after the last decision.
 
 ### Top level
 
-The clock input buffer is a non-inverting taper from a unit inverter into the logic's clk inputs and their wiring. The decoupling is the least capacitance on a grid of 5 pF that holds the droop below droop_mv at every timing corner of the logic, with the capacitance a tenth lower and a tenth higher as well. The droop is solved exactly for the package's series resistance and inductance into the decoupling, between charges drawn at the decisions of the loop timing model (the conversion's charge less the return's, spread over the decisions, plus the comparator's) and at the return to tracking, over ten periods. It is drawn as nmos of length 1 um with the gate on vdd at the least capacitance per area of every corner in the tables. doc/converter.md gives the figures, and tests/top.test holds the droop to two hand figures (a package that gives nothing within a period, where the droop is the charge over C, and a stiff package, where it is nothing).
+The clock input buffer is a non-inverting taper from a unit inverter into the logic's clk inputs and their wiring. The decoupling is the least capacitance on a grid of 5 pF that holds the droop below droop_mv at every timing corner of the logic, with the capacitance a tenth lower and a tenth higher as well. The droop is solved exactly for the package's series resistance and inductance into the decoupling over ten periods. The conversion's charge less the return's, with the comparator's charge of every decision, is drawn as one current from the sampling instant to the last decision of the loop timing model, and the return's charge at the return to tracking. It is drawn as nmos of length 1 um with the gate on vdd at the least capacitance per area of every corner in the tables. doc/converter.md gives the figures, and tests/top.test holds the droop to two hand figures (a package that gives nothing within a period, where the droop at the last decision is the conversion's charge over C, and a stiff package, where it is the conversion's current times the package's resistance).
 
 ## Sizes file
 
@@ -131,7 +131,7 @@ Each prediction must lie within 25 % of ngspice, so a factor of 2 fails.
 |---|---|---|
 | tracking time constant | tests/predictions.test | transient of the switch with its load at ss and 125 C, source at 1.0 V |
 | sampled kT/C noise | tests/predictions.test | .noise over the tracking network at tt and 27 C |
-| beta | tests/predictions.test | AC analysis of a 16-unit array with Catt, the comparator's input device and the off switch |
+| beta | tests/predictions.test | AC analysis of a 32-unit array with Catt, the comparator's input device and the off switch |
 | comparator input noise | tests/comparator_prediction.test | the comparator noise bench on the schematic at tt |
 | delay of the logic's unit inverter into four of its kind | tests/predictions.test | transient of a fanout-4 chain at ss and 125 C |
 
