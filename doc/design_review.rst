@@ -1,7 +1,7 @@
 Design review of the sar8 plan
 ==============================
 
-The plan of the converter was reviewed twice before any block was built. The first review found the nine cases R1 to R9, and the plan was changed for each. The second review found the cases S1 and S2 by reading the plan and the specification, with no simulation. The sections on the logic, the drivers, the timing budget and the fft bench were reviewed once more after the comparator had been measured, which gave the cases L1 to L5. Once the comparator, the front end and the first logic existed as schematics, the built circuits gave the cases T1 to T8, and the plan for the second logic gave U1 to U5. The built converter gave the case C1. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending until it is.
+The plan of the converter was reviewed twice before any block was built. The first review found the nine cases R1 to R9, and the plan was changed for each. The second review found the cases S1 and S2 by reading the plan and the specification, with no simulation. The sections on the logic, the drivers, the timing budget and the fft bench were reviewed once more after the comparator had been measured, which gave the cases L1 to L5. Once the comparator, the front end and the first logic existed as schematics, the built circuits gave the cases T1 to T8, and the plan for the second logic gave U1 to U5. The built converter gave the cases C1 and C2. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending until it is.
 
 First review
 ------------
@@ -230,3 +230,8 @@ Found on the built converter
      - high
      - A loop of three gates each way, a 22 um input pair, a faster comparator reset.
      - Rows loop_cold and loop_complete_cold of the loop bench.
+   * - C2
+     - A grant within about a microvolt of a threshold falls back with its output, the pair stays open, and at ss_hot the conversion ends late.
+     - low
+     - Not mended; four attempts dropped.
+     - Rows threshold and threshold_hot, pending.

@@ -53,19 +53,12 @@ proc aursar::logiccheck::word_fields {fields start where} {
     return $values
 }
 
-# edges, codes, driver words and residues printed by the logic deck
-proc aursar::logiccheck::read_log {text} {
-    set counts {logic {} fall 5 rise 7 clkc 7 done 2}
-    set window ""
-    set conversions ""
+# the lines of a log whose first field is a keyword of counts, each as its place
+# and its fields, up to the line "BENCH end"; a count of "" takes any number of
+# fields, and a counted line may not come after that end
+proc aursar::logiccheck::log_lines {text counts bench} {
+    set entries {}
     set ended 0
-    set falls {}
-    set fall_times {}
-    set rises {}
-    set rise_times {}
-    set edges {}
-    set edge_times {}
-    set dones {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -74,18 +67,43 @@ proc aursar::logiccheck::read_log {text} {
         if {![dict exists $counts $keyword]} continue
         set where "line $number ([string trim $line])"
         if {$ended} {
-            error "$where: comes after logic end"
+            error "$where: comes after $bench end"
         }
         set count [dict get $counts $keyword]
         if {$count ne "" && [llength $fields] != $count} {
             error "$where: a $keyword line has $count fields, not [llength $fields]"
         }
+        if {$fields eq [list $bench end]} {
+            set ended 1
+            continue
+        }
+        lappend entries [list $where $fields]
+    }
+    if {!$ended} {
+        error "the log has no $bench end line"
+    }
+    return $entries
+}
+
+# edges, codes, driver words and residues printed by the logic deck
+proc aursar::logiccheck::read_log {text} {
+    set counts {logic {} fall 5 rise 7 clkc 7 done 2}
+    set window ""
+    set conversions ""
+    set falls {}
+    set fall_times {}
+    set rises {}
+    set rise_times {}
+    set edges {}
+    set edge_times {}
+    set dones {}
+    foreach entry [log_lines $text $counts logic] {
+        lassign $entry where fields
+        set keyword [lindex $fields 0]
         switch -- $keyword {
             logic {
                 lassign $fields - name value
-                if {$name eq "end" && [llength $fields] == 2} {
-                    set ended 1
-                } elseif {$name eq "window_lsb" && [llength $fields] == 3} {
+                if {$name eq "window_lsb" && [llength $fields] == 3} {
                     if {$window ne ""} {
                         error "$where: window_lsb is given twice"
                     }
@@ -148,9 +166,6 @@ proc aursar::logiccheck::read_log {text} {
         }
     }
 
-    if {!$ended} {
-        error "the log has no logic end line"
-    }
     if {$window eq ""} {
         error "the log has no logic window_lsb line"
     }

@@ -1,7 +1,7 @@
 package require aursar::logiccheck
 
 namespace eval aursar::loopcheck {
-    foreach name {number whole later} {
+    foreach name {number whole later log_lines} {
         interp alias {} ::aursar::loopcheck::$name {} ::aursar::logiccheck::$name
     }
     variable least_conversions 13
@@ -13,34 +13,18 @@ namespace eval aursar::loopcheck {
 proc aursar::loopcheck::read_log {text} {
     set counts {loop {} bisect 3 fall 5 rise 3 clkc 2 done 2}
     set settings [dict create]
-    set ended 0
     set bisection {}
     set falls {}
     set fall_times {}
     set rises {}
     set edges {}
     set dones {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
+    foreach entry [log_lines $text $counts loop] {
+        lassign $entry where fields
         set keyword [lindex $fields 0]
-        if {![dict exists $counts $keyword]} continue
-        set where "line $number ([string trim $line])"
-        if {$ended} {
-            error "$where: comes after loop end"
-        }
-        set count [dict get $counts $keyword]
-        if {$count ne "" && [llength $fields] != $count} {
-            error "$where: a $keyword line has $count fields, not [llength $fields]"
-        }
         switch -- $keyword {
             loop {
                 lassign $fields - name value
-                if {$name eq "end" && [llength $fields] == 2} {
-                    set ended 1
-                    continue
-                }
                 if {$name ni {bisection_range_lsb offset_lsb conversions clkc_edges done_edges} || [llength $fields] != 3} {
                     error "$where: unreadable loop line"
                 }
@@ -97,9 +81,6 @@ proc aursar::loopcheck::read_log {text} {
         }
     }
 
-    if {!$ended} {
-        error "the log has no loop end line"
-    }
     foreach name {bisection_range_lsb offset_lsb conversions clkc_edges done_edges} {
         if {![dict exists $settings $name]} {
             error "the log has no loop $name line"

@@ -12,3 +12,4 @@ package ifneeded aursar::logiccheck 0.1 [list source [file join $dir logiccheck.
 package ifneeded aursar::outputs 0.1 [list source [file join $dir outputs.tcl]]
 package ifneeded aursar::loopcheck 0.1 [list source [file join $dir loopcheck.tcl]]
 package ifneeded aursar::fft 0.1 [list source [file join $dir fft.tcl]]
+package ifneeded aursar::thresholdcheck 0.1 [list source [file join $dir thresholdcheck.tcl]]

@@ -32,10 +32,10 @@ CACE is not used yet, because no cell has a datasheet. The benches are plain ngs
 | sar8_comparator | xschem/sar8_comparator, from the tool's sizes | layout/sar8_comparator.py, from the tool's sizes | drc, lvs, pex with wiring resistance, the comparator noise row and the project's decision-time row, at tt, ss_hot and ff_cold; the decision row at -40 and 27 C misses at ss and stands in signoff/pending |
 | sar8_switch | xschem/sar8_switch, from the tool's sizes | not yet | no; its schematic meets the tracking row and misses the switch-stress row by about 50 mV |
 | sar8_dac | xschem/sar8_dac, from the tool's sizes | not yet | no; its schematic meets the dnl and inl rows over 40 samples, the settling row and the beta prediction row |
-| sar8_logic | xschem/sar8_logic, from the tool's sizes (the second logic) | not yet | no; its schematic meets the logic, settling and conversion_prediction rows at tt, ss_hot and ff_cold, and with the comparator's extracted netlist in the loop the loop and loop_complete rows there and at -40 and 27 C for each process corner |
+| sar8_logic | xschem/sar8_logic, from the tool's sizes (the second logic) | not yet | no; its schematic meets the logic, settling and conversion_prediction rows at tt, ss_hot and ff_cold, and with the comparator's extracted netlist in the loop the loop and loop_complete rows there and at -40 and 27 C for each process corner, and the threshold rows at -40 and 27 C; at ss_hot an input within 0.1 uV of a threshold leaves a decision open, and the threshold_hot and threshold_complete_hot rows miss (signoff/pending) |
 | sar8 | xschem/sar8, from the tool's sizes, with the decoupling | not yet | no; with the comparator's schematic it meets the sample_rate, sndr, power, droop and tracking_top rows at tt, ss_hot and ff_cold, and the switch stress on the whole converter misses by about 50 mV as on the switch alone (signoff/pending) |
 
-The figures of the whole converter on the schematic, from the fft bench of `signoff run signoff/sar8.toml` on commit ff13cfb, are given in the table below (doc/converter.md gives the method and the other figures). They are taken at ngspice's default tolerance with a largest step of 20 ps. At reltol = 1e-4 the codes at ss_hot are the same, and 1 and 3 codes of 64 are 1 LSB apart at tt and ff_cold, with SNDR 47.54 and 47.97 dB there (doc/converter.md, Tolerance, and signoff/pending).
+The figures of the whole converter on the schematic, from the fft bench of `signoff run signoff/sar8.toml` on commit ff13cfb, are given in the table below (the document sar8 converter gives the method and the other figures). They are taken at ngspice's default tolerance with a largest step of 20 ps. At reltol = 1e-4 the codes at ss_hot are the same, and 1 and 3 codes of 64 are 1 LSB apart at tt and ff_cold, with SNDR 47.54 and 47.97 dB there (sar8 converter, Tolerance, and signoff/pending).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -46,4 +46,4 @@ The figures of the whole converter on the schematic, from the fft bench of `sign
 | power_mw | 0.5370 | 0.5154 | 0.5823 |
 | droop_mv | 1.889 | 1.346 | 2.277 |
 
-The sizing tool, its specification keys, its tables and its derivations are described in doc/sizing.md, the comparator in doc/comparator.md, the sampling switch and the array with their benches in doc/frontend.md, the logic with its bench and the timing budget in doc/logic.md, the loop bench in doc/loop.md, and the whole converter with its decoupling and the fft bench in doc/converter.md. The review of the plan and what covers each finding is kept in doc/design_review.rst, and the cost of a CI run in doc/ci_budget.md. CI_SENTENCE
+The documents in doc/ describe the sizing tool with its specification keys, tables and derivations (Sizing tool), the comparator (sar8 comparator), the sampling switch and the array with their benches (sar8 front end), the logic with its bench and its timing budget (Logic), the loop and threshold benches (Loop bench), and the whole converter with its decoupling and the fft bench (sar8 converter). The review of the plan and what covers each finding is kept in Design review of the sar8 plan, and the cost of a CI run in CI budget. The CI run (`.ci/run`) of 1ce5153 passed in 2075 s by the report of that run, which was not repeated here; the threshold bench, added since, costs about 105 core-minutes more.

@@ -47,6 +47,10 @@ The machine was busy on all 8 cores from the second minute to the 36th of the ru
 - The faults end with the fft of switch_quarter_sndr's faulty copy, which signoff starts only after the same command has passed on a clean copy; the two fft runs at ss_hot follow one another, and in the run of b5843c8 only 2.6 cores were busy on average over the two minutes before the second started.
 - In the run of b5843c8 the benches again ended with segment 3 of the fft at ff_cold, on one core for about 3 minutes, and the run ended 1.3 minutes inside the limit. The margin is that small, and the next benches of the plan (kickback and carry) have no room in it.
 
+## Threshold bench
+
+The threshold bench adds seven runs of 31 conversions each (Loop bench, Threshold bench). In the runs that gave its figures, the six runs at -40 and 27 C took 91.5 minutes of processor time together and the run at ss_hot 13.2, 105 core-minutes in all, which the table above, measured before the bench existed, does not hold. A conversion takes 25 to 41 s of one core, the longest at ss and 27 C. The sweep covers plus and minus 0.5 uV, and tt and ff are not run at 125 C, so that the CI run stays within its hour: a sweep over plus and minus 2 uV would add about 100 core-minutes, and the two corners at 125 C about 30.
+
 ## On 2 cores
 
 The run of 553d68f was held to cores 0 and 1 with `taskset -c 0,1` on the same machine (nproc then gives 2, so `signoff run -j 6`), while other work ran on the six other cores: the reference decks at reltol = 1e-4 and the trials of the segment decks below. It was stopped 62.8 minutes after its start, still in the benches of the specification, before the faults. By then:

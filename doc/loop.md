@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench closes the SAR loop with the comparator's own netlist. benches/loop.sp instantiates sar8_logic (as Xlogic, with the wiring estimate logic_wiring on each net between its gates from xschem/sar8_logic/sar8_logic_wiring.spice) and sar8_comparator. The comparator is clocked by the logic's clkc, which has no other load, and its outputs drive the logic's outp and outn directly. signoff supplies the comparator's netlist, extracted with wiring resistance or, with --schematic, its schematic. The logic has no layout, so signoff always simulates its schematic.
+The loop bench closes the SAR loop with the comparator's own netlist. benches/loop.sp includes the circuit that it shares with the threshold bench (benches/loop_circuit.spice), which instantiates sar8_logic (as Xlogic, with the wiring estimate logic_wiring on each net between its gates from xschem/sar8_logic/sar8_logic_wiring.spice) and sar8_comparator. The comparator is clocked by the logic's clkc, which has no other load, and its outputs drive the logic's outp and outn directly. signoff supplies the comparator's netlist, extracted with wiring resistance or, with --schematic, its schematic. The logic has no layout, so signoff always simulates its schematic.
 
 Every node has 1e12 Ohm to ground (option rshunt), without which the operating point of the logic's latches fails at ss and -40 C. The arrays are modelled as in the logic bench. Each bottom-plate driver is an inverter of the driver sizes into the bottom-plate load of its half, and a B-source forms the residue in LSB from the input and the driver outputs. The residue is applied to the comparator's inputs as a differential voltage of residue x lsb_v around a common mode of 0.6 V (lsb_v = 6.25 mV from build/size/sar8.param). The top plates are ideal sources in this bench, so the comparator's kickback does not reach the residue.
 
@@ -48,3 +48,36 @@ Every conversion raises done once before the rising clk at every point, and ever
 The bench was first run on the first sar8_logic at the three corners. It read every conversion at 0.05 LSB and more from the offset within 1 LSB, but conversion 7, on the offset, set both latches of decision 7 at every corner: 191, 223 and 191 at tt, ss_hot and ff_cold with the comparator's schematic, and 239, 254 and 255 with the comparator extracted with wiring resistance, for an ideal 128. At ss_hot none of its conversions raised done before the rising clk (done 10.12 to 10.47 ns after the falling clk on the schematic, 10.75 to 10.92 ns extracted). These runs took 9 min 22 s to 9 min 51 s a corner with the comparator's schematic, and 9 min 48 s for the three extracted corners together.
 
 Earlier states of the second logic took an open decision in the register from its own pointer. With the extracted comparator at ss_hot they read 126 for 127, because a conversion that ran out of time was cut off after decision 1 had been decided but before the pointer of decision 0 was set. A probe of conversion 1 (the deck of such a run with the bisection left out, to 22 ns, internal nodes saved, 32 s on one core) showed qp1 set at 19.214 ns, the pointer arm0 at 19.965 ns and the register input of decision 0 at 20.069 ns, 99 ps before the register clock passed vdd/2, so the register kept 0.
+
+## Threshold bench
+
+benches/threshold.sp runs the circuit of the loop bench one conversion at a time, each a transient of its own from the same operating point, through the first tracking phase and one conversion to 1 ns after the rising clk. The input of a conversion is set before its transient from a vector, because a string in the control section keeps six digits. Twenty conversions bisect the threshold of decision 7 on the code that the register takes at the rising clk (128 or above against 127 or below) over plus and minus 1 LSB, which leaves an interval of 2e-6 LSB (12 nV). Eleven conversions then step 0.1 uV from 0.5 uV below the middle of that interval to 0.5 uV above it. Every one of the 31 conversions is judged. For each the deck prints the input in uV, the code, the rising edges of clkc and of done, the falling and rising clk and the time from the falling clk to done.
+
+benches/threshold.tcl (lib/aursar/thresholdcheck.tcl) reads the log. The inputs of all 31 conversions lie within 1 LSB of the threshold, and the right codes are 127 and 128.
+
+| Figure | Meaning | Rows |
+|---|---|---|
+| wrong_codes | conversions whose code is not 127 or 128 | threshold and threshold_hot, at most 0 |
+| incomplete | conversions in which done does not rise exactly once before the rising clk | threshold_complete and threshold_complete_hot, at most 0 |
+
+The rows threshold and threshold_complete hold at -40 and 27 C for each process corner, which includes tt and ff_cold, and threshold_hot and threshold_complete_hot at ss_hot, seven runs in all. The check names each failing conversion and each conversion with other than eight rising edges of clkc on stderr. It prints no figure and exits non-zero when the log has no end line, a line it cannot read, a missing setting, a count of conversions other than the one printed, a bisection that read codes on one side of 128 only, or a sweep that does not reach 0.5 uV on both sides of the middle in steps of at most 0.1 uV. tests/threshold.test holds the check on a log written by tests/cases/threshold/make_cases.tcl and on edits of it.
+
+A conversion takes 25 to 41 s of one core with the comparator extracted with wiring resistance, so the seven runs of 31 conversions cost 105 core-minutes of processor time (91.5 for the six runs at -40 and 27 C and 13.2 for ss_hot, in the runs of the figures below). A sweep over plus and minus 2 uV would add about 100 core-minutes and the two other corners at 125 C about 30, so both are left out to hold the CI run within its hour (see CI budget).
+
+### Figures of the threshold bench
+
+The figures below come from `signoff sim signoff/sar8.toml threshold --corner tt,ss_hot,ff_cold --at temp=-40,27 -j 6` and, in a second copy of the tree, `signoff sim signoff/sar8.toml threshold --corner ss_hot` (its runs at -40 and 27 C stopped), on the commit that added the bench, whose circuit is that of 1ce5153, with the comparator extracted with wiring resistance. The seven runs shared the eight cores of the machine with other runs. Done is the time from the falling clk to the rising done, over all 31 conversions, and the run time is the time from the writing of a run's deck to the end of its log.
+
+| Process | Temperature | Middle of the sweep (uV) | wrong_codes | incomplete | Nine rising edges of clkc | Done (ns) | Run time |
+|---|---|---|---|---|---|---|---|
+| tt | -40 C | 129.038 | 0 | 0 | 2 | 7.02 to 8.66 | 16.5 min |
+| tt | 27 C | 173.301 | 0 | 0 | 2 | 6.90 to 8.43 | 17.5 min |
+| ss | -40 C | 2.116 | 0 | 0 | 0 | 8.79 to 9.90 | 16.4 min |
+| ss | 27 C | 95.624 | 0 | 0 | 0 | 8.57 to 9.14 | 21.1 min |
+| ss | 125 C | 154.132 | 1 | 3 | 3 | 8.52 to 10.37 | 14.6 min |
+| ff | -40 C | 192.124 | 0 | 0 | 6 | 5.63 to 6.90 | 15.8 min |
+| ff | 27 C | 248.820 | 0 | 0 | 10 | 5.60 to 6.74 | 15.9 min |
+
+At ss and 125 C three conversions take nine rising edges of clkc, because decision 7 is evaluated twice, and end after the rising clk: the bisection steps at 154.114 and 154.126 uV (done 10.27 and 10.25 ns, code 127) and the sweep step 0.1 uV below the middle (done 10.37 ns, code 129). The cause is given in the Logic document (Operation). Decisions evaluated twice also occur at tt and ff, in 2 to 10 of the 31 conversions, and end by 8.66 ns. The slowest conversions without a repeat are those at ss and -40 C, which leave 0.10 ns of the half period. The rows threshold_hot and threshold_complete_hot therefore fail, and stand in signoff/pending.
+
+The bench runs at ngspice's default tolerance. The same deck at reltol = 1e-4, at ss and 125 C and at ss and -40 C (with `options = "reltol=1e-4"` in [spice] of a copy of the configuration), puts the middle of the sweep at 148.708 uV against 154.132 and at -75.501 uV against 2.116. At ss and 125 C it reads 5 wrong codes (129) and 5 incomplete conversions against 1 and 3, and at ss and -40 C none, with the slowest conversion at 9.95 ns against 9.90. The verdict of each row is the same at both tolerances, but the figures are not, so by the plan's rule of equal figures the default has not converged at ss and 125 C. Which inputs within a microvolt of the threshold resolve slowly follows the integration error, so a count of failing conversions there moves with the tolerance. A conversion takes about twice the processor time at 1e-4 (52 to 62 s at ss), and the bench stays at the default for its cost.
