@@ -233,5 +233,5 @@ Found on the built converter
    * - C2
      - A grant within about a microvolt of a threshold falls back with its output, the pair stays open, and at ss_hot the conversion ends late.
      - low
-     - Not mended; four attempts dropped.
+     - Not mended; five attempts dropped.
      - Rows threshold and threshold_hot, pending.

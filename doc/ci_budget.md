@@ -1,10 +1,10 @@
 # CI budget
 
-Every run that `.ci/run` makes is listed below. CI must end within 60 minutes on the 8 cores of the machine it runs on, and the plan holds the whole run below 200 core-minutes, so that it could still land on a machine of 2 cores. The first is met now, by 1.3 minutes in the run of b5843c8; the second is not. Every ngspice run uses one thread, so a run costs one core for its processor time. `make test` and `signoff run` run side by side, each with its own log.
+Every run that `.ci/run` makes is listed below. CI must end within 60 minutes on the 8 cores of the machine it runs on, and the plan holds the whole run below 200 core-minutes, so that it could still land on a machine of 2 cores. Neither is met now. The run of 116ed64 on this machine took 68.6 minutes, 8.6 over the limit, after the threshold bench had added 105 core-minutes of runs of one thread (see Threshold bench). Every ngspice run uses one thread, so a run costs one core for its processor time. `make test` and `signoff run` run side by side, each with its own log.
 
 ## Measured runs
 
-Each run below is `.ci/run` on a clean clone of the named commit, in a fresh folder with a read-only copy of ../shared beside it, with CI=true, the machine's environment and an empty HOME, under `/usr/bin/time -v`. Each run on 8 cores ended with exit 0, no failed test (555 tests, and 560 from b5843c8 on) and SIGNOFF OPEN.
+Each run below is `.ci/run` on a clean clone of the named commit, in a fresh folder with a read-only copy of ../shared beside it, with CI=true, the machine's environment and an empty HOME, under `/usr/bin/time -v`. Each run on 8 cores ended with exit 0, no failed test (555 tests, 560 from b5843c8 on and 584 in the run of 116ed64) and SIGNOFF OPEN.
 
 | Commit | Change | Cores | Wall time | Benches of the specification | Faults | make test, beside the sign-off |
 |---|---|---|---|---|---|---|
@@ -14,6 +14,7 @@ Each run below is `.ci/run` on a clean clone of the named commit, in a fresh fol
 | 553d68f | the fft segments at nice 10 | 8 | 58.6 min | 2441 s | 1041 s | fft_split.test 2394 s, the longest test file |
 | b5843c8 | a lone fft deck at nice 0 (998e4ff); the fft command's -reltol option and its tests | 8 | 58.7 min | 2445 s | 1050 s | fft_split.test 2177 s, the longest test file |
 | 553d68f | the same, held to 2 cores with `taskset -c 0,1` | 2 | stopped after 62.8 min, failed (see below) | not ended | not begun | 554 passed, 1 failed |
+| 116ed64 | the threshold bench, seven runs of 31 conversions | 8 | 68.6 min | 3157 s | 931 s | 584 passed; fft_split.test 3064 s, the longest test file |
 
 ## Processor time
 
@@ -49,7 +50,7 @@ The machine was busy on all 8 cores from the second minute to the 36th of the ru
 
 ## Threshold bench
 
-The threshold bench adds seven runs of 31 conversions each (Loop bench, Threshold bench). In the runs that gave its figures, the six runs at -40 and 27 C took 91.5 minutes of processor time together and the run at ss_hot 13.2, 105 core-minutes in all, which the table above, measured before the bench existed, does not hold. A conversion takes 25 to 41 s of one core, the longest at ss and 27 C. The sweep covers plus and minus 0.5 uV, and tt and ff are not run at 125 C, so that the CI run stays within its hour: a sweep over plus and minus 2 uV would add about 100 core-minutes, and the two corners at 125 C about 30.
+The threshold bench adds seven runs of 31 conversions each (Loop bench, Threshold bench). In the runs that gave its figures, the six runs at -40 and 27 C took 91.5 minutes of processor time together and the run at ss_hot 13.2, 105 core-minutes in all, which the table above, measured before the bench existed, does not hold. A conversion takes 25 to 41 s of one core, the longest at ss and 27 C. The sweep covers plus and minus 0.5 uV, and tt and ff are not run at 125 C, to keep the cost down: a sweep over plus and minus 2 uV would add about 100 core-minutes, and the two corners at 125 C about 30. Even so the CI run of 116ed64 took 68.6 minutes on 8 cores. Its seven threshold runs started with the first rows and took 38.7 to 46.2 minutes each beside the other runs, and the fft segments, at nice 10, ended the benches of the specification after 3157 s. The bisection is the larger part of the bench, 20 of its 31 conversions, and each of its steps runs a whole conversion, although the bisection needs only decision 7. Bisection steps that end a few nanoseconds after the falling clk and read the latch pair of decision 7 would take less than half the time of a conversion, but they would no longer judge the conversions nearest the threshold, where the bench finds its failures. That change is not made yet.
 
 ## On 2 cores
 

@@ -66,7 +66,7 @@ A conversion takes 25 to 41 s of one core with the comparator extracted with wir
 
 ### Figures of the threshold bench
 
-The figures below come from `signoff sim signoff/sar8.toml threshold --corner tt,ss_hot,ff_cold --at temp=-40,27 -j 6` and, in a second copy of the tree, `signoff sim signoff/sar8.toml threshold --corner ss_hot` (its runs at -40 and 27 C stopped), on the commit that added the bench, whose circuit is that of 1ce5153, with the comparator extracted with wiring resistance. The seven runs shared the eight cores of the machine with other runs. Done is the time from the falling clk to the rising done, over all 31 conversions, and the run time is the time from the writing of a run's deck to the end of its log.
+The figures below come from `signoff sim signoff/sar8.toml threshold --corner tt,ss_hot,ff_cold --at temp=-40,27 -j 6` and, in a second copy of the tree, `signoff sim signoff/sar8.toml threshold --corner ss_hot` (its runs at -40 and 27 C stopped), on 116ed64 before it was committed, with the comparator extracted with wiring resistance. The seven runs shared the eight cores of the machine with other runs. The CI run of 116ed64 gave the same middles, figures and done times at all seven points. Done is the time from the falling clk to the rising done, over all 31 conversions, and the run time is the time from the writing of a run's deck to the end of its log.
 
 | Process | Temperature | Middle of the sweep (uV) | wrong_codes | incomplete | Nine rising edges of clkc | Done (ns) | Run time |
 |---|---|---|---|---|---|---|---|
