@@ -17,9 +17,13 @@ Vclk clk 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
 * the input in LSB, set by the control section before each transient
 Vin vin 0 0
 
+* the LSB of the sizes, which the control section compares with the lsb_uv that
+* it prints the inputs in
+Vlsb lsbref 0 {lsb_v*1e6}
+
 .control
 set num_threads=1
-save v(vdd) v(clk) v(clkc) v(ldone) v(ld7) v(ld6) v(ld5) v(ld4) v(ld3) v(ld2) v(ld1) v(ld0)
+save v(vdd) v(lsbref) v(clk) v(clkc) v(ldone) v(ld7) v(ld6) v(ld5) v(ld4) v(ld3) v(ld2) v(ld1) v(ld0)
 let lsb_uv = 6250
 let range = 1
 let low = -range
@@ -63,21 +67,23 @@ while k < 31
     meas tran t_done when v(ldone)=half rise=1
     let done_ps = (t_done - t_fall)*1e12
   end
+  if abs(v(lsbref)[0] - const.lsb_uv) > 1e-3
+    let sized_uv = v(lsbref)[0]
+    echo "threshold lsb_of_the_sizes_uv $&sized_uv"
+  end
   let fall_ps = t_fall*1e12
   let rise_ps = t_rise*1e12
   let input_uv = const.input*const.lsb_uv
   if k < 20
     echo "bisect $&k $&input_uv $&code $&decisions $&dones $&fall_ps $&rise_ps $&done_ps"
-  else
-    let relative_nv = (const.input - const.centre)*const.lsb_uv*1000
-    echo "sweep $&k $&input_uv $&relative_nv $&code $&decisions $&dones $&fall_ps $&rise_ps $&done_ps"
-  end
-  if k < 20
     if code > 127.5
       let const.high = const.input
     else
       let const.low = const.input
     end
+  else
+    let relative_nv = (const.input - const.centre)*const.lsb_uv*1000
+    echo "sweep $&k $&input_uv $&relative_nv $&code $&decisions $&dones $&fall_ps $&rise_ps $&done_ps"
   end
   destroy $curplot
   if k = 19

@@ -98,6 +98,10 @@ namespace eval ::threshold_test {
         judged [drop $clean "threshold centre_uv *"]
     } -returnCodes error -result {the log has no threshold centre_uv line}
 
+    test lsb_of_the_sizes {a log whose LSB differs from the sizes' cannot be judged} -body {
+        judged [string map {"threshold end" "threshold lsb_of_the_sizes_uv 6000\nthreshold end"} $clean]
+    } -returnCodes error -match glob -result {line * unreadable threshold line}
+
     test garbled_code {a code that is not a number cannot be judged} -body {
         judged [change $clean 7 [field bisect code] 12x]
     } -returnCodes error -match glob -result {line * the code 12x is not a number}

@@ -1,10 +1,10 @@
 # CI budget
 
-Every run that `.ci/run` makes is listed below. CI must end within 60 minutes on the 8 cores of the machine it runs on, and the plan holds the whole run below 200 core-minutes, so that it could still land on a machine of 2 cores. Neither is met now. The run of 116ed64 on this machine took 68.6 minutes, 8.6 over the limit, after the threshold bench had added 105 core-minutes of runs of one thread (see Threshold bench). Every ngspice run uses one thread, so a run costs one core for its processor time. `make test` and `signoff run` run side by side, each with its own log.
+Every run that `.ci/run` makes is listed below. CI must end within 60 minutes on the 8 cores of the machine it runs on, and the plan holds the whole run below 200 core-minutes, so that it could still land on a machine of 2 cores. Neither is met now. The runs of 116ed64 and 3d0c6c0 on this machine took 68.6 and 71.5 minutes, over the limit, after the threshold bench had added 105 core-minutes of runs of one thread (see Threshold bench). Every ngspice run uses one thread, so a run costs one core for its processor time. `make test` and `signoff run` run side by side, each with its own log.
 
 ## Measured runs
 
-Each run below is `.ci/run` on a clean clone of the named commit, in a fresh folder with a read-only copy of ../shared beside it, with CI=true, the machine's environment and an empty HOME, under `/usr/bin/time -v`. Each run on 8 cores ended with exit 0, no failed test (555 tests, 560 from b5843c8 on and 584 in the run of 116ed64) and SIGNOFF OPEN.
+Each run below is `.ci/run` on a clean clone of the named commit, in a fresh folder with a read-only copy of ../shared beside it, with CI=true, the machine's environment and an empty HOME, under `/usr/bin/time -v`. Each run on 8 cores ended with exit 0, no failed test (555 tests, 560 from b5843c8 on and 584 from 116ed64 on) and SIGNOFF OPEN.
 
 | Commit | Change | Cores | Wall time | Benches of the specification | Faults | make test, beside the sign-off |
 |---|---|---|---|---|---|---|
@@ -15,6 +15,7 @@ Each run below is `.ci/run` on a clean clone of the named commit, in a fresh fol
 | b5843c8 | a lone fft deck at nice 0 (998e4ff); the fft command's -reltol option and its tests | 8 | 58.7 min | 2445 s | 1050 s | fft_split.test 2177 s, the longest test file |
 | 553d68f | the same, held to 2 cores with `taskset -c 0,1` | 2 | stopped after 62.8 min, failed (see below) | not ended | not begun | 554 passed, 1 failed |
 | 116ed64 | the threshold bench, seven runs of 31 conversions | 8 | 68.6 min | 3157 s | 931 s | 584 passed; fft_split.test 3064 s, the longest test file |
+| 3d0c6c0 | documents and the texts of pending rows only | 8 | 71.5 min | 3182 s | 1043 s | 584 passed; fft_split.test 3169 s, the longest test file |
 
 ## Processor time
 
