@@ -21,16 +21,24 @@ if {[catch {
     exit 1
 }
 
-# one line per conversion, with no "=" so that no column reads as a figure
+# one line per conversion, with no "=" so that no column reads as a figure; a
+# bisection step that a latch of decision 7 ended shows its decision (1 for 128 or
+# above) and when the latch passed 1.08 V, after the falling clk
 puts [format "centre of the sweep %.4f uV" [dict get $result centre_uv]]
-puts [format "%-10s %6s %12s %12s %5s %9s %4s %8s" conversion kind input_uv relative_nv code decisions done done_ps]
+puts [format "%-10s %12s %12s %12s %5s %9s %4s %8s" conversion kind input_uv relative_nv code decisions done done_ps]
 set k 0
 foreach conversion [dict get $result conversions] {
-    set relative [dict get $conversion relative_nv]
-    set took [dict get $conversion done_ps]
-    puts [format "%-10d %6s %12.4f %12s %5d %9d %4d %8s" $k [dict get $conversion kind] [dict get $conversion input_uv] \
-        [expr {$relative eq "" ? "-" : [format %.1f $relative]}] [dict get $conversion code] \
-        [dict get $conversion decisions] [dict get $conversion dones] [expr {$took < 0 ? "-" : [format %.0f $took]}]]
+    set kind [dict get $conversion kind]
+    if {$kind eq "bisect"} {
+        puts [format "%-10d %12s %12.4f %12s %5s %9s %4s %8s  decision %d at %.0f ps" $k $kind [dict get $conversion input_uv] \
+            - - - - - [dict get $conversion decision] [dict get $conversion stop_ps]]
+    } else {
+        set relative [dict get $conversion relative_nv]
+        set took [dict get $conversion done_ps]
+        puts [format "%-10d %12s %12.4f %12s %5d %9d %4d %8s" $k $kind [dict get $conversion input_uv] \
+            [expr {$relative eq "" ? "-" : [format %.1f $relative]}] [dict get $conversion code] \
+            [dict get $conversion decisions] [dict get $conversion dones] [expr {$took < 0 ? "-" : [format %.0f $took]}]]
+    }
     foreach reason [dict get $conversion reasons] {
         puts stderr "threshold: $reason"
     }

@@ -533,8 +533,8 @@ namespace eval ::logic_test {
         few-falls [rewrite $clean fall 9 [with {return ""}]] {*9 fall lines, not 10} \
         few-rises [rewrite $clean rise 8 [with {return ""}]] {*8 rise lines, not 9} \
         fall-order [rewrite $clean fall 1 [with {lset fields 1 3; return $fields}]] {*fall 3 where fall 2 was due} \
-        rise-words [rewrite $clean rise 2 [with {lrange $fields 0 5}]] {*a rise line has 7 fields, not 6} \
-        clkc-residue [rewrite $clean clkc 5 [with {lrange $fields 0 5}]] {*a clkc line has 7 fields, not 6} \
+        rise-words [rewrite $clean rise 2 [with {lrange $fields 0 5}]] {*a rise line has 6 fields, not 7} \
+        clkc-residue [rewrite $clean clkc 5 [with {lrange $fields 0 5}]] {*a clkc line has 6 fields, not 7} \
         garbled-residue [rewrite $clean clkc 5 [with {lset fields 6 nan; return $fields}]] {*the residue nan is not a number} \
         clkc-back [rewrite $clean clkc 5 [with {lset fields 1 [expr {[lindex $fields 1] - 2000}]; return $fields}]] {*is not after the one at*} \
         odd-word [rewrite $clean clkc 5 [with {lset fields 3 13; return $fields}]] {*PL 13 is odd*} \

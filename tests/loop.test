@@ -228,8 +228,8 @@ namespace eval ::loop_test {
         garbled [edit $clean "fall 6 1.100000e+05 -3.632812e-02 127" "fall 6 1.100000e+05 -3.6328x2e-02 127"] \
             {*(fall 6 *): the input -3.6328x2e-02 is not a number} \
         nan-offset [edit $clean "loop offset_lsb 1.367188e-02" "loop offset_lsb nan"] {*the offset_lsb nan is not a number} \
-        fields [edit $clean "rise 4 8.000000e+04" "rise 4"] {*a rise line has 3 fields, not 2} \
-        bisect-fields [edit $clean "bisect 0.5 0.42" "bisect 0.5"] {*a bisect line has 3 fields, not 2} \
+        fields [edit $clean "rise 4 8.000000e+04" "rise 4"] {*a rise line has 2 fields, not 3} \
+        bisect-fields [edit $clean "bisect 0.5 0.42" "bisect 0.5"] {*a bisect line has 2 fields, not 3} \
         fractional-code [edit $clean "fall 5 9.000000e+04 -8.632812e-02 127" "fall 5 9.000000e+04 -8.632812e-02 127.5"] \
             {*the code 127.5 is not a whole number} \
         code-256 [edit $clean "fall 5 9.000000e+04 -8.632812e-02 127" "fall 5 9.000000e+04 -8.632812e-02 256"] \

@@ -20,7 +20,7 @@ namespace eval ::threshold_test {
         set found 0
         foreach line [split $text \n] {
             set fields [regexp -all -inline {\S+} $line]
-            if {[lindex $fields 0] in {bisect sweep} && [lindex $fields 1] == $k} {
+            if {[lindex $fields 0] in {bisect bisect_whole sweep} && [lindex $fields 1] == $k} {
                 lset fields $field $value
                 set line [join $fields]
                 incr found
@@ -35,8 +35,11 @@ namespace eval ::threshold_test {
 
     # a field of a conversion named by what it holds
     proc field {kind name} {
-        set names [expr {$kind eq "bisect" ? {- k input code decisions dones fall rise done} \
-            : {- k input relative code decisions dones fall rise done}}]
+        set names [dict get {
+            bisect {- k input decision stop}
+            bisect_whole {- k input code decisions dones fall rise done}
+            sweep {- k input relative code decisions dones fall rise done}
+        } $kind]
         return [lsearch -exact $names $name]
     }
 
@@ -57,8 +60,8 @@ namespace eval ::threshold_test {
         figures $clean
     } -result {0 0}
 
-    test codes_just_past {126 and 129 are wrong codes, on a bisection step and on a step of the sweep} -body {
-        set text [change $clean 5 [field bisect code] 129]
+    test codes_just_past {126 and 129 are wrong codes, on a whole bisection step and on a step of the sweep} -body {
+        set text [change $clean 3 [field bisect_whole code] 129]
         set text [change $text 25 [field sweep code] 126]
         figures $text
     } -result {2 0}
@@ -76,8 +79,14 @@ namespace eval ::threshold_test {
     test done_missing {a conversion without a done edge, or with two, is incomplete} -body {
         set text [change $clean 25 [field sweep dones] 0]
         set text [change $text 25 [field sweep done] -1]
-        figures [change $text 3 [field bisect dones] 2]
+        figures [change $text 3 [field bisect_whole dones] 2]
     } -result {0 2}
+
+    test stopped_step_not_judged {a bisection step ended by a latch of decision 7 adds no wrong code and no incomplete conversion} -body {
+        set result [judged $clean]
+        set steps [lsearch -all -inline -index 1 [lmap conversion [dict get $result conversions] {list x [dict get $conversion kind]}] bisect]
+        list [llength $steps] [figures $clean]
+    } -result {19 {0 0}}
 
     test repeated_decision {a ninth rising clkc alone fails neither figure, and is named} -body {
         set result [judged [change $clean 26 [field sweep decisions] 9]]
@@ -103,24 +112,58 @@ namespace eval ::threshold_test {
     } -returnCodes error -match glob -result {line * unreadable threshold line}
 
     test garbled_code {a code that is not a number cannot be judged} -body {
-        judged [change $clean 7 [field bisect code] 12x]
+        judged [change $clean 3 [field bisect_whole code] 12x]
     } -returnCodes error -match glob -result {line * the code 12x is not a number}
+
+    test garbled_decision {a decision of 2 or one that is not a number cannot be judged} -body {
+        list [catch {judged [change $clean 7 [field bisect decision] 2]} two] $two \
+            [catch {judged [change $clean 7 [field bisect decision] x]} garbled] [string match "line * is not a number" $garbled]
+    } -match glob -result {1 {line * the decision 2 is neither 0 nor 1} 1 1}
+
+    test stop_before_fall {a step that stopped before the falling clk, or at it, cannot be judged} -body {
+        list [catch {judged [change $clean 7 [field bisect stop] -1]} before] $before \
+            [catch {judged [change $clean 7 [field bisect stop] 0]} at] [string match "line * 0* ps after the falling clk, not after it" $at] \
+            [figures [change $clean 7 [field bisect stop] 0.5]]
+    } -match glob -result {1 {line * stopped -1* ps after the falling clk, not after it} 1 1 {0 0}}
+
+    test short_step_line {a bisection step with a field missing cannot be judged} -body {
+        judged [change $clean 7 [field bisect stop] ""]
+    } -returnCodes error -match glob -result {line * a bisect line has 4 fields, not 5}
 
     test short_line {a conversion line with a field missing cannot be judged} -body {
         judged [change $clean 28 [field sweep input] ""]
-    } -returnCodes error -match glob -result {line * a sweep line has 10 fields, not 9}
+    } -returnCodes error -match glob -result {line * a sweep line has 9 fields, not 10}
 
     test missing_conversion {a conversion left out cannot be judged} -body {
         judged [drop $clean "sweep 27 *"]
     } -returnCodes error -match glob -result {line * conversion 28 where conversion 27 was due}
 
-    test one_sided_bisection {a bisection that read only one side of 128 bracketed nothing} -body {
+    test one_sided_bisection {a bisection that read only one side of the threshold bracketed nothing, on the stopped steps and the whole step alike} -body {
         set text $clean
         for {set k 0} {$k < 20} {incr k} {
-            set text [change $text $k [field bisect code] 128]
+            if {$k == 3} continue
+            set text [change $text $k [field bisect decision] 1]
         }
-        judged $text
-    } -returnCodes error -result {the bisection read 0 codes below 128 and 20 at 128 or above, so it bracketed no threshold}
+        set high [list [catch {judged $text} message] $message]
+        set text $clean
+        for {set k 0} {$k < 20} {incr k} {
+            if {$k == 3} {
+                set text [change $text $k [field bisect_whole code] 127]
+            } else {
+                set text [change $text $k [field bisect decision] 0]
+            }
+        }
+        lappend high [catch {judged $text} message] $message
+    } -result {1 {the bisection read 0 decisions below the threshold and 20 above it, so it bracketed no threshold} 1 {the bisection read 20 decisions below the threshold and 0 above it, so it bracketed no threshold}}
+
+    test whole_step_brackets {the one whole step's code alone brackets the threshold against nineteen stopped steps on the other side} -body {
+        set text $clean
+        for {set k 0} {$k < 20} {incr k} {
+            if {$k == 3} continue
+            set text [change $text $k [field bisect decision] 0]
+        }
+        figures $text
+    } -result {0 0}
 
     test short_sweep {a sweep that stops 0.1 uV short of 0.5 uV above the threshold is refused} -body {
         judged [change $clean 30 [field sweep relative] 300]

@@ -71,7 +71,7 @@ proc aursar::logiccheck::log_lines {text counts bench} {
         }
         set count [dict get $counts $keyword]
         if {$count ne "" && [llength $fields] != $count} {
-            error "$where: a $keyword line has $count fields, not [llength $fields]"
+            error "$where: a $keyword line has [llength $fields] fields, not $count"
         }
         if {$fields eq [list $bench end]} {
             set ended 1

@@ -11,10 +11,12 @@ namespace eval aursar::thresholdcheck {
     variable tolerance_nv 0.5
 }
 
-# settings and conversions printed by the threshold deck
+# settings and conversions printed by the threshold deck: bisection steps that a
+# latch of decision 7's pair ended (bisect), bisection steps that ran to the end
+# of the conversion (bisect_whole) and the conversions of the sweep
 proc aursar::thresholdcheck::read_log {text} {
     variable settings_needed
-    set counts {threshold {} bisect 9 sweep 10}
+    set counts {threshold {} bisect 5 bisect_whole 9 sweep 10}
     set settings [dict create]
     set conversions {}
     foreach entry [log_lines $text $counts threshold] {
@@ -38,6 +40,9 @@ proc aursar::thresholdcheck::read_log {text} {
         }
 
         if {$keyword eq "bisect"} {
+            # a bisection step that a latch of decision 7's pair ended
+            lassign $fields - k input decision stop
+        } elseif {$keyword eq "bisect_whole"} {
             lassign $fields - k input code decisions dones fall rise done
             set relative ""
         } else {
@@ -48,8 +53,21 @@ proc aursar::thresholdcheck::read_log {text} {
         if {$k != [llength $conversions]} {
             error "$where: conversion $k where conversion [llength $conversions] was due"
         }
-        if {$keyword eq "bisect" && [llength $conversions] > 0 && [dict get [lindex $conversions end] kind] eq "sweep"} {
+        if {$keyword ne "sweep" && [llength $conversions] > 0 && [dict get [lindex $conversions end] kind] eq "sweep"} {
             error "$where: a bisection step after the sweep began"
+        }
+        set input [number $input input $where]
+        if {$keyword eq "bisect"} {
+            set decision [whole $decision "decision" $where]
+            if {$decision > 1} {
+                error "$where: the decision $decision is neither 0 nor 1"
+            }
+            set stop [number $stop "time of the stop" $where]
+            if {$stop <= 0} {
+                error "$where: the step stopped $stop ps after the falling clk, not after it"
+            }
+            lappend conversions [dict create kind $keyword input_uv $input decision $decision stop_ps $stop]
+            continue
         }
         set code [whole $code code $where]
         if {$code < 0 || $code > 255} {
@@ -65,8 +83,8 @@ proc aursar::thresholdcheck::read_log {text} {
         if {$dones > 0 && $done < 0} {
             error "$where: $dones done edges and no done time"
         }
-        lappend conversions [dict create kind $keyword input_uv [number $input input $where] relative_nv $relative \
-            code $code decisions [whole $decisions "count of clkc edges" $where] dones $dones \
+        lappend conversions [dict create kind $keyword input_uv $input relative_nv $relative \
+            code $code decision [expr {$code >= 128}] decisions [whole $decisions "count of clkc edges" $where] dones $dones \
             fall_ps $fall rise_ps $rise done_ps $done]
     }
 
@@ -81,8 +99,8 @@ proc aursar::thresholdcheck::read_log {text} {
     return [dict merge $settings [dict create list $conversions]]
 }
 
-# The bisection brackets the threshold only where it saw codes on both sides of
-# it, and the sweep must step finely enough across both sides of its centre.
+# The bisection brackets the threshold only where it saw decisions on both sides
+# of it, and the sweep must step finely enough across both sides of its centre.
 proc aursar::thresholdcheck::check_steps {log} {
     variable least_span_nv
     variable largest_step_nv
@@ -91,8 +109,8 @@ proc aursar::thresholdcheck::check_steps {log} {
     set above 0
     set relatives {}
     foreach conversion [dict get $log list] {
-        if {[dict get $conversion kind] eq "bisect"} {
-            if {[dict get $conversion code] >= 128} {
+        if {[dict get $conversion kind] ne "sweep"} {
+            if {[dict get $conversion decision]} {
                 incr above
             } else {
                 incr below
@@ -102,7 +120,7 @@ proc aursar::thresholdcheck::check_steps {log} {
         }
     }
     if {$below == 0 || $above == 0} {
-        error "the bisection read $below codes below 128 and $above at 128 or above, so it bracketed no threshold"
+        error "the bisection read $below decisions below the threshold and $above above it, so it bracketed no threshold"
     }
     if {[llength $relatives] < 2} {
         error "the sweep has [llength $relatives] conversions"
@@ -119,7 +137,7 @@ proc aursar::thresholdcheck::check_steps {log} {
     }
 }
 
-# wrong codes and incomplete conversions of a read log
+# wrong codes and incomplete conversions of a read log, among the whole conversions
 proc aursar::thresholdcheck::judge {log} {
     variable right_codes
     check_steps $log
@@ -129,6 +147,11 @@ proc aursar::thresholdcheck::judge {log} {
     foreach conversion [dict get $log list] {
         set reasons {}
         set k [llength $results]
+        if {[dict get $conversion kind] eq "bisect"} {
+            # a step that read decision 7 alone has no code and no done to judge
+            lappend results [dict merge $conversion [dict create reasons $reasons]]
+            continue
+        }
         set code [dict get $conversion code]
         if {$code ni $right_codes} {
             incr wrong

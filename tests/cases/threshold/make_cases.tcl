@@ -1,9 +1,11 @@
 cd [file dirname [info script]]
 
 # a clean run of the threshold deck: twenty steps of bisection over plus and
-# minus 1 LSB, then 11 conversions 0.1 uV apart from 0.5 uV below the middle to
-# 0.5 uV above it, each reading 127 below a threshold of 150.1234 uV and 128 above it,
-# with eight decisions and done 8.6 ns after its falling clk
+# minus 1 LSB, each ended by a latch of decision 7 1.2 ns after the falling clk but
+# step 3, which ran to the end of its conversion, then 11 conversions 0.1 uV apart
+# from 0.5 uV below the middle to 0.5 uV above it; every conversion reads 127 below
+# a threshold of 150.1234 uV and 128 above it, with eight decisions and done
+# 8.6 ns after its falling clk
 set threshold_uv 150.1234
 set lsb_uv 6250.0
 set range 1
@@ -22,7 +24,11 @@ proc code_of {input_uv} {
 for {set k 0} {$k < $steps} {incr k} {
     set middle [expr {($low + $high) / 2.0}]
     set code [code_of [expr {$middle * $lsb_uv}]]
-    lappend lines [format "bisect %d %g %d 8 1 10025 20025 8600.5" $k [expr {$middle * $lsb_uv}] $code]
+    if {$k == 3} {
+        lappend lines [format "bisect_whole %d %g %d 8 1 10025 20025 8600.5" $k [expr {$middle * $lsb_uv}] $code]
+    } else {
+        lappend lines [format "bisect %d %g %d 1200.25" $k [expr {$middle * $lsb_uv}] [expr {$code >= 128}]]
+    }
     if {$code >= 128} {
         set high $middle
     } else {
