@@ -46,4 +46,4 @@ The figures of the whole converter on the schematic, from the fft bench of `sign
 | power_mw | 0.5370 | 0.5154 | 0.5823 |
 | droop_mv | 1.889 | 1.346 | 2.277 |
 
-The documents in doc/ describe the sizing tool with its specification keys, tables and derivations (Sizing tool), the comparator (sar8 comparator), the sampling switch and the array with their benches (sar8 front end), the logic with its bench and its timing budget (Logic), the loop and threshold benches (Loop bench), and the whole converter with its decoupling and the fft bench (sar8 converter). The review of the plan and what covers each finding is kept in Design review of the sar8 plan, and the cost of a CI run in CI budget. The CI run (`.ci/run`) of 116ed64 passed on a clean clone with 584 tests and SIGNOFF OPEN, and took 68.6 minutes on the 8 cores of this machine, over the 60 of the plan, because the threshold bench adds 105 core-minutes (CI budget, and signoff/pending).
+The documents in doc/ describe the sizing tool with its specification keys, tables and derivations (Sizing tool), the comparator (sar8 comparator), the sampling switch and the array with their benches (sar8 front end), the logic with its bench and its timing budget (Logic), the loop and threshold benches (Loop bench), and the whole converter with its decoupling and the fft bench (sar8 converter). The review of the plan and what covers each finding is kept in Design review of the sar8 plan, and the cost of a CI run in CI budget. The CI run (`.ci/run`) of c654d4c passed on a clean clone with 590 tests and SIGNOFF OPEN, and took 75.1 minutes on the 8 cores of this machine, over the 60 of the plan (CI budget, and signoff/pending).

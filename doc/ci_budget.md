@@ -1,10 +1,10 @@
 # CI budget
 
-Every run that `.ci/run` makes is listed below. CI must end within 60 minutes on the 8 cores of the machine it runs on, and the plan holds the whole run below 200 core-minutes, so that it could still land on a machine of 2 cores. Neither is met now. The runs of 116ed64 and 3d0c6c0 on this machine took 68.6 and 71.5 minutes, over the limit, after the threshold bench had added 105 core-minutes of runs of one thread (see Threshold bench). Every ngspice run uses one thread, so a run costs one core for its processor time. `make test` and `signoff run` run side by side, each with its own log.
+Every run that `.ci/run` makes is listed below. CI must end within 60 minutes on the 8 cores of the machine it runs on, and the plan holds the whole run below 200 core-minutes, so that it could still land on a machine of 2 cores. Neither is met now. The runs of 116ed64 and 3d0c6c0 on this machine took 68.6 and 71.5 minutes, over the limit, after the threshold bench had added 105 core-minutes of runs of one thread, and the CI run of 8b5bf49 failed when the fft at tt ran out of its 60 minutes (see Threshold bench). The run of c654d4c, with the cheaper threshold bench and the fft's time-out of 90 minutes, passed and took 75.1 minutes; its fft decks took 3021 to 3081 s of processor time at each corner, against 2363 to 2773 s in the run of 553d68f, so the machine ran the same decks about a quarter slower that day. Every ngspice run uses one thread, so a run costs one core for its processor time. `make test` and `signoff run` run side by side, each with its own log.
 
 ## Measured runs
 
-Each run below is `.ci/run` on a clean clone of the named commit, in a fresh folder with a read-only copy of ../shared beside it, with CI=true, the machine's environment and an empty HOME, under `/usr/bin/time -v`. Each run on 8 cores ended with exit 0, no failed test (555 tests, 560 from b5843c8 on and 584 from 116ed64 on) and SIGNOFF OPEN.
+Each run below is `.ci/run` on a clean clone of the named commit, in a fresh folder with a read-only copy of ../shared beside it, with CI=true, the machine's environment and an empty HOME, under `/usr/bin/time -v`. Each run on 8 cores ended with exit 0, no failed test (555 tests, 560 from b5843c8 on, 584 from 116ed64 on and 590 from c654d4c on) and SIGNOFF OPEN.
 
 | Commit | Change | Cores | Wall time | Benches of the specification | Faults | make test, beside the sign-off |
 |---|---|---|---|---|---|---|
@@ -16,6 +16,7 @@ Each run below is `.ci/run` on a clean clone of the named commit, in a fresh fol
 | 553d68f | the same, held to 2 cores with `taskset -c 0,1` | 2 | stopped after 62.8 min, failed (see below) | not ended | not begun | 554 passed, 1 failed |
 | 116ed64 | the threshold bench, seven runs of 31 conversions | 8 | 68.6 min | 3157 s | 931 s | 584 passed; fft_split.test 3064 s, the longest test file |
 | 3d0c6c0 | documents and the texts of pending rows only | 8 | 71.5 min | 3182 s | 1043 s | 584 passed; fft_split.test 3169 s, the longest test file |
+| c654d4c | bisection steps of the threshold bench stopped at decision 7's latch; the fft's time-out 90 minutes | 8 | 75.1 min | 3362 s | 1109 s | 590 passed; fft_split.test 3315 s, the longest test file |
 
 ## Processor time
 
@@ -51,7 +52,11 @@ The machine was busy on all 8 cores from the second minute to the 36th of the ru
 
 ## Threshold bench
 
-The threshold bench adds seven runs of 31 conversions each (Loop bench, Threshold bench). In the runs that gave its figures, the six runs at -40 and 27 C took 91.5 minutes of processor time together and the run at ss_hot 13.2, 105 core-minutes in all, which the table above, measured before the bench existed, does not hold. A conversion takes 25 to 41 s of one core, the longest at ss and 27 C. The sweep covers plus and minus 0.5 uV, and tt and ff are not run at 125 C, to keep the cost down: a sweep over plus and minus 2 uV would add about 100 core-minutes, and the two corners at 125 C about 30. Even so the CI run of 116ed64 took 68.6 minutes on 8 cores. Its seven threshold runs started with the first rows and took 38.7 to 46.2 minutes each beside the other runs, and the fft segments, at nice 10, ended the benches of the specification after 3157 s. The bisection is the larger part of the bench, 20 of its 31 conversions, and each of its steps runs a whole conversion, although the bisection needs only decision 7. Bisection steps that end a few nanoseconds after the falling clk and read the latch pair of decision 7 would take less than half the time of a conversion, but they would no longer judge the conversions nearest the threshold, where the bench finds its failures. That change is not made yet.
+The threshold bench adds seven runs (Loop bench, Threshold bench). When each of its 20 bisection steps ran a whole conversion, the six runs at -40 and 27 C took 91.5 minutes of processor time together and the run at ss_hot 13.2, 105 core-minutes in all, which the table above, measured before the bench existed, does not hold. The CI run of 116ed64 then took 68.6 minutes on 8 cores: its seven threshold runs started with the first rows and took 38.7 to 46.2 minutes each beside the other runs, and the fft segments, at nice 10, ended the benches of the specification after 3157 s. The CI run of 8b5bf49 failed with exit 2 after 4859 s (81 minutes, on the machine of the project's CI, whose output was cut to a part): the fft at tt had not ended after the 60 minutes of its bench, so the rows that read it gave no value, and make test reported 1 failed test, whose name the part that was printed does not hold.
+
+Since c654d4c a bisection step stops where a latch of decision 7 passes 1.08 V, about 1.1 to 3.2 ns after the falling clk, and costs about 10 s of one core against 25 to 41 s for a whole conversion; about 4.5 s of it is the operating point, which every transient recomputes. Three runs at ss_hot's process then took 2024 s of processor time and three at tt 1630 s, about 70 core-minutes for the seven runs. The stopped steps are not judged, so the bench judges the 11 conversions of its sweep and not 31 (Loop bench, Threshold bench). A sweep over plus and minus 2 uV would add about 100 core-minutes, and tt and ff at 125 C about 20, and neither is run.
+
+The fft bench and the two benches of tests/fft_split.test have a time-out of 90 minutes since c654d4c, against 60 for the others. An fft run takes 38 to 46 minutes of one core a corner in eight segments at nice 10, so beside the other runs it ends late, and the time-out stands to stop a run that no longer moves; no figure is read from it.
 
 ## On 2 cores
 

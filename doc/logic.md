@@ -37,7 +37,7 @@ Decisions are numbered by the bit of d that they decide, 7 first. Decision i (7 
 
 On the falling edge of clk the switch clock falls, the sampling switches open and the clear level is released. After the start stages run rises, and clkc rises because both comparator outputs are low. The clkc gate then holds clkcn low. When an output rises, the mutex passes it to its grant once the two mutex nodes differ by a threshold. The grant pulls clkc low through the driver's stack, and the comparator resets. clkc holds itself low through the clkc gate until both outputs have fallen, and then rises for the next decision. The foot of the grant stack is clkcd, so a grant that falls just after idle rises cannot end the next evaluation at its start. clkc rises through the pmos pair while clkcd is still low. Once clkcd is high the pair is open, so it does not fight the grant stack, and the keeper holds clkc high until a grant comes.
 
-Each grant reaches the latch pairs of all eight decisions directly. Only the decision whose pointer is set and whose pair is clear takes it, and each latch of a pair is also gated by the other latch, so a pair takes one output fully or neither. A decision takes its answer from the same grant that ends the evaluation. A grant stays high until its own output falls, which for a decided output comes after the comparator has reset, so the pair then has the comparator's reset to set. Within about a microvolt of a threshold both outputs rise together, the mutex resolves slowly, and its grant can go to the output that falls back as the comparator resolves the other way. That grant still ends the evaluation, but it falls with its output. In a conversion of the threshold bench at ss and 125 C (154.114 uV, rerun with the logic's inner nodes saved), grantn stays high for 200 ps, outn falls 29 ps after grantn rises, and qnb7 only just passes mid-supply before it is pulled back. The timeout, which ran out before the grant rose, then forces grantp for 256 ps while clkc is low and qnb7 is still half down, and the two half-set latches block each other. Decision 7 is left open, clkc rises again, and the second evaluation decides it. Done rises 10.27 ns after the falling clk, 1.3 ns later than at the next input of the bisection, 0.8 uV away. On slow transistors that bit cycle does not fit in the half period. In the threshold bench at ss and 125 C three such conversions end 10.25 to 10.37 ns after the falling clk, and one reads 129 (see Loop bench, Figures of the threshold bench). This is not mended, and the rows stand in signoff/pending. In a pair the grant's own pmos only holds the latch node high while the pair waits, and it is drawn at half the unit so that the grants carry little load. The pointer of the next decision is set once the decided flag is high and both grants have fallen, so an output left high by one decision can never set the next pair (review case U1). The pointer therefore follows the comparator's reset, and the next answer must not reach the pairs before it. After the decisions that leave a residue of 16 LSB or more the next answer is the fastest, so those bits wait (see Settling). The outp latch of decision i raises ph(i-1) and lowers nl(i-1), so the p array's h half falls to vss and the n array's l half rises to vdd. The outn latch raises nh(i-1) and lowers pl(i-1), the mirror pair. A decided 0 thus moves both arrays, and an open decision moves neither (review case L1). Bit 0 has one unit per side, so its outp latch raises p0 and its outn latch raises n0. After decision 0, run falls, clkc stays low and done rises. The last pair, the nand that makes run from it and the inverter into the clkc gate are sized so that run falls before the comparator has reset, and clkc does not rise once more after decision 0.
+Each grant reaches the latch pairs of all eight decisions directly. Only the decision whose pointer is set and whose pair is clear takes it, and each latch of a pair is also gated by the other latch, so a pair takes one output fully or neither. A decision takes its answer from the same grant that ends the evaluation. A grant stays high until its own output falls, which for a decided output comes after the comparator has reset, so the pair then has the comparator's reset to set. Within about a microvolt of a threshold both outputs rise together, the mutex resolves slowly, and its grant can go to the output that falls back as the comparator resolves the other way. That grant still ends the evaluation, but it falls with its output. In a conversion of the threshold bench of 116ed64 at ss and 125 C (154.114 uV, rerun with the logic's inner nodes saved), grantn stays high for 200 ps, outn falls 29 ps after grantn rises, and qnb7 only just passes mid-supply before it is pulled back. The timeout, which ran out before the grant rose, then forces grantp for 256 ps while clkc is low and qnb7 is still half down, and the two half-set latches block each other. Decision 7 is left open, clkc rises again, and the second evaluation decides it. Done rises 10.27 ns after the falling clk, 1.3 ns later than at the next input of the bisection, 0.8 uV away. On slow transistors that bit cycle does not fit in the half period. In the threshold bench at ss and 125 C the sweep's conversion 0.1 uV below the threshold ends 10.37 ns after the falling clk and reads 129 (see Loop bench, Figures of the threshold bench). This is not mended, and the rows stand in signoff/pending. In a pair the grant's own pmos only holds the latch node high while the pair waits, and it is drawn at half the unit so that the grants carry little load. The pointer of the next decision is set once the decided flag is high and both grants have fallen, so an output left high by one decision can never set the next pair (review case U1). The pointer therefore follows the comparator's reset, and the next answer must not reach the pairs before it. After the decisions that leave a residue of 16 LSB or more the next answer is the fastest, so those bits wait (see Settling). The outp latch of decision i raises ph(i-1) and lowers nl(i-1), so the p array's h half falls to vss and the n array's l half rises to vdd. The outn latch raises nh(i-1) and lowers pl(i-1), the mirror pair. A decided 0 thus moves both arrays, and an open decision moves neither (review case L1). Bit 0 has one unit per side, so its outp latch raises p0 and its outn latch raises n0. After decision 0, run falls, clkc stays low and done rises. The last pair, the nand that makes run from it and the inverter into the clkc gate are sized so that run falls before the comparator has reset, and clkc does not rise once more after decision 0.
 
 A decision that nothing has answered when the timeout has run (about one and a half times the comparator's 0.5 LSB decision after clkc rose, beside the path from an answer to the falling clkc) is forced to 1 through the mutex and the conversion goes on. Its residue lies within the comparator's window, so either answer gives a code within 1 LSB (review case U3). Both outputs are still low after a forced decision, so clkc would rise again three gates after it fell, while the timeout still holds the mutex and its grant would end the next evaluation at its start. The timeout therefore also enters the ready gate and holds clkc low until it has cleared. clkc clears the chain itself, so that hold ends two stages after clkc falls. A timeout that runs out just after a grant has ended the evaluation only delays the next rise of clkc.
 

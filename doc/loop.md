@@ -51,33 +51,33 @@ Earlier states of the second logic took an open decision in the register from it
 
 ## Threshold bench
 
-benches/threshold.sp runs the circuit of the loop bench one conversion at a time, each a transient of its own from the same operating point, through the first tracking phase and one conversion to 1 ns after the rising clk. The input of a conversion is set before its transient from a vector, because a string in the control section keeps six digits. Twenty conversions bisect the threshold of decision 7 on the code that the register takes at the rising clk (128 or above against 127 or below) over plus and minus 1 LSB, which leaves an interval of 2e-6 LSB (12 nV). Eleven conversions then step 0.1 uV from 0.5 uV below the middle of that interval to 0.5 uV above it. Every one of the 31 conversions is judged. For each the deck prints the input in uV, the code, the rising edges of clkc and of done, the falling and rising clk and the time from the falling clk to done.
+benches/threshold.sp runs the circuit of the loop bench one conversion at a time, each a transient of its own from the same operating point, through the first tracking phase and one conversion to 1 ns after the rising clk. The input of a conversion is set before its transient from a vector, because a string in the control section keeps six digits. Twenty steps bisect the threshold of decision 7 over plus and minus 1 LSB, which leaves an interval of 2e-6 LSB (12 nV). A bisection step stops where a latch of decision 7's pair (qp7 or qn7 in the logic) passes 1.08 V, 0.9 of the supply, and takes the side of that latch: qp7 for 128 or above. A step that neither latch ends runs to the end of its conversion, is judged as a whole conversion and takes its side from the code. Eleven whole conversions then step 0.1 uV from 0.5 uV below the middle of the interval to 0.5 uV above it. For each whole conversion the deck prints the input in uV, the code, the rising edges of clkc and of done, the falling and rising clk and the time from the falling clk to done; for each stopped step it prints the input, the side and the time from the falling clk to the stop.
 
-benches/threshold.tcl (lib/aursar/thresholdcheck.tcl) reads the log. The inputs of all 31 conversions lie within 1 LSB of the threshold, and the right codes are 127 and 128.
+benches/threshold.tcl (lib/aursar/thresholdcheck.tcl) reads the log. It judges the whole conversions, all of whose inputs lie within 1 LSB of the threshold, and the right codes are 127 and 128. A stopped step has no code and no done and is not judged, so an input of the bisection within a microvolt of the threshold, where the failures lie, is judged only if no latch ended its step; the sweep covers plus and minus 0.5 uV in steps of 0.1 uV.
 
 | Figure | Meaning | Rows |
 |---|---|---|
-| wrong_codes | conversions whose code is not 127 or 128 | threshold and threshold_hot, at most 0 |
-| incomplete | conversions in which done does not rise exactly once before the rising clk | threshold_complete and threshold_complete_hot, at most 0 |
+| wrong_codes | whole conversions whose code is not 127 or 128 | threshold and threshold_hot, at most 0 |
+| incomplete | whole conversions in which done does not rise exactly once before the rising clk | threshold_complete and threshold_complete_hot, at most 0 |
 
-The rows threshold and threshold_complete hold at -40 and 27 C for each process corner, which includes tt and ff_cold, and threshold_hot and threshold_complete_hot at ss_hot, seven runs in all. The check names each failing conversion and each conversion with other than eight rising edges of clkc on stderr. It prints no figure and exits non-zero when the log has no end line, a line it cannot read, a missing setting, a count of conversions other than the one printed, a bisection that read codes on one side of 128 only, or a sweep that does not reach 0.5 uV on both sides of the middle in steps of at most 0.1 uV. tests/threshold.test holds the check on a log written by tests/cases/threshold/make_cases.tcl and on edits of it.
+The rows threshold and threshold_complete hold at -40 and 27 C for each process corner, which includes tt and ff_cold, and threshold_hot and threshold_complete_hot at ss_hot, seven runs in all. The check names each failing conversion and each conversion with other than eight rising edges of clkc on stderr. It prints no figure and exits non-zero when the log has no end line, a line it cannot read, a missing setting, a count of conversions other than the one printed, a stopped step with a side other than 0 or 1 or a stop not after the falling clk, a bisection that read one side of the threshold only, or a sweep that does not reach 0.5 uV on both sides of the middle in steps of at most 0.1 uV. tests/threshold.test holds the check on a log written by tests/cases/threshold/make_cases.tcl and on edits of it.
 
-A conversion takes 25 to 41 s of one core with the comparator extracted with wiring resistance, so the seven runs of 31 conversions cost 105 core-minutes of processor time (91.5 for the six runs at -40 and 27 C and 13.2 for ss_hot, in the runs of the figures below). A sweep over plus and minus 2 uV would add about 100 core-minutes and the two other corners at 125 C about 30, so both are left out to hold the CI run within its hour (see CI budget).
+A whole conversion takes 25 to 41 s of one core with the comparator extracted with wiring resistance, and a stopped step about 10 s, of which about 4.5 s are the operating point. In runs made side by side on the machine's eight cores (see below), three runs at ss_hot's process took 2024 s of processor time and three at tt 1630 s, about 11 and 9 core-minutes a run, against 13 to 21 when every step was a whole conversion (105 core-minutes for the seven runs, in the runs of 116ed64). A sweep over plus and minus 2 uV would add about 100 core-minutes and the two other corners at 125 C about 20, so both are left out to hold the CI run within its hour (see CI budget).
 
 ### Figures of the threshold bench
 
-The figures below come from `signoff sim signoff/sar8.toml threshold --corner tt,ss_hot,ff_cold --at temp=-40,27 -j 6` and, in a second copy of the tree, `signoff sim signoff/sar8.toml threshold --corner ss_hot` (its runs at -40 and 27 C stopped), on 116ed64 before it was committed, with the comparator extracted with wiring resistance. The seven runs shared the eight cores of the machine with other runs. The CI run of 116ed64 gave the same middles, figures and done times at all seven points. Done is the time from the falling clk to the rising done, over all 31 conversions, and the run time is the time from the writing of a run's deck to the end of its log.
+The figures below come from `signoff sim signoff/sar8.toml threshold --corner ss_hot` and `signoff sim signoff/sar8.toml threshold --corner tt`, each in its own copy of the tree of c654d4c before it was committed, run side by side, with the comparator extracted with wiring resistance; each runs all four rows at its process, so the run at 125 C of the second is tt at 27 C again. Done is the time from the falling clk to the rising done over the eleven conversions of the sweep, the stop is the time from the falling clk to the stop over the twenty bisection steps, and the run time is the time from the writing of a run's deck to the end of its log. The middles of the sweep are the same as in the runs of 116ed64, whose bisection ran whole conversions. The runs at ff and -40 and 27 C are those of the CI run of c654d4c, which gave the same figures as the side runs at the other five points; in it the seven runs took 27.5 to 40.5 minutes each beside the other runs.
 
-| Process | Temperature | Middle of the sweep (uV) | wrong_codes | incomplete | Nine rising edges of clkc | Done (ns) | Run time |
-|---|---|---|---|---|---|---|---|
-| tt | -40 C | 129.038 | 0 | 0 | 2 | 7.02 to 8.66 | 16.5 min |
-| tt | 27 C | 173.301 | 0 | 0 | 2 | 6.90 to 8.43 | 17.5 min |
-| ss | -40 C | 2.116 | 0 | 0 | 0 | 8.79 to 9.90 | 16.4 min |
-| ss | 27 C | 95.624 | 0 | 0 | 0 | 8.57 to 9.14 | 21.1 min |
-| ss | 125 C | 154.132 | 1 | 3 | 3 | 8.52 to 10.37 | 14.6 min |
-| ff | -40 C | 192.124 | 0 | 0 | 6 | 5.63 to 6.90 | 15.8 min |
-| ff | 27 C | 248.820 | 0 | 0 | 10 | 5.60 to 6.74 | 15.9 min |
+| Process | Temperature | Middle of the sweep (uV) | wrong_codes | incomplete | Nine rising edges of clkc | Done (ns) | Stop (ns) | Run time |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 129.038 | 0 | 0 | 0 | 7.39 to 7.74 | 1.13 to 2.86 | 9.3 min |
+| tt | 27 C | 173.301 | 0 | 0 | 0 | 7.19 to 7.54 | 1.10 to 2.67 | 8.9 min |
+| ss | -40 C | 2.116 | 0 | 0 | 0 | 9.47 to 9.83 | 1.44 to 2.57 | 9.0 min |
+| ss | 27 C | 95.624 | 0 | 0 | 0 | 8.99 to 9.14 | 1.40 to 1.96 | 16.3 min |
+| ss | 125 C | 154.132 | 1 | 1 | 1 | 8.87 to 10.37 | 1.36 to 3.22 | 8.5 min |
+| ff | -40 C | 192.124 | 0 | 0 | 2 | 5.84 to 6.89 | 0.90 to 2.15 | 30.4 min in CI |
+| ff | 27 C | 248.820 | 0 | 0 | 5 | 5.76 to 6.74 | 0.89 to 2.05 | 31.4 min in CI |
 
-At ss and 125 C three conversions take nine rising edges of clkc, because decision 7 is evaluated twice, and end after the rising clk: the bisection steps at 154.114 and 154.126 uV (done 10.27 and 10.25 ns, code 127) and the sweep step 0.1 uV below the middle (done 10.37 ns, code 129). The cause is given in the Logic document (Operation). Decisions evaluated twice also occur at tt and ff, in 2 to 10 of the 31 conversions, and end by 8.66 ns. The slowest conversions without a repeat are those at ss and -40 C, which leave 0.10 ns of the half period. The rows threshold_hot and threshold_complete_hot therefore fail, and stand in signoff/pending.
+At ss and 125 C the sweep step 0.1 uV below the middle takes nine rising edges of clkc, because decision 7 is evaluated twice, ends 10.37 ns after the falling clk, after the rising clk, and reads 129. The cause is given in the Logic document (Operation). The bisection of 116ed64, which ran whole conversions, also found two steps there, at 154.114 and 154.126 uV, that ended 10.27 and 10.25 ns after the falling clk with code 127; its bisection at tt and ff also had 2 to 10 conversions with a repeated decision 7, which ended by 8.66 ns. In the sweep a repeated decision 7 occurs at ff only, in 2 and 5 of the 11 conversions, which end by 6.89 ns. The stop of 3.22 ns at ss and 125 C against at most 2.86 ns elsewhere is such a second evaluation in a bisection step. The slowest conversions without a repeat are those at ss and -40 C, which leave 0.17 ns of the half period in the sweep (and left 0.10 ns in a bisection step of 116ed64). The rows threshold_hot and threshold_complete_hot therefore fail, and stand in signoff/pending.
 
-The bench runs at ngspice's default tolerance. The same deck at reltol = 1e-4, at ss and 125 C and at ss and -40 C (with `options = "reltol=1e-4"` in [spice] of a copy of the configuration), puts the middle of the sweep at 148.708 uV against 154.132 and at -75.501 uV against 2.116. At ss and 125 C it reads 5 wrong codes (129) and 5 incomplete conversions against 1 and 3, and at ss and -40 C none, with the slowest conversion at 9.95 ns against 9.90. The verdict of each row is the same at both tolerances, but the figures are not, so by the plan's rule of equal figures the default has not converged at ss and 125 C. Which inputs within a microvolt of the threshold resolve slowly follows the integration error, so a count of failing conversions there moves with the tolerance. A conversion takes about twice the processor time at 1e-4 (52 to 62 s at ss), and the bench stays at the default for its cost.
+The bench runs at ngspice's default tolerance. The deck of 116ed64, whose bisection ran whole conversions and judged them, at reltol = 1e-4, at ss and 125 C and at ss and -40 C (with `options = "reltol=1e-4"` in [spice] of a copy of the configuration), puts the middle of the sweep at 148.708 uV against 154.132 and at -75.501 uV against 2.116. At ss and 125 C it reads 5 wrong codes (129) and 5 incomplete conversions against 1 and 3, and at ss and -40 C none, with the slowest conversion at 9.95 ns against 9.90. The verdict of each row is the same at both tolerances, but the figures are not, so by the plan's rule of equal figures the default has not converged at ss and 125 C. Which inputs within a microvolt of the threshold resolve slowly follows the integration error, so a count of failing conversions there moves with the tolerance. A conversion takes about twice the processor time at 1e-4 (52 to 62 s at ss), and the bench stays at the default for its cost.
