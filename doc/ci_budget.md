@@ -4,7 +4,7 @@ Every run that `.ci/run` makes is listed below. CI must end within 60 minutes on
 
 ## Measured runs
 
-Each run below is `.ci/run` on a clean clone of the named commit, in a fresh folder with a read-only copy of ../shared beside it, with CI=true, the machine's environment and an empty HOME, under `/usr/bin/time -v`. Each run on 8 cores ended with exit 0, no failed test (555 tests, 560 from b5843c8 on, 584 from 116ed64 on and 590 from c654d4c on) and SIGNOFF OPEN.
+Each run below is `.ci/run` on a clean clone of the named commit, in a fresh folder with a read-only copy of ../shared beside it, with CI=true, the machine's environment and an empty HOME, under `/usr/bin/time -v`. The run of c654d4c had, in place of the machine's environment, only PATH, PDK_ROOT and PYTHON_EXE from it and an empty KLAYOUT_PATH (`env -i`). Each run on 8 cores ended with exit 0, no failed test (555 tests, 560 from b5843c8 on, 584 from 116ed64 on and 590 from c654d4c on) and SIGNOFF OPEN.
 
 | Commit | Change | Cores | Wall time | Benches of the specification | Faults | make test, beside the sign-off |
 |---|---|---|---|---|---|---|
